@@ -1,0 +1,62 @@
+# ==============================================================================
+# build.py : draws every cell into build/gds and writes its LEF
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+from wilqa.draw.canvas import DrawError
+from wilqa.draw.row import load_pitch
+from wilqa.errors import InputError
+from wilqa.rules import Rules
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cell_names(cells_dir):
+    return sorted(path.parent.name for path in Path(cells_dir).glob("*/layout.py"))
+
+
+def load_layout(path):
+    spec = importlib.util.spec_from_file_location(f"wilqa_cell_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not hasattr(module, "draw"):
+        raise InputError(f"{path}: no draw(rules, pitch) function")
+    return module
+
+
+def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, echo=print):
+    """Draw each cell; return the list of GDS paths. Raises InputError on unreadable input."""
+    slices_dir = Path(slices_dir)
+    if not slices_dir.is_dir():
+        raise InputError(f"{slices_dir}: slice folder not found")
+    pitch_path = slices_dir / "pitch.yaml"
+    load_pitch(pitch_path)
+    rules = Rules(rules_path)
+
+    from wilqa.lef import write_lef
+
+    names = cell_names(cells_dir)
+    if only:
+        unknown = sorted(set(only) - set(names))
+        if unknown:
+            raise InputError(f"unknown cell {', '.join(unknown)}")
+        names = [name for name in names if name in only]
+    gds_dir, lef_dir = Path(out_dir) / "gds", Path(out_dir) / "lef"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    lef_dir.mkdir(parents=True, exist_ok=True)
+
+    written = []
+    for index, name in enumerate(names, 1):
+        layout = load_layout(Path(cells_dir) / name / "layout.py")
+        try:
+            canvas = layout.draw(rules, pitch_path)
+            gds = canvas.write(gds_dir / f"{name}.gds")
+        except DrawError as error:
+            raise InputError(f"cells/{name}/layout.py: {error}") from None
+        write_lef(gds, lef_dir / f"{name}.lef", rules, pitch_path,
+                  schematic=Path(cells_dir) / name / f"{name}.cdl")
+        echo(f"[{index}/{len(names)}] {name}: {gds}")
+        written.append(gds)
+    return written

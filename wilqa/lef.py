@@ -1,0 +1,276 @@
+# ==============================================================================
+# lef.py : LEF abstracts of drawn row cells
+# ==============================================================================
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from wilqa.draw.row import load_pitch
+from wilqa.errors import InputError
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES   = {"VDD": "POWER", "VSS": "GROUND"}
+CLOCKS     = ("CK",)
+METALS     = ("Metal1", "Metal2")
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def read_pininfo(path, cell):
+    """Pin directions of one subcircuit, from its *.PININFO lines, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{cell}: schematic {path} not found")
+    inside, found, directions = False, False, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT" and len(words) > 1:
+            inside = words[1] == cell
+            found = found or inside
+        elif keyword == ".ENDS":
+            inside = False
+        elif inside and keyword == "*.PININFO":
+            for word in words[1:]:
+                name, _, letter = word.rpartition(":")
+                if not name or letter.upper() not in DIRECTIONS:
+                    raise InputError(f"{path}:{number}: {cell}: bad PININFO entry {word}")
+                directions[name] = DIRECTIONS[letter.upper()]
+    if not found:
+        raise InputError(f"{path}: no .SUBCKT {cell}")
+    if not directions:
+        raise InputError(f"{path}: {cell} has no *.PININFO line")
+    return directions
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+class Abstract:
+    """Boundary, pin metal and obstruction of one cell, read from its GDS."""
+
+    def __init__(self, gds_path, rules, pitch_path):
+        gds_path = Path(gds_path)
+        if not gds_path.is_file():
+            raise InputError(f"{gds_path}: GDS not found")
+        self.layout = kdb.Layout()
+        try:
+            self.layout.read(str(gds_path))
+        except RuntimeError as error:
+            raise InputError(f"{gds_path}: not a readable GDS ({error})") from None
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise InputError(f"{gds_path}: {len(tops)} top cells, expected one")
+        self.top = tops[0]
+        self.name = self.top.name
+        self.dbu = self.layout.dbu
+        self.rules = rules
+        self.gds_name = gds_path.name
+
+        pitch = load_pitch(pitch_path)
+        self.site = pitch["site"]["name"]
+        self.site_width = pitch["site"]["width"]
+        self.height = pitch["slice_height"]["value"]
+        self.read_boundary()
+
+        # Pins and obstruction by layer
+        self.pins = {}
+        self.obstruction = {}
+        for layer in METALS:
+            self.read_metal(layer)
+
+    def region(self, layer):
+        index = self.layout.find_layer(*self.rules.layer(layer))
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index))
+
+    def texts(self, layer):
+        index = self.layout.find_layer(*self.rules.layer(layer))
+        if index is None:
+            return []
+        return list(kdb.Texts(self.top.begin_shapes_rec(index)).each())
+
+    def where(self, point):
+        return f"({self.um(point.x)}, {self.um(point.y)})"
+
+    def um(self, value):
+        microns = value * self.dbu
+        rounded = round(microns, 3)
+        if abs(rounded - microns) > 1e-9:
+            raise InputError(f"{self.name}: coordinate {microns} um is off the 0.001 um grid")
+        text = f"{rounded:.3f}".rstrip("0").rstrip(".")
+        return "0" if text in ("", "-0") else text
+
+    # --------------------------------------------------------------------------
+    # Boundary
+    # --------------------------------------------------------------------------
+
+    def read_boundary(self):
+        boundary = self.region("prBoundary").merged()
+        if boundary.is_empty():
+            raise InputError(f"{self.name}: no prBoundary shape, so the cell has no size")
+        if boundary.count() != 1 or not boundary[0].is_box():
+            raise InputError(f"{self.name}: prBoundary is not a single rectangle")
+        box = boundary.bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise InputError(f"{self.name}: prBoundary starts at {self.where(box.p1)}, not at 0 0")
+        self.width = box.right * self.dbu
+        sites = self.width / self.site_width
+        if abs(sites - round(sites)) > 1e-6:
+            raise InputError(f"{self.name}: width {self.um(box.right)} um is not a whole "
+                             f"number of {self.site_width} um sites")
+        if abs(box.top * self.dbu - self.height) > 1e-6:
+            raise InputError(f"{self.name}: height {self.um(box.top)} um differs from the "
+                             f"slice height {self.height} um")
+        self.size = (self.um(box.right), self.um(box.top))
+
+    # --------------------------------------------------------------------------
+    # Metal and labels
+    # --------------------------------------------------------------------------
+
+    def read_metal(self, layer):
+        shapes = list(self.region(layer).merged().each())
+        pin_rects = list(self.region(f"{layer}.pin").each())
+        owners = [set() for _ in shapes]
+        claimed = set()
+
+        for text in self.texts(f"{layer}.text"):
+            name = text.string
+            point = text.trans.disp.to_p()
+            under = [pin for pin in pin_rects if pin.inside(point)]
+            if under:
+                touched = kdb.Region()
+                for pin in under:
+                    touched.insert(pin)
+                hits = [index for index, shape in enumerate(shapes)
+                        if not kdb.Region(shape).interacting(touched).is_empty()]
+            else:
+                hits = [index for index, shape in enumerate(shapes) if shape.inside(point)]
+            if not hits:
+                raise InputError(f"{self.name}: label {name} at {self.where(point)} "
+                                 f"sits on no {layer}")
+            for index in hits:
+                owners[index].add(name)
+            if under:
+                self.pins.setdefault(name, {}).setdefault(layer, set()).update(hits)
+                claimed.update(hits)
+
+        for index, names in enumerate(owners):
+            if len(names) > 1:
+                where = self.where(shapes[index].bbox().p1)
+                raise InputError(f"{self.name}: labels {' and '.join(sorted(names))} "
+                                 f"sit on one {layer} shape at {where}")
+
+        for name, layers in self.pins.items():
+            if layer in layers:
+                layers[layer] = [shapes[index] for index in sorted(layers[layer])]
+        self.obstruction[layer] = [shape for index, shape in enumerate(shapes)
+                                   if index not in claimed]
+
+    # --------------------------------------------------------------------------
+    # Geometry lines
+    # --------------------------------------------------------------------------
+
+    def geometry(self, polygons, indent):
+        """RECT lines, or POLYGON for a piece that is not a rectangle, in a fixed order."""
+        pieces = []
+        for polygon in polygons:
+            pieces.extend(polygon.decompose_convex(kdb.Polygon.PO_any))
+        pieces.sort(key=lambda piece: (piece.bbox().bottom, piece.bbox().left,
+                                       piece.bbox().top, piece.bbox().right))
+        lines = []
+        for piece in pieces:
+            if piece.is_box():
+                box = piece.bbox()
+                corners = (box.left, box.bottom, box.right, box.top)
+                lines.append(f"{indent}RECT {' '.join(self.um(value) for value in corners)} ;")
+            else:
+                points = " ".join(f"{self.um(point.x)} {self.um(point.y)}"
+                                  for point in piece.each_point_hull())
+                lines.append(f"{indent}POLYGON {points} ;")
+        return lines
+
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+
+def pin_lines(abstract, name, direction):
+    lines = [f"  PIN {name}"]
+    if direction is not None:
+        lines.append(f"    DIRECTION {direction} ;")
+    if name in SUPPLIES:
+        lines += [f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
+    elif name in CLOCKS and direction == "INPUT":
+        lines.append("    USE CLOCK ;")
+    else:
+        lines.append("    USE SIGNAL ;")
+    lines.append("    PORT")
+    for layer in METALS:
+        polygons = abstract.pins[name].get(layer)
+        if polygons:
+            lines.append(f"      LAYER {layer} ;")
+            lines += abstract.geometry(polygons, "        ")
+    lines += ["    END", f"  END {name}"]
+    return lines
+
+
+def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None):
+    """Write the LEF MACRO of the one cell in gds_path; return lef_path."""
+    abstract = Abstract(gds_path, rules, pitch_path)
+    name = abstract.name
+
+    # Pin directions
+    if schematic is None:
+        directions = {pin: "INOUT" for pin in abstract.pins if pin in SUPPLIES}
+        order = sorted(abstract.pins)
+    else:
+        directions = read_pininfo(schematic, name)
+        for pin in sorted(abstract.pins):
+            if pin not in directions:
+                raise InputError(f"{name}: pin {pin} is missing from the PININFO "
+                                 f"of {Path(schematic).name}")
+        unplaced = [pin for pin in directions if pin not in abstract.pins]
+        if unplaced:
+            raise InputError(f"{name}: PININFO pin {', '.join(unplaced)} has no pin "
+                             f"label in {abstract.gds_name}")
+        order = list(directions)
+
+    # Macro
+    lines = [
+        f"# {name}: generated by wilqa build from {abstract.gds_name}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {abstract.size[0]} BY {abstract.size[1]} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {abstract.site} ;",
+    ]
+    for pin in order:
+        lines += pin_lines(abstract, pin, directions.get(pin))
+
+    # Obstruction
+    if any(abstract.obstruction.values()):
+        lines.append("  OBS")
+        for layer in METALS:
+            if abstract.obstruction[layer]:
+                lines.append(f"    LAYER {layer} ;")
+                lines += abstract.geometry(abstract.obstruction[layer], "      ")
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    lef_path = Path(lef_path)
+    lef_path.write_text("\n".join(lines))
+    return lef_path
