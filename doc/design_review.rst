@@ -1,0 +1,278 @@
+.. =============================================================================
+.. design_review.rst : design-review findings and their coverage
+.. =============================================================================
+
+==============================
+WILQA Design Review Findings
+==============================
+
+1 Design
+========
+
+WILQA is a row-cell library for IHP SG13G2 built around the gated master-slave
+flip-flop of A.G.M. Strollo and D. De Caro ("Low power flip-flop with clock
+gating on master and slave latches", Electronics Letters, 2000), with a
+transmission-gate flip-flop (``tgdff_1``) as the reference and its own QA decks
+for slices, clock loads and storage nodes. Its plan is the WILQA Architecture.
+
+The plan has had two reviews. The first gave findings R1 to R12, which the WILQA
+Design Review (section 2) lists with the fix now in the plan. The second gave
+three cases (issue 8), found by reading the plan and the specification with
+nothing simulated. They are entered here as S1 to S3.
+
+A finding is covered when a test or run in the tree exercises its fix. Where the
+part is not built yet, the row names its key in ``signoff/pending``, where it
+stays until the part and its test exist. Tests and runs marked "issue 2" are
+being written together with this table.
+
+2 First Review
+==============
+
+The following table gives each finding of the first review with the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The first budget gave CI 100 minutes, and its characterisation and
+       sign-off shares alone passed the 60-minute limit before the routed
+       block and pytest were counted.
+     - high
+     - 55 minutes on 2 cores, split by step (Architecture, section 9), with
+       every share measured as cells are added.
+     - ``make bench``, recorded in ``doc/budget.rst`` (issue 2), for the build,
+       LVS netlist and ``signoff run`` shares. The other shares are pending as
+       ``plan:figure:budget_characterisation``,
+       ``plan:figure:budget_routed_block`` and
+       ``plan:figure:budget_rule_proofs``.
+   * - R2
+     - One ngspice run for every table point and every bisection step came to
+       about 17,800 runs for two corners.
+     - high
+     - One ngspice process per cell, corner and table, with sweeps and searches
+       in a ``.control`` loop seeded from the neighbouring point, and 3 x 3
+       constraint tables.
+     - Not built yet. Pending as ``plan:check:char`` (issue 3).
+   * - R3
+     - A full period of the 16-bit counter is 65,536 cycles, which is far too
+       long for a transistor-level run.
+     - high
+     - The counting bench starts just below each carry and simulates a 2^m
+       window. Upper bits are added from the cell sweep, and a 2^(m+1) window
+       checks the sum.
+     - Not built yet. Pending as ``plan:slice:gcnt16`` and
+       ``plan:figure:counter_saving``.
+   * - R4
+     - Energy taken from ideal CK and D sources misses the charge of capacitive
+       inputs, so the idle ratio and the crossover were wrong.
+     - high
+     - CK and D come from kit ``sg13g2_buf_1`` drivers on their own supplies,
+       less the same drivers unloaded. The clock share at activity 0 is checked
+       by hand against the Liberty.
+     - Not built yet. Pending as ``plan:check:sim_energy`` and
+       ``plan:figure:clock_share_by_hand``.
+   * - R5
+     - Separate ``run_drc.py`` calls for the rule proofs took 20 to 25 minutes,
+       and the density rules flagged every clean structure.
+     - high
+     - All structures in one GDS, one run with ``--no_density`` and the extra
+       rules on, and every marker assigned to the structure that holds it.
+     - Not built yet. Pending as ``plan:check:rule_proofs``. The values of the
+       rule table itself are held to the kit deck by ``tests/test_rule_table.py``
+       (issue 2).
+   * - R6
+     - ``check pitch`` was pointed at a GDS that the build never wrote, and a
+       mirrored upper row could not meet a contract written for one row.
+     - high
+     - Slices are written to ``build/SLICE.gds``. The stacking rule is in
+       ``slices/pitch.yaml``, and each row is checked in its own orientation,
+       with a damaged upper row among the cases.
+     - Not built yet. Pending as ``plan:check:pitch``.
+   * - R7
+     - ``check clockload`` failed the clean ``gdff2_1``, whose raw CK drives a
+       shared buffer, and had no outcome for cells without a clock or a
+       Liberty.
+     - high
+     - The clock pin is read from the Liberty, no-logic cells are on a written
+       list, unknown cells exit 2, and one clock buffer is allowed if its
+       output obeys the same rule.
+     - Not built yet. Pending as ``plan:check:clockload``.
+   * - R8
+     - The gating-bypass patch passed the bench, because Q still moved only at
+       edges and the probed inner net was unlabelled or gone.
+     - high
+     - Gated-clock nets are labelled in the top cell and in the CDL. The bench
+       adds the idle energy ratio and the idle toggle count, and each patch
+       changes layout and CDL together.
+     - Not built yet (issue 6). Pending as ``plan:fault:gating_bypass``,
+       ``wilqa:spec:gating_idle_energy_ratio`` and
+       ``wilqa:spec:gating_idle_clock_toggles``.
+   * - R9
+     - The damaged pitch cases were a missing tap and a width one site off,
+       far past the limits, and pSD had no case.
+     - medium
+     - A clean case and copies one grid step (5 nm) past the limit on each side
+       for every pitch rule, pSD and the tap span included.
+     - Not built yet. Pending as ``plan:check:pitch``. The tap-span cases
+       follow S3.
+   * - R10
+     - The Verilog models were written by hand, while their delays must come
+       from the Liberty.
+     - medium
+     - ``wilqa char`` writes ``verilog/CELL.v`` from the typical Liberty,
+       compared by a ``[[rebuilt]]`` entry.
+     - Not built yet. Pending as ``plan:check:char`` (issue 3).
+   * - R11
+     - The crossover was sought only between activities 0 and 0.5, although
+       counter bit 0 runs at activity 1, and a sweep with no crossover had no
+       outcome.
+     - medium
+     - Every sweep holds activities 0 and 1, and ``sim energy`` exits 1 with a
+       message when the sign does not change.
+     - Not built yet. Pending as ``plan:check:sim_energy`` and
+       ``plan:figure:energy_vs_activity``.
+   * - R12
+     - The review table and the test inputs were planned in folders that the
+       requirements do not name.
+     - low
+     - The table is ``doc/design_review.rst``, project-written inputs go to
+       ``tests/cases/`` and inputs taken from elsewhere to ``tests/fixtures/``.
+     - This file, and the rule-table cases in ``tests/cases/`` (issue 2).
+
+3 Second Review
+===============
+
+The second review found S1 to S3. Each was judged by reading the plan, the kit's
+latch-up rules and, for S2, the ``tgdff_1`` schematic. No case was simulated,
+because the reset cell, the storage check and the tap script do not exist yet. All three hold for the plan as written. The following table
+gives each case with its severity and coverage, and sections 3.1 to 3.3 give the
+fix that this project takes into its rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 19 34
+
+   * - id
+     - failing case
+     - severity
+     - holds for the plan
+     - covered by
+   * - S1
+     - ``gdffrn_1`` has no recovery, removal or pulse-width constraint, and no
+       bench moves RN, so a cell that clears only its slave passes.
+     - high
+     - Yes
+     - Not built yet. Pending as ``plan:cell:gdffrn_1``,
+       ``plan:spec:gdffrn_1_reset_arcs`` and
+       ``plan:spec:gdffrn_1_reset_bench``.
+   * - S2
+     - The storage-node definition leaves out the slave latch, so a flip-flop
+       whose slave has lost its feedback passes ``check storage``.
+     - high
+     - Yes
+     - Not built yet. Pending as ``plan:check:storage``,
+       ``plan:check:storage_definition``,
+       ``plan:fault:storage_master_no_feedback`` and
+       ``plan:fault:storage_slave_no_feedback``.
+   * - S3
+     - The latch-up limit was applied to the spacing between taps, which leaves
+       no room for ``gdff2_1`` or for a slice between two taps.
+     - medium
+     - Yes, already taken into ``slices/pitch.yaml``
+     - ``slices/pitch.yaml`` records the measure. The value is pending as
+       ``plan:slice:tap_span``, and its cases as ``plan:check:pitch``.
+
+3.1 S1, Reset Release
+---------------------
+
+The Architecture (section 6) gives ``wilqa char`` setup and hold tables only, and
+the gating bench never moves RN. With RN low, D at 1 and CK low, a release of RN
+just before the rising CK edge gives the master no time to take the 1, and
+nothing in the Liberty or the Verilog flags it. Signoff's ``liberty`` check asks
+for setup and hold arcs but not for recovery or removal, so it would not notice
+their absence. Note also that a reset that clears only the slave goes
+unnoticed, because with CK high and the master at 1 the release reopens the
+slave and Q returns to 1 without an edge.
+
+The project takes these rules for ``gdffrn_1``. RN must clear both the master and
+the slave. Its Liberty carries recovery and removal of RN against rising CK and a
+minimum pulse width for RN low and for CK high and low, and its Verilog specify
+block takes ``$recovery``, ``$removal`` and ``$width`` from them. Signoff's
+``arcs`` check then simulates each of these at one grid point. A reset bench
+asserts and releases RN at both CK levels with D and the master at 1. It
+counts the Q changes that follow neither a rising CK edge nor the assertion of
+RN, which must be zero, so Q must stay at 0 from the release to the next rising
+edge.
+
+3.2 S2, Storage Nodes
+---------------------
+
+The Architecture (section 5) defines a storage node as a net reached from the
+cell's inputs only through transmission-gate channels. In ``tgdff_1`` the slave
+node ``s`` is reached from D through the master gate, the node ``m``, the
+inverter to ``mb`` and the slave gate, and the inverter puts it outside that
+definition. A copy without the slave's clocked-inverter feedback therefore
+passes LVS and ``check storage``. At 50 MHz the node floats for only half a
+period (10 ns), so the planned simulations are not expected to show the loss.
+With CK stopped low the slave is in hold, and without feedback its node leaks
+away.
+
+The project takes this definition. A storage node is any net whose every driver
+is a switchable channel, whatever static gates lie before those channels. It is
+listed when, in a phase in which every channel into it is off, no enabled
+restoring driver holds it. A clocked inverter whose clock devices are on counts
+as a restoring driver, because both latches of ``tgdff_1`` are held that way. The
+missing-feedback fault is planted separately in the master and in the slave of a
+flip-flop, beside the single-latch fault of the plan, and each must be listed.
+
+3.3 S3, Tap Span
+----------------
+
+The kit bounds the distance from an active to its own tie, not the distance
+between ties. The following table gives the two rules as the kit deck states
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 10 20
+
+   * - rule
+     - text
+     - limit
+     - deck
+   * - LU.a
+     - Max. space from any portion of P+Activ inside NWell to an nSD-NWell tie
+     - 20.00 um
+     - ``sg13g2_maximal.drc``, extra rules
+   * - LU.b
+     - Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie
+     - 20.00 um
+     - ``feol/7_2_latchup.drc``
+
+The Architecture (sections 4 and 8) applies this limit to the spacing between
+taps, and its pitch cases place two taps ``tap_span`` and ``tap_span`` + 5 nm
+apart. A tapless cell or a pair of columns wider than the limit would then fit
+between no two taps, although every active in it could lie within the limit of
+a tie on one side or the other. The widths that the case estimates for
+``gdff2_1`` and the bit pitch are not checked here, because neither is drawn,
+but the reading of the rule is wrong whatever they turn out to be.
+
+The project measures ``tap_span`` from each portion of active to its own tie,
+and ``slices/pitch.yaml`` already records it so. The value is chosen at or below
+the LU limit. Between two neighbouring tie columns the space from tie edge to
+tie edge may then be up to twice ``tap_span``, and a row may end up to
+``tap_span`` beyond its last tie. Check pitch and the routed block's tap script
+use these derived distances. The cases of check pitch place an active exactly
+``tap_span`` from its nearest tie (passes) and ``tap_span`` + 5 nm from it
+(fails), on both sides of a tie and at a row end. LU.a measures inside NWell,
+so the distance only counts where NWell is continuous from the active to the
+tie, which the pitch contract already demands at every abutment. Note that the
+LU.b code flags an N+ active only when no part of it reaches the tie, so the
+project holds every portion of active to both rules as written.

@@ -1,0 +1,81 @@
+# WILQA
+
+## 1 Design
+
+WILQA is a cell library for the IHP SG13G2 PDK together with the QA decks that prove it. Its cells
+are the clock-gated flip-flops of A.G.M. Strollo and D. De Caro ("Low power flip-flop with clock
+gating on master and slave latches", Electronics Letters, 2000), gated on both the master and the
+slave latch, a conventional transmission-gate flip-flop (`tgdff_1`) to compare them with, and the
+tap, buffer and fill cells that pitch-matched slices need. Every cell is a static row cell on the
+kit's `CoreSite`, so it abuts the kit's own cells and places in an OpenROAD row.
+
+Cells are drawn with gdstk from a rule table that holds every value by the kit's rule name. The
+decks hold slices, clock loads and storage nodes to a written contract, and the machine's `signoff`
+command judges DRC, abutment, LVS, extraction, LEF and the simulated behaviour. The first cells are
+`tgdff_1` and the tap cell `tapend_1`.
+
+## 2 Set-up
+
+A user needs two commands, both run from the repository root. The following table lists them.
+
+| command     | result                                                                        |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | installs the Python packages, draws every cell into `build/` and reports      |
+| `make test` | runs the tests with pytest, then `signoff run signoff/wilqa.toml`             |
+
+`make test` runs both steps even when the first fails, so one run shows both verdicts.
+
+## 3 Sign-off
+
+Only a run of `signoff run signoff/wilqa.toml` whose last line is `SIGNOFF PASS` is signed off. A
+last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
+names each item that is not met or not built yet with its reason. CI prints that list after the run.
+
+## 4 Tools
+
+The project needs the following tools from the machine.
+
+| tool                  | version | used for                                             |
+|-----------------------|---------|------------------------------------------------------|
+| Python                | 3.11    | the `wilqa` package and its tests                    |
+| KLayout               | 0.30    | the kit's DRC and LVS decks, and the project's decks |
+| Magic                 | 8.3     | extraction with parasitics, run by `signoff`         |
+| netgen                |         | LVS matching, run by `signoff`                       |
+| ngspice               | 45      | simulation on the extracted netlists                 |
+| OpenROAD flow scripts |         | the routed block, found through `$FLOW_HOME`         |
+| IHP SG13G2 PDK        |         | rule decks, models and cells, under `$PDK_ROOT`      |
+| `signoff`             |         | the machine's sign-off command                       |
+
+## 5 Python packages
+
+`make` installs the packages below with pip from `pyproject.toml`. Each of them is served by PyPI
+under its own name (checked with `pip index versions`), so no substitute is used.
+
+| package          | imported as   | used for                                    |
+|------------------|---------------|---------------------------------------------|
+| gdstk            | `gdstk`       | cell drawing                                |
+| klayout          | `klayout.db`  | layout reading, LEF and deck scripts        |
+| pyyaml           | `yaml`        | rule table and pitch contract               |
+| networkx         | `networkx`    | netlist graphs for the storage check        |
+| liberty-parser   | `liberty`     | reading Liberty                             |
+| numpy            | `numpy`       | sweeps and tables                           |
+| matplotlib       | `matplotlib`  | datasheet plots                             |
+| pytest           | `pytest`      | tests                                       |
+
+## 6 Repository layout
+
+Sources and small generated views are committed, and GDS, waveforms and extraction output are not.
+The following table gives the layout as far as it exists or is being built now.
+
+| path                         | contents                                                           |
+|------------------------------|--------------------------------------------------------------------|
+| `rules/sg13g2.yaml`          | the rule table, each value with the kit deck file it comes from    |
+| `wilqa/`                     | the package: `draw/`, `rules.py`, `build.py`, `lef.py`, `cli.py`   |
+| `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py` |
+| `slices/pitch.yaml`          | the row and slice contract                                         |
+| `lef/`                       | generated LEF views, equal to the rebuilt ones                     |
+| `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
+| `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares)    |
+| `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
+| `build/`                     | everything drawn, extracted and signed off (not committed)         |
