@@ -60,4 +60,4 @@ on an 8-core machine with every step held to 2 cores, with ``tgdff_1`` and
 
 The install figure holds only the project's own package, because the machine
 already had the other packages. A fresh CI machine also downloads gdstk and
-liberty-parser from PyPI, which takes a few seconds more.
+liberty-parser from PyPI, which this run did not time.
