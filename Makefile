@@ -10,7 +10,7 @@ BUILD   ?= build
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build views report lvs signoff test bench clean
+.PHONY: all install build extract char views report lvs signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -21,6 +21,7 @@ MAKEFLAGS += --no-print-directory
 all:
 	$(MAKE) install
 	$(MAKE) build
+	$(MAKE) char
 	$(MAKE) report
 
 install:
@@ -29,17 +30,22 @@ install:
 build:
 	$(WILQA) build slices/ --out $(BUILD)
 
-views: build
-	mkdir -p lef
+# Netlists with parasitics, the very ones that signoff simulates
+extract: build
+	$(SIGNOFF) extract $(CONFIG)
+
+char: extract
+	$(WILQA) char --corner tt
+	$(WILQA) char --corner ss
+
+views: char
+	mkdir -p lef lib verilog
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 report:
-	@echo "Built cells"
-	@found=0; for gds in $(BUILD)/gds/*.gds; do \
-		[ -f "$$gds" ] || continue; \
-		found=1; echo "  $$(basename "$$gds" .gds)"; \
-	done; \
-	[ $$found = 1 ] || echo "  none"
+	$(WILQA) report
 	@echo
 	@echo "Not met yet (signoff/pending)"
 	@cat signoff/pending
@@ -50,14 +56,13 @@ report:
 
 # The kit flow's own lvs target is broken as installed, so the netlists come
 # from signoff extract alone.
-lvs: build
-	$(SIGNOFF) extract $(CONFIG)
+lvs: extract
 
-signoff: build
+signoff: char
 	$(SIGNOFF) run $(CONFIG)
 
 # Both steps run even when pytest fails, so one CI run shows both verdicts.
-test: build
+test: char
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

@@ -19,11 +19,11 @@ the machine has more.
 
 The following table gives the shares measured by ``make bench`` on 2026-12-22,
 on an 8-core machine with every step held to 2 cores, with ``tgdff_1`` and
-``tapend_1`` built.
+``tapend_1`` built and ``tgdff_1`` characterised.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 36 14 14 36
 
    * - share
      - budget (min)
@@ -35,29 +35,32 @@ on an 8-core machine with every step held to 2 cores, with ``tgdff_1`` and
      - ``pip install -e .``, packages already cached
    * - build, LVS netlists, extraction
      - 3
-     - 1.2
-     - ``wilqa build slices/`` (0.3 s) and ``signoff extract`` (0.9 s)
+     - 1.5
+     - ``wilqa build slices/`` (0.5 s) and ``signoff extract`` (1.0 s)
    * - characterisation
      - 12
-     - not measured
-     - not built yet (issue 3)
+     - 113.4
+     - ``wilqa char`` at the typical corner (56.6 s, 442 transients) and the
+       slow corner (56.8 s, 454 transients), 2 jobs each
    * - routed block
      - 6
      - not measured
      - not built yet (issue 5)
    * - pytest
      - 6
-     - 2.0
-     - ``pytest -q tests``, 31 tests
+     - 14.2
+     - ``pytest -q tests``
    * - ``signoff run``
      - 25
-     - 15.5
+     - 21.9
      - ``signoff run signoff/wilqa.toml``, whole
    * - total
      - 55
-     - 23.6
+     - 155.9
      -
 
-The install figure holds only the project's own package, because the machine
-already had the other packages. A fresh CI machine also downloads gdstk and
-liberty-parser from PyPI, which this run did not time.
+The characterisation of ``tgdff_1`` at both corners takes 1.9 minutes of the
+3 minutes that the first flip-flop may use. The install figure holds only the
+project's own package, because the machine already had the other packages. A
+fresh CI machine also downloads gdstk and liberty-parser from PyPI, which this
+run did not time.

@@ -22,8 +22,8 @@ nothing simulated. They are entered here as S1 to S3.
 
 A finding is covered when a test or run in the tree exercises its fix. Where the
 part is not built yet, the row names its key in ``signoff/pending``, where it
-stays until the part and its test exist. Tests and runs marked "issue 2" are
-being written together with this table.
+stays until the part and its test exist. Tests and runs marked "issue 2" were
+written together with this table.
 
 2 First Review
 ==============
@@ -59,7 +59,12 @@ that covers it.
      - One ngspice process per cell, corner and table, with sweeps and searches
        in a ``.control`` loop seeded from the neighbouring point, and 3 x 3
        constraint tables.
-     - Not built yet. Pending as ``plan:check:char`` (issue 3).
+     - ``wilqa char`` runs five processes a cell and corner (delay, setup,
+       hold, passive, leakage). Each search starts from a plane or line
+       through the neighbours already found. ``make bench`` times the
+       characterisation share with its transient count, recorded in
+       ``doc/budget.rst``, and ``tests/test_char.py`` holds the search to its
+       bracket.
    * - R3
      - A full period of the 16-bit counter is 65,536 cycles, which is far too
        long for a transistor-level run.
@@ -128,7 +133,11 @@ that covers it.
      - medium
      - ``wilqa char`` writes ``verilog/CELL.v`` from the typical Liberty,
        compared by a ``[[rebuilt]]`` entry.
-     - Not built yet. Pending as ``plan:check:char`` (issue 3).
+     - ``wilqa char --corner tt`` writes ``verilog/tgdff_1.v`` from
+       ``lib/wilqa_typ_1p20V_25C.lib``, and signoff's ``rebuilt`` item for
+       ``verilog/*.v`` and its ``liberty`` item ``tgdff_1/specify`` (every
+       specify value comes from the Liberty) pass in ``signoff run``.
+       ``tests/test_verilog.py`` checks the chosen table entries.
    * - R11
      - The crossover was sought only between activities 0 and 0.5, although
        counter bit 0 runs at activity 1, and a sweep with no crossover had no

@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -43,6 +44,12 @@ STEPS = [
     ("lvs netlists", "build, LVS netlists, extraction",
      ["signoff", "extract", CONFIG,
       "--out", str(SCRATCH / "extract"), "--to", str(SCRATCH / "extracted")]),
+    ("char typical", "characterisation",
+     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "tt", "--jobs", str(CI_CORES),
+      "--netlists", str(SCRATCH / "extracted"), "--out", str(SCRATCH / "char")]),
+    ("char slow", "characterisation",
+     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES),
+      "--netlists", str(SCRATCH / "extracted"), "--out", str(SCRATCH / "char")]),
     ("pytest", "pytest",
      [sys.executable, "-m", "pytest", "-q", "tests"]),
     ("signoff run", "signoff run",
@@ -104,9 +111,13 @@ def main():
         if status == 0:
             record.update(status="pass", seconds=round(seconds, 2),
                           scaled_seconds=round(seconds * scale, 2))
+            counted = re.search(r"char: .*?, (\d+) transients", log.read_text(errors="replace"))
+            if counted:
+                record["transients"] = int(counted.group(1))
             shown = "" if held else f"  {seconds * scale:8.1f} s scaled to {CI_CORES} cores (estimate)"
+            transients = f", {record['transients']} transients" if "transients" in record else ""
             print(f"[{index}/{len(STEPS)}] {name:<13} {seconds:8.1f} s on {used} cores{shown}"
-                  f"  share '{share}' {SHARES[share]} min")
+                  f"  share '{share}' {SHARES[share]} min{transients}")
         else:
             failed = True
             record.update(status=f"failed ({status})", seconds=None, scaled_seconds=None)

@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from wilqa.char.spice import SimulationError
 from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,34 @@ def command_build(arguments):
     return 0
 
 
+def command_char(arguments):
+    from wilqa.char.corners import load_corners
+    from wilqa.char.run import characterise, library_cells, write_views
+
+    names = arguments.cell or library_cells()
+    out = Path(arguments.out)
+    corner, records, _ = characterise(names, arguments.corner, out=out / "char",
+                                      extracted=arguments.netlists, jobs=arguments.jobs)
+    typical = corner["name"] == load_corners()[0]["name"]
+    if arguments.cell:
+        print("char: views not written, because --cell leaves cells out of the library")
+    else:
+        write_views(corner, records, build=out, typical=typical)
+    print(f"verdict: PASS ({len(records)} cells characterised at {corner['name']})")
+    return 0
+
+
+def command_report(arguments):
+    from wilqa.report import report
+
+    columns = report(arguments.out)
+    for column in columns:
+        print(column.line())
+    cells = len({column.cell for column in columns})
+    print(f"verdict: PASS ({cells} cells in {len(columns)} columns written to {arguments.out})")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="wilqa", description="WILQA cell library tools")
     commands = top.add_subparsers(dest="command", required=True)
@@ -29,6 +58,18 @@ def parser():
     build.add_argument("--out", default="build")
     build.add_argument("--cell", action="append", help="draw only this cell (repeatable)")
     build.set_defaults(run=command_build)
+
+    char = commands.add_parser("char", help="characterise cells with ngspice into Liberty and Verilog")
+    char.add_argument("--corner", required=True, help="corner name, or its process (tt, ss)")
+    char.add_argument("--cell", action="append", help="characterise only this cell (repeatable)")
+    char.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    char.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    char.add_argument("--out", default="build", help="folder for char/, lib/ and verilog/")
+    char.set_defaults(run=command_char)
+
+    report = commands.add_parser("report", help="write the flip-flop datasheet from the Liberty files")
+    report.add_argument("--out", default="doc/cells.rst", help="page to write")
+    report.set_defaults(run=command_report)
     return top
 
 
@@ -40,6 +81,10 @@ def main(argv=None):
         print(f"wilqa {arguments.command}: {error}", file=sys.stderr)
         print("verdict: ERROR (input could not be read)")
         return 2
+    except SimulationError as error:
+        print(f"wilqa {arguments.command}: {error}", file=sys.stderr)
+        print("verdict: FAIL (a simulation did not give its figures)")
+        return 1
 
 
 if __name__ == "__main__":

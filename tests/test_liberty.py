@@ -1,0 +1,237 @@
+# ==============================================================================
+# test_liberty.py : Liberty writer on small characterisation records
+# ==============================================================================
+
+import copy
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wilqa.char.liberty import write_library
+from wilqa.errors import InputError
+
+CASES  = Path(__file__).resolve().parent / "cases"
+CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+CELLS  = ("tgdff_1", "tglat_1", "ha_1")
+
+
+def record(cell):
+    return json.loads((CASES / f"char_{cell}.json").read_text())
+
+
+def with_clear(base):
+    """The flip-flop record given an active-low clear RN and its arcs."""
+    result = copy.deepcopy(base)
+    result["cell"] = "tgdfrq_1"
+    result["logic"]["clear"] = "!RN"
+    pins = result["pins"]
+    result["pins"] = {"D": pins["D"], "CK": pins["CK"],
+                      "RN": {"direction": "input", "capacitance": 0.0017}, "Q": pins["Q"]}
+    arc = result["timing"][0]
+    constraint = result["timing"][1]
+    result["timing"] += [
+        {"pin": "Q", "related_pin": "RN", "timing_type": "clear",
+         "timing_sense": "positive_unate", "index_1": arc["index_1"], "index_2": arc["index_2"],
+         "cell_fall": arc["cell_fall"], "fall_transition": arc["fall_transition"]},
+        {"pin": "RN", "related_pin": "CK", "timing_type": "recovery_rising",
+         "index_1": constraint["index_1"], "index_2": constraint["index_2"],
+         "rise_constraint": constraint["rise_constraint"]},
+        {"pin": "RN", "related_pin": "CK", "timing_type": "removal_rising",
+         "index_1": constraint["index_1"], "index_2": constraint["index_2"],
+         "rise_constraint": [[-value for value in row] for row in constraint["rise_constraint"]]},
+    ]
+    return result
+
+
+def all_records():
+    records = [record(cell) for cell in CELLS]
+    return records + [with_clear(records[0])]
+
+
+def write(tmp_path, records, name="wilqa_typ_1p20V_25C.lib"):
+    path = tmp_path / name
+    write_library(path, CORNER, records)
+    return path
+
+
+def run_sta(tmp_path, lib_path, cells):
+    script = tmp_path / "read.tcl"
+    lines = [f"read_liberty {lib_path}"]
+    lines += [f"report_lib_cell wilqa_typ_1p20V_25C/{cell}" for cell in cells]
+    script.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def test_sta_reads_ff_library_without_warning(tmp_path):
+    path = write(tmp_path, [record("tgdff_1")])
+    status, output = run_sta(tmp_path, path, ["tgdff_1"])
+    assert status == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "Cell tgdff_1" in output
+    assert "Reg Clk to Q" in output
+    assert re.search(r"VDD power", output) and re.search(r"VSS ground", output)
+
+
+def test_sta_reads_every_kind_of_cell_without_warning(tmp_path):
+    records = all_records()
+    path = write(tmp_path, records)
+    status, output = run_sta(tmp_path, path, [item["cell"] for item in records])
+    assert status == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    for item in records:
+        assert f"Cell {item['cell']}" in output
+
+
+@pytest.mark.parametrize("records", [lambda: [record("tgdff_1")], all_records],
+                         ids=["ff", "every"])
+def test_yosys_reads_library(tmp_path, records):
+    records = records()
+    path = write(tmp_path, records)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert f"Imported {len(records)} cell types" in output
+    assert "Warning" not in output and "ERROR" not in output, output
+
+
+# ------------------------------------------------------------------------------
+# Form
+# ------------------------------------------------------------------------------
+
+def test_second_write_is_identical(tmp_path):
+    first = write_library(tmp_path / "first" / "wilqa.lib", CORNER, all_records())
+    text = first.read_bytes()
+    second = write_library(tmp_path / "second" / "wilqa.lib", CORNER,
+                           list(reversed(all_records())))
+    assert second.read_bytes() == text
+    write_library(first, CORNER, all_records())
+    assert first.read_bytes() == text
+
+
+def test_header_units_and_corner(tmp_path):
+    text = write(tmp_path, [record("tgdff_1")]).read_text()
+    assert str(tmp_path) not in text
+    assert "generated by wilqa char from ngspice runs on the extracted netlists; do not edit" \
+        in text.lower()
+    assert "library (wilqa_typ_1p20V_25C) {" in text
+    for line in ("delay_model : table_lookup;", "capacitive_load_unit (1,pf);",
+                 'time_unit : "1ns";', 'leakage_power_unit : "1pW";', 'voltage_unit : "1V";',
+                 'current_unit : "1uA";', 'pulling_resistance_unit : "1kohm";',
+                 "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
+                 "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;",
+                 "nom_voltage : 1.2;", "nom_temperature : 25;",
+                 "voltage_map (VDD, 1.2);", "voltage_map (VSS, 0);",
+                 "operating_conditions (wilqa_typ_1p20V_25C) {",
+                 "default_operating_conditions : wilqa_typ_1p20V_25C;"):
+        assert line in text, line
+
+
+def test_cells_sorted_and_leakage_is_mean(tmp_path):
+    text = write(tmp_path, all_records()).read_text()
+    names = re.findall(r"^  cell \((\w+)\)", text, re.MULTILINE)
+    assert names == sorted(names) == ["ha_1", "tgdff_1", "tgdfrq_1", "tglat_1"]
+    values = [state["value"] for state in record("tgdff_1")["leakage"]]
+    cell = text.split("cell (tgdff_1)")[1].split("cell (")[0]
+    assert f"cell_leakage_power : {sum(values) / len(values):.6g};" in cell
+    assert cell.count("leakage_power () {") == len(values)
+
+
+def test_sequential_and_comb_functions(tmp_path):
+    text = write(tmp_path, all_records()).read_text()
+    flop = text.split("cell (tgdfrq_1)")[1].split("cell (")[0]
+    assert 'function : "IQ";' in flop
+    assert re.search(r'ff \(IQ,IQN\) \{\s+clocked_on : "CK";\s+next_state : "D";\s+'
+                     r'clear : "!RN";', flop)
+    latch = text.split("cell (tglat_1)")[1]
+    assert re.search(r'latch \(IQ,IQN\) \{\s+enable : "EN";\s+data_in : "D";', latch)
+    adder = text.split("cell (ha_1)")[1].split("cell (")[0]
+    assert 'function : "(A^CI)";' in adder and 'function : "(A&CI)";' in adder
+
+
+def test_templates_named_by_size_in_order_of_first_use(tmp_path):
+    other = record("ha_1")
+    other["cell"] = "ha_2"
+    for arc in other["timing"]:
+        arc["index_2"] = [0.002, 0.05, 0.2]
+    text = write(tmp_path, [record("ha_1"), other, record("tgdff_1")]).read_text()
+    names = re.findall(r"^  (?:lu_table|power_lut)_template \((\w+)\)", text, re.MULTILINE)
+    assert names == ["delay_3x3_1", "power_3x3_1", "delay_3x3_2", "constraint_3x3_1",
+                     "passive_3_1"]
+    assert "cell_rise (delay_3x3_2)" in text.split("cell (ha_2)")[1]
+
+
+def test_figures_have_six_significant_digits(tmp_path):
+    item = record("tgdff_1")
+    item["area"] = 30.844812345
+    item["timing"][0]["cell_rise"][0][0] = 1.0000004e-5
+    text = write(tmp_path, [item]).read_text()
+    assert "area : 30.8448;" in text
+    assert '"1e-05, ' in text
+
+
+# ------------------------------------------------------------------------------
+# Bad records
+# ------------------------------------------------------------------------------
+
+def raises_naming(tmp_path, records, *words):
+    with pytest.raises(InputError) as caught:
+        write_library(tmp_path / "bad.lib", CORNER, records)
+    for word in words:
+        assert word in str(caught.value), str(caught.value)
+
+
+def test_table_of_wrong_shape_raises(tmp_path):
+    item = record("tgdff_1")
+    item["timing"][0]["cell_rise"].pop()
+    raises_naming(tmp_path, [item], "tgdff_1", "cell_rise", "shape")
+    item = record("tgdff_1")
+    item["power"][1]["fall_power"].append(0.01)
+    raises_naming(tmp_path, [item], "tgdff_1", "fall_power", "shape")
+
+
+def test_nan_raises(tmp_path):
+    item = record("tgdff_1")
+    item["timing"][1]["rise_constraint"][1][2] = math.nan
+    raises_naming(tmp_path, [item], "tgdff_1", "rise_constraint", "finite")
+    item = record("tgdff_1")
+    item["pins"]["CK"]["capacitance"] = math.inf
+    raises_naming(tmp_path, [item], "tgdff_1", "capacitance", "finite")
+
+
+@pytest.mark.parametrize("path", [("area",), ("logic",), ("pins",), ("leakage",), ("timing",),
+                                  ("power",), ("logic", "next_state"), ("pins", "D", "direction"),
+                                  ("timing", 0, "index_2"), ("leakage", 1, "value")])
+def test_missing_key_raises(tmp_path, path):
+    item = record("tgdff_1")
+    holder = item
+    for key in path[:-1]:
+        holder = holder[key]
+    del holder[path[-1]]
+    raises_naming(tmp_path, [item], "tgdff_1", f"'{path[-1]}'")
+
+
+def test_missing_corner_key_and_other_corner_raise(tmp_path):
+    corner = dict(CORNER)
+    del corner["vdd"]
+    with pytest.raises(InputError, match="'vdd'"):
+        write_library(tmp_path / "bad.lib", corner, [record("tgdff_1")])
+    item = record("tgdff_1")
+    item["corner"]["name"] = "slow_1p08V_125C"
+    raises_naming(tmp_path, [item], "tgdff_1", "slow_1p08V_125C")
+
+
+def test_unknown_pin_in_expression_raises(tmp_path):
+    item = record("tgdff_1")
+    item["power"][1]["when"] = "!D&!QN"
+    raises_naming(tmp_path, [item], "tgdff_1", "QN")

@@ -1,0 +1,167 @@
+# ==============================================================================
+# run.py : characterise cells at one corner into records and views
+# ==============================================================================
+
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from wilqa.cells import Cell
+from wilqa.char import tables
+from wilqa.char.corners import find_corner
+from wilqa.char.spice import parse, run
+from wilqa.char.verilog import worst
+from wilqa.errors import InputError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# One ngspice process for each of these tables of a cell
+TABLES = ("delay", "setup", "hold", "passive", "leakage")
+
+
+def library_cells(root=ROOT):
+    """Cells that carry logic, in name order."""
+    names = []
+    for folder in sorted((Path(root) / "cells").iterdir()):
+        if (folder / "cell.yaml").is_file():
+            names.append(folder.name)
+    return names
+
+
+def deck_for(table, cell, corner, netlist):
+    if table == "delay":
+        return tables.delay_deck(cell, corner, netlist)
+    if table in ("setup", "hold"):
+        return tables.constraint_deck(cell, corner, netlist, table)
+    if table == "passive":
+        return tables.passive_deck(cell, corner, netlist)
+    if table == "leakage":
+        return tables.leakage_deck(cell, corner, netlist)
+    raise InputError(f"unknown table {table}")
+
+
+def run_table(table, cell, corner, netlist, folder):
+    text = run(deck_for(table, cell, corner, netlist), folder, table)
+    rows, count = parse(text, source=f"{cell.name} {corner['name']} {table}")
+    return rows, count
+
+
+def write_views(corner, records, build=ROOT / "build", typical=False, echo=print):
+    """The corner's Liberty, and for the typical corner each cell's Verilog from it."""
+    from wilqa.char.liberty import write_library
+    from wilqa.char.verilog import write_verilog
+
+    lib = Path(build) / "lib" / f"wilqa_{corner['name']}.lib"
+    lib.parent.mkdir(parents=True, exist_ok=True)
+    write_library(lib, corner, records)
+    echo(f"char: wrote {lib}")
+    if typical:
+        folder = Path(build) / "verilog"
+        folder.mkdir(parents=True, exist_ok=True)
+        for record in records:
+            target = folder / f"{record['cell']}.v"
+            write_verilog(lib, record["cell"], target)
+            echo(f"char: wrote {target}")
+    return lib
+
+
+def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT / "build" / "extracted",
+                 jobs=None, echo=print):
+    """Run every table of every named cell; write one JSON record per cell and return them."""
+    corner = find_corner(corner_name)
+    known = library_cells()
+    for name in names:
+        if name not in known:
+            raise InputError(f"unknown cell {name}: it has no cells/{name}/cell.yaml")
+    cells = [Cell(name) for name in names]
+    folder = Path(out) / corner["name"]
+    jobs = jobs or os.cpu_count() or 1
+
+    work = [(cell, table) for cell in cells for table in TABLES]
+    results, done, total_transients = {}, 0, 0
+    started = time.monotonic()
+
+    def task(item):
+        cell, table = item
+        begin = time.monotonic()
+        rows, count = run_table(table, cell, corner, Path(extracted) / f"{cell.name}.spice",
+                                folder / cell.name / table)
+        return item, rows, count, time.monotonic() - begin
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for (cell, table), rows, count, seconds in pool.map(task, work):
+            done += 1
+            total_transients += count
+            results[(cell.name, table)] = rows
+            echo(f"[{done}/{len(work)}] {cell.name} {corner['name']} {table}: "
+                 f"{count} transients, {seconds:.1f} s")
+
+    records = []
+    for cell in cells:
+        record = assemble(cell, corner, {table: results[(cell.name, table)] for table in TABLES})
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        records.append(record)
+    echo(f"char: {len(cells)} cells at {corner['name']}, {total_transients} transients, "
+         f"{time.monotonic() - started:.1f} s with {jobs} jobs")
+    return corner, records, total_transients
+
+
+def assemble(cell, corner, rows):
+    clock, data, output = tables.ff_pins(cell)
+    source = f"{cell.name} {corner['name']}"
+    delay = tables.delay_tables(rows["delay"], corner, f"{source} delay")
+    setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup")
+    hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
+    energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive")
+    report = 1
+
+    # Data capacitance is taken with the master open, where it is largest
+    pins = {
+        data: {"direction": "input",
+               "capacitance": worst(charge["d_rise_ckl"][report], charge["d_fall_ckl"][report]),
+               "rise_capacitance": charge["d_rise_ckl"][report],
+               "fall_capacitance": charge["d_fall_ckl"][report]},
+        clock: {"direction": "input", "clock": True,
+                "capacitance": worst(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
+                "rise_capacitance": charge["ck_rise_q0"][report],
+                "fall_capacitance": charge["ck_fall_q0"][report]},
+        output: {"direction": "output", "max_capacitance": tables.LOADS[-1]},
+    }
+    ordered = {pin: pins[pin] for pin, _ in cell.signals}
+
+    slews, loads = tables.SLEWS, tables.LOADS
+    constraint = tables.CONSTRAINT_SLEWS
+    timing = [
+        {"pin": output, "related_pin": clock, "timing_type": "rising_edge", "timing_sense": "non_unate",
+         "index_1": slews, "index_2": loads,
+         **{name: delay[name] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}},
+        {"pin": data, "related_pin": clock, "timing_type": "setup_rising",
+         "index_1": constraint, "index_2": constraint, **setup},
+        {"pin": data, "related_pin": clock, "timing_type": "hold_rising",
+         "index_1": constraint, "index_2": constraint, **hold},
+    ]
+    power = [
+        {"pin": output, "related_pin": clock, "index_1": slews, "index_2": loads,
+         "rise_power": delay["rise_power"], "fall_power": delay["fall_power"]},
+        {"pin": clock, "when": f"!{data}&!{output}", "index_1": slews,
+         "rise_power": energy["ck_rise_q0"], "fall_power": energy["ck_fall_q0"]},
+        {"pin": clock, "when": f"{data}&{output}", "index_1": slews,
+         "rise_power": energy["ck_rise_q1"], "fall_power": energy["ck_fall_q1"]},
+        {"pin": data, "when": f"!{clock}", "index_1": slews,
+         "rise_power": energy["d_rise_ckl"], "fall_power": energy["d_fall_ckl"]},
+        {"pin": data, "when": clock, "index_1": slews,
+         "rise_power": energy["d_rise_ckh"], "fall_power": energy["d_fall_ckh"]},
+    ]
+    return {
+        "cell": cell.name,
+        "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp")},
+        "area": cell.area,
+        "logic": dict(cell.logic),
+        "pins": ordered,
+        "timing": timing,
+        "power": power,
+        "leakage": tables.leakage_states(rows["leakage"], cell, corner, f"{source} leakage"),
+    }

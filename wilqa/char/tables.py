@@ -1,0 +1,403 @@
+# ==============================================================================
+# tables.py : decks and results of each characterisation table
+# ==============================================================================
+
+from wilqa.char.spice import MARK, MAX_STEP, SimulationError, expect, header, ramp
+
+# ------------------------------------------------------------------------------
+# Index grids (the kit's 7 x 7 delay grid, three of its constraint slews)
+# ------------------------------------------------------------------------------
+
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
+CONSTRAINT_LOAD = LOADS[1]
+
+# Search settings, all counts or lengths
+PUSHOUT = 0.10          # a constraint holds while CK to Q grows by at most this share
+RESOLUTION = 1e-12      # bisection stops when the bracket is this narrow (s)
+FIRST_WINDOW = 100e-12  # half-width of the first point's bracket (s)
+NEXT_WINDOW = 20e-12    # half-width around the neighbour's result (s)
+WIDENINGS = 6           # doublings of a bracket that holds no transition
+
+NS, PF, PJ = 1e-9, 1e-12, 1e12
+
+
+def num(value):
+    return f"{value:.6g}"
+
+
+def half_period(slew_ns, load_pf=0.0):
+    """Time per clock phase in s: the input ramp twice over, plus settling into the load."""
+    return 0.4 * NS + 2 * ramp(slew_ns) * NS + 25 * NS * load_pf
+
+
+def instance(cell, ports):
+    return f"XDUT {' '.join(ports)} {cell.name}"
+
+
+def pwl(points):
+    """A PWL source text from (time s, level) pairs, with levels as expressions."""
+    return "pwl(" + " ".join(f"{num(time)} {level}" for time, level in points) + ")"
+
+
+def control_tail(lines):
+    return lines + [f'echo "{MARK}-END $&count"', "quit", ".endc"]
+
+
+def sim(stop, measures, pass_expression=None, step=MAX_STEP):
+    """One transient with its measures; the verdict, if any, leaves in shell variable verdict."""
+    lines = ["reset", f"tran {step} {stop} 0 {step}"] + measures
+    if pass_expression:
+        lines += [f"let pass = {pass_expression}", 'set verdict = "$&pass"']
+    lines += ["setplot const", "destroy all", "let count = count + 1"]
+    return lines
+
+
+def ports_of(cell, roles):
+    """Subcircuit port order with role nets: D, CK and Q are nets named as the pins."""
+    return [roles.get(pin, pin) for pin, _ in cell.pins]
+
+
+def ff_pins(cell):
+    logic = cell.logic or {}
+    if logic.get("kind") != "ff":
+        raise SimulationError(f"{cell.name}: only flip-flops are characterised so far")
+    return logic["clocked_on"], logic["next_state"], logic["output"]
+
+
+# ------------------------------------------------------------------------------
+# CK to Q delay, output slew and output energy (7 x 7)
+# ------------------------------------------------------------------------------
+
+def delay_deck(cell, corner, netlist):
+    clock, data, output = ff_pins(cell)
+    vdd = corner["vdd"]
+    lines = header(f"wilqa char {cell.name} {corner['name']} delay", cell, corner, netlist)
+    lines += [".param rck=1e-10 rd=1e-11 h=1e-9 cl=1e-15",
+              f"VCK {clock} 0 pwl(0 0 {{h}} 0 {{h+rck}} {{vdd}} {{2*h}} {{vdd}} {{2*h+rck}} 0"
+              f" {{3*h}} 0 {{3*h+rck}} {{vdd}} {{4*h}} {{vdd}} {{4*h+rck}} 0 {{5*h}} 0 {{5*h+rck}} {{vdd}})",
+              f"VD {data} 0 pwl(0 0 {{2.25*h}} 0 {{2.25*h+rd}} {{vdd}} {{4.25*h}} {{vdd}} {{4.25*h+rd}} 0)",
+              f"CL {output} 0 {{cl}}",
+              instance(cell, ports_of(cell, {})),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            h = half_period(slew, load)
+            lines += [f"alterparam rck = {num(ramp(slew) * NS)}", f"alterparam rd = {num(ramp(SLEWS[0]) * NS)}",
+                      f"alterparam h = {num(h)}", f"alterparam cl = {num(load * PF)}"]
+            t3, t5 = 3 * h, 5 * h
+            lines += sim(num(6 * h), step=delay_step(load), measures=[
+                f"meas tran dr trig v({clock}) val={half} td={num(t3)} rise=1 targ v({output}) val={half} td={num(t3)} rise=1",
+                f"meas tran df trig v({clock}) val={half} td={num(t5)} rise=1 targ v({output}) val={half} td={num(t5)} fall=1",
+                f"meas tran sr trig v({output}) val={low} td={num(t3)} rise=1 targ v({output}) val={high} td={num(t3)} rise=1",
+                f"meas tran sf trig v({output}) val={high} td={num(t5)} fall=1 targ v({output}) val={low} td={num(t5)} fall=1",
+                f"meas tran qr integ i(VVDD) from={num(t3)} to={num(4 * h)}",
+                f"meas tran qf integ i(VVDD) from={num(t5)} to={num(6 * h)}",
+                f"meas tran il avg i(VVDD) from={num(2.8 * h)} to={num(t3)}",
+                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf $&il"',
+            ])
+    return control_tail(lines)
+
+
+def delay_step(load_pf):
+    """Largest time step for a point: a tenth of the expected output transition, 2 to 20 ps.
+
+    At the lightest load the output moves in about 35 ps, and a 20 ps step puts the
+    interpolated 20 and 80 % times 15 % off.
+    """
+    transition = 30e-12 + 4e-12 * load_pf * 1000
+    return f"{round(min(20e-12, max(2e-12, transition / 10)) * 1e12, 1):g}p"
+
+
+def delay_tables(rows, corner, source):
+    vdd = corner["vdd"]
+    labels = [f"d{i}_{j}" for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    expect(rows, labels, 7, source)
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    tables = {name: [[0.0] * len(LOADS) for _ in SLEWS] for name in names}
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            rise, fall, slew_rise, slew_fall, charge_rise, charge_fall, leak = rows[f"d{i}_{j}"]
+            h = half_period(slew, load)
+            leak_energy = -leak * vdd * h
+            energy_rise = -charge_rise * vdd - leak_energy - load * PF * vdd ** 2
+            energy_fall = -charge_fall * vdd - leak_energy
+            for name, value in zip(names, (rise / NS, fall / NS, slew_rise / NS, slew_fall / NS,
+                                           energy_rise * PJ, energy_fall * PJ)):
+                tables[name][i][j] = value
+            for name in names[:4]:
+                if tables[name][i][j] <= 0:
+                    raise SimulationError(f"{source}: {name} at slew {slew}, load {load} is not positive")
+    return tables
+
+
+# ------------------------------------------------------------------------------
+# Setup and hold searches (3 x 3)
+# ------------------------------------------------------------------------------
+
+# D before and after the test edge, and the level Q must reach, for each search
+SEARCHES = {
+    ("setup", "rise"): {"start": 0, "between": 0, "end": 1, "q": 1},
+    ("setup", "fall"): {"start": 1, "between": 1, "end": 0, "q": 0},
+    ("hold", "rise"):  {"start": 1, "between": 0, "end": 1, "q": 0},
+    ("hold", "fall"):  {"start": 0, "between": 1, "end": 0, "q": 1},
+}
+
+
+def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS):
+    """Setup or hold of the data pin for both data edges, each search seeded from its neighbours.
+
+    The offset is the data pin's 50 % time before (setup) or after (hold) the clock's 50 % time;
+    a larger offset always passes, and the least passing one is the constraint. The first
+    capture edge and the data change between the edges are fast, and only the test edges
+    carry the grid's slews.
+    """
+    clock, data, output = ff_pins(cell)
+    slews = slews or CONSTRAINT_SLEWS
+    vdd = corner["vdd"]
+    half = vdd / 2
+    lines = header(f"wilqa char {cell.name} {corner['name']} {kind}", cell, corner, netlist)
+    sign = "-" if kind == "setup" else "+"
+    fast = ramp(SLEWS[0]) * NS
+    lines += [f".param rck=1e-10 rd=1e-10 tc=2e-9 off=1e-10 va=0 vb=0 vc=1 f={num(fast)}",
+              f"VCK {clock} 0 pwl(0 0 {num(PREAMBLE[0])} 0 {{{num(PREAMBLE[0])}+f}} {{vdd}}"
+              f" {num(PREAMBLE[1])} {{vdd}} {{{num(PREAMBLE[1])}+f}} 0 {{tc}} 0 {{tc+rck}} {{vdd}})",
+              f"VD {data} 0 pwl(0 {{va}} {num(PREAMBLE[2])} {{va}} {{{num(PREAMBLE[2])}+f}} {{vb}}"
+              f" {{tc+rck/2{sign}off-rd/2}} {{vb}} {{tc+rck/2{sign}off+rd/2}} {{vc}})",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+
+    for edge in ("rise", "fall"):
+        levels = SEARCHES[(kind, edge)]
+        towards = "gt" if levels["q"] else "lt"
+        q_edge = "rise" if levels["q"] else "fall"
+        lines += [f"alterparam va = {num(levels['start'] * vdd)}",
+                  f"alterparam vb = {num(levels['between'] * vdd)}",
+                  f"alterparam vc = {num(levels['end'] * vdd)}"]
+
+        # Reference CK to Q delay at each clock slew, data far from the edge
+        for j, clock_slew in enumerate(slews):
+            tc = test_edge(slews[0])
+            lines += [f"alterparam rck = {num(ramp(clock_slew) * NS)}",
+                      f"alterparam rd = {num(fast)}", f"alterparam tc = {num(tc)}",
+                      f"alterparam off = {num(OFFSET_ROOM / 2 + ramp(clock_slew) * NS / 2)}"]
+            lines += sim(num(tc + ramp(clock_slew) * NS + OFFSET_ROOM + 3e-9), [
+                f"meas tran dn trig v({clock}) val={half} td={num(tc)} rise=1"
+                f" targ v({output}) val={half} td={num(tc)} {q_edge}=1",
+                f'echo "{MARK} ref_{edge}_{j} $&dn"',
+                'set dn = "$&dn"'])
+            lines += [f"let dnom{j} = $dn"]
+
+        # Searches in row order, each seeded by extrapolating from the neighbours done
+        for i in range(len(slews)):
+            for j in range(len(slews)):
+                label = f"{kind}_{edge}_{i}_{j}"
+                tc = test_edge(slews[i])
+                tck = tc + ramp(slews[j]) * NS / 2
+                seed, window = seed_of(edge, i, j, windows)
+                lines += [f"alterparam rck = {num(ramp(slews[j]) * NS)}",
+                          f"alterparam rd = {num(ramp(slews[i]) * NS)}", f"alterparam tc = {num(tc)}",
+                          f"let tp = {num(tck)} + {1 + PUSHOUT} * dnom{j}",
+                          f"let tend = {num(tck)} + 3 * dnom{j} + {num(0.3e-9 + ramp(slews[i]) * NS)}",
+                          "let tlast = tend - 1e-12",
+                          f"let width = {num(window)}",
+                          f"let lo = {seed} - width", f"let hi = {seed} + width", "let tries = 0"]
+                lines += search(label, output, towards, half, widenings)
+                lines += [f"let {edge}{i}{j} = hi"]
+    return control_tail(lines)
+
+
+# First capture edge start, its fall, and the data change between edges (s)
+PREAMBLE = (0.1e-9, 1.0e-9, 1.2e-9)
+
+# Room before the test edge for the data ramp and the offset (s)
+OFFSET_ROOM = 1e-9
+
+
+def test_edge(data_slew_ns):
+    """Start of the clock's test edge, late enough for the data ramp at any offset in the room."""
+    return PREAMBLE[2] + 0.3e-9 + OFFSET_ROOM + ramp(data_slew_ns) * NS / 2
+
+
+def seed_of(edge, i, j, windows):
+    """A seed expression and window: a plane through the done neighbours, or a line, or zero."""
+    windows = windows or {}
+    first, near, far = (windows.get("first", FIRST_WINDOW), windows.get("next", NEXT_WINDOW),
+                        windows.get("far", 2 * NEXT_WINDOW))
+    done = lambda a, b: f"{edge}{a}{b}"
+    if i == 0 and j == 0:
+        return "0", first
+    if i >= 1 and j >= 1:
+        return f"{done(i - 1, j)} + {done(i, j - 1)} - {done(i - 1, j - 1)}", near
+    if i >= 2:
+        return f"2 * {done(i - 1, j)} - {done(i - 2, j)}", near
+    if j >= 2:
+        return f"2 * {done(i, j - 1)} - {done(i, j - 2)}", near
+    return (done(i - 1, j) if i else done(i, j - 1)), far
+
+
+def search(label, output, towards, half, widenings):
+    """Bracket check with bounded widening, then bisection; prints the least passing offset."""
+    def probe(at):
+        return [f"let probe = {at}", "alterparam off = $&probe"] + sim("$&tend", [
+            f"meas tran qa find v({output}) at=$&tp",
+            f"meas tran qb find v({output}) at=$&tlast",
+        ], f"(qa {towards} {half}) and (qb {towards} {half})")
+
+    give_up = [f'echo "{MARK}-NOBRACKET {label} $&lo $&hi"', "quit"]
+    lines = ["let found = 0", "while found = 0"] + probe("hi") + [
+        "if $verdict = 1", "let found = 1", "else",
+        "let lo = hi", "let hi = hi + 2 * width", "let width = 2 * width", "let tries = tries + 1",
+        f"if tries gt {widenings}"] + give_up + ["end", "end", "end"]
+    lines += ["let found = 0", "while found = 0"] + probe("lo") + [
+        "if $verdict = 0", "let found = 1", "else",
+        "let hi = lo", "let lo = lo - 2 * width", "let width = 2 * width", "let tries = tries + 1",
+        f"if tries gt {widenings}"] + give_up + ["end", "end", "end"]
+    lines += [f"while hi - lo gt {num(RESOLUTION)}"] + probe("(hi + lo) / 2") + [
+        "if $verdict = 1", "let hi = probe", "else", "let lo = probe", "end", "end",
+        f'echo "{MARK} {label} $&hi $&lo"']
+    return lines
+
+
+def constraint_tables(rows, kind, source, slews=None):
+    slews = slews or CONSTRAINT_SLEWS
+    tables = {}
+    for edge in ("rise", "fall"):
+        labels = [f"{kind}_{edge}_{i}_{j}" for i in range(len(slews)) for j in range(len(slews))]
+        expect(rows, labels, 2, source)
+        table = [[0.0] * len(slews) for _ in slews]
+        for i in range(len(slews)):
+            for j in range(len(slews)):
+                passing, failing = rows[f"{kind}_{edge}_{i}_{j}"]
+                if not failing < passing or passing - failing > 2 * RESOLUTION:
+                    raise SimulationError(f"{source}: {kind} {edge} at ({i}, {j}) did not converge")
+                table[i][j] = passing / NS
+        tables[f"{edge}_constraint"] = table
+    return tables
+
+
+# ------------------------------------------------------------------------------
+# Input capacitance and input energy with no output change (7)
+# ------------------------------------------------------------------------------
+
+def passive_deck(cell, corner, netlist):
+    clock, data, output = ff_pins(cell)
+    lines = header(f"wilqa char {cell.name} {corner['name']} passive", cell, corner, netlist)
+    # CK edges at h, 2h (fall), 5h, 8h (fall), 10h, 11h (fall), 12h; D edges at 3h, 4h (fall),
+    # 6h, 7h (fall), 9h. Q is 0 until the CK edge at 10h, 1 after it.
+    clock_edges = [(1, 1), (2, 0), (5, 1), (8, 0), (10, 1), (11, 0), (12, 1)]
+    data_edges = [(3, 1), (4, 0), (6, 1), (7, 0), (9, 1)]
+    lines += [".param r=1e-10 h=1e-9",
+              f"VCK {clock} 0 {edges_pwl(clock_edges)}",
+              f"VD {data} 0 {edges_pwl(data_edges)}",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    windows = {"d_rise_ckl": (3, "VD"), "d_fall_ckl": (4, "VD"), "ck_rise_q0": (5, "VCK"),
+               "d_rise_ckh": (6, "VD"), "d_fall_ckh": (7, "VD"), "ck_fall_q0": (8, "VCK"),
+               "ck_fall_q1": (11, "VCK"), "ck_rise_q1": (12, "VCK")}
+    for i, slew in enumerate(SLEWS):
+        h = half_period(slew)
+        measures = [f"meas tran il avg i(VVDD) from={num(2.8 * h)} to={num(3 * h)}"]
+        echo = f"{MARK} p{i} $&il"
+        for name, (start, source) in windows.items():
+            measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
+                         f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
+            echo += f" $&e_{name} $&c_{name}"
+        lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
+        lines += sim(num(13 * h), measures + [f'echo "{echo}"'])
+    return control_tail(lines)
+
+
+PASSIVE_WINDOWS = ("d_rise_ckl", "d_fall_ckl", "ck_rise_q0", "d_rise_ckh", "d_fall_ckh",
+                   "ck_fall_q0", "ck_fall_q1", "ck_rise_q1")
+
+
+def edges_pwl(edges):
+    points, level = ["0 0"], "0"
+    for start, up in edges:
+        new = "{vdd}" if up else "0"
+        points += [f"{{{start}*h}} {level}", f"{{{start}*h+r}} {new}"]
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def passive_tables(rows, corner, source):
+    vdd = corner["vdd"]
+    labels = [f"p{i}" for i in range(len(SLEWS))]
+    expect(rows, labels, 1 + 2 * len(PASSIVE_WINDOWS), source)
+    energy = {name: [] for name in PASSIVE_WINDOWS}
+    charge = {name: [] for name in PASSIVE_WINDOWS}
+    for i, slew in enumerate(SLEWS):
+        values = rows[f"p{i}"]
+        leak_energy = -values[0] * vdd * half_period(slew)
+        for k, name in enumerate(PASSIVE_WINDOWS):
+            energy[name].append((-values[1 + 2 * k] * vdd - leak_energy) * PJ)
+            # A rising input takes charge from its source (negative current), a falling one returns it
+            signed = -values[2 + 2 * k] if "rise" in name else values[2 + 2 * k]
+            if signed <= 0:
+                raise SimulationError(f"{source}: input charge of {name} at slew {slew} is not positive")
+            charge[name].append(signed / vdd / PF)
+    return energy, charge
+
+
+# ------------------------------------------------------------------------------
+# Leakage in every state of CK, D and Q
+# ------------------------------------------------------------------------------
+
+# (CK, D) at each step; Q follows a rising CK edge. The first step only settles the
+# cell after power-up and is not recorded.
+LEAKAGE_STEPS = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1)]
+
+# Inner stack nodes between two off devices settle over hundreds of ns, so each state is
+# held for 2 us and read over its last 100 ns, with coarse steps in between.
+HOLD = 2e-6
+LEAKAGE_STEP = "10n"
+
+
+def leakage_deck(cell, corner, netlist):
+    clock, data, output = ff_pins(cell)
+    lines = header(f"wilqa char {cell.name} {corner['name']} leakage", cell, corner, netlist)
+    ramp_time = ramp(SLEWS[0]) * NS
+    points = {clock: [(0, "0")], data: [(0, "0")]}
+    previous = (0, 0)
+    for step, levels in enumerate(LEAKAGE_STEPS):
+        start = step * HOLD
+        for pin, old, new in ((clock, previous[0], levels[0]), (data, previous[1], levels[1])):
+            if old != new and step:
+                points[pin] += [(start, f"{old * corner['vdd']}"), (start + ramp_time, f"{new * corner['vdd']}")]
+        previous = levels
+    lines += [f"VCK {clock} 0 {pwl(points[clock])}", f"VD {data} 0 {pwl(points[data])}",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    measures = []
+    echo = f"{MARK} leak"
+    for step in range(len(LEAKAGE_STEPS)):
+        end = (step + 1) * HOLD
+        measures += [f"meas tran i{step} avg i(VVDD) from={num(end - 100e-9)} to={num(end)}",
+                     f"meas tran q{step} find v({output}) at={num(end)}"]
+        echo += f" $&i{step} $&q{step}"
+    lines += sim(num(len(LEAKAGE_STEPS) * HOLD), measures + [f'echo "{echo}"'], step=LEAKAGE_STEP)
+    return control_tail(lines)
+
+
+def leakage_states(rows, cell, corner, source):
+    clock, data, output = ff_pins(cell)
+    expect(rows, ["leak"], 2 * len(LEAKAGE_STEPS), source)
+    values = rows["leak"]
+    states = {}
+    for step, (ck, d) in enumerate(LEAKAGE_STEPS):
+        if step == 0:
+            continue
+        current, q_level = values[2 * step], values[2 * step + 1]
+        if min(q_level, corner["vdd"] - q_level) > 0.1 * corner["vdd"]:
+            raise SimulationError(f"{source}: {output} is at {q_level:.3f} V in leakage step {step}")
+        q = int(q_level > corner["vdd"] / 2)
+        when = "&".join(name if level else f"!{name}"
+                        for name, level in ((clock, ck), (data, d), (output, q)))
+        states[when] = -current * corner["vdd"] / 1e-12
+    return [{"when": when, "value": value} for when, value in sorted(states.items())]
