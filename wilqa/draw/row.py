@@ -164,7 +164,7 @@ def contact_rows(low, high, rules):
     return [round(first + index * step, 4) for index in range(count)]
 
 
-def draw_strip(canvas, plan, x_active, items):
+def draw_strip(canvas, plan, x_active, items, board=None):
     """Draw one diffusion strip of slots and gates; return the item x centres and the right edge."""
     r = plan.rules
     if not items or not isinstance(items[0], Slot) or not isinstance(items[-1], Slot):
@@ -196,9 +196,13 @@ def draw_strip(canvas, plan, x_active, items):
 
     for x, item in zip(xs, items):
         if isinstance(item, Slot):
-            draw_slot(canvas, plan, x, item, n_rows, p_rows, n_span, p_span, strap)
+            shapes = draw_slot(canvas, plan, x, item, n_rows, p_rows, n_span, p_span, strap)
         else:
-            draw_gate(canvas, plan, x, item)
+            shapes = draw_gate(canvas, plan, x, item)
+        if board is not None:
+            column = board.column(x, "slot" if isinstance(item, Slot) else "gate")
+            for y0, y1, net in shapes:
+                board.shape(column, y0, y1, net)
     return xs, x_right
 
 
@@ -210,15 +214,19 @@ def draw_slot(canvas, plan, x, slot, n_rows, p_rows, n_span, p_span, strap):
     if slot.p is not None:
         for y in p_rows:
             canvas.box("Cont", x, y, size, size)
+    shapes = []
     if slot.n is not None and slot.n == slot.p:
-        canvas.rect("Metal1", x - strap / 2, n_span[0], x + strap / 2, p_span[1], net=slot.n)
-        return
-    if slot.n is not None:
-        low = 0 if slot.n == "VSS" else n_span[0]
-        canvas.rect("Metal1", x - strap / 2, low, x + strap / 2, n_span[1], net=slot.n)
-    if slot.p is not None:
-        high = plan.height if slot.p == "VDD" else p_span[1]
-        canvas.rect("Metal1", x - strap / 2, p_span[0], x + strap / 2, high, net=slot.p)
+        shapes.append((n_span[0], p_span[1], slot.n))
+    else:
+        if slot.n is not None:
+            low = 0 if slot.n == "VSS" else n_span[0]
+            shapes.append((low, n_span[1], slot.n))
+        if slot.p is not None:
+            high = plan.height if slot.p == "VDD" else p_span[1]
+            shapes.append((p_span[0], high, slot.p))
+    for y0, y1, net in shapes:
+        canvas.rect("Metal1", x - strap / 2, y0, x + strap / 2, y1, net=net)
+    return shapes
 
 
 def draw_gate(canvas, plan, x, gate):
@@ -235,10 +243,13 @@ def draw_gate(canvas, plan, x, gate):
         canvas.rect("GatPoly", x - length / 2, bottom, x + length / 2, plan.lane_low + pad / 2)
         canvas.rect("GatPoly", x - length / 2, plan.lane_high - pad / 2, x + length / 2, top)
         pads = [(plan.lane_low, gate.n), (plan.lane_high, gate.p)]
+    shapes = []
     for y, net in pads:
         canvas.box("GatPoly", x, y, pad, pad)
         canvas.box("Cont", x, y, r["Cnt.a"], r["Cnt.a"])
         canvas.box("Metal1", x, y, m1_w, m1_h, net=net)
+        shapes.append((y - m1_h / 2, y + m1_h / 2, net))
+    return shapes
 
 
 # ------------------------------------------------------------------------------
@@ -274,5 +285,11 @@ def track(canvas, plan, y, xs, net):
     for x in xs:
         via(canvas, plan, x, y, net)
     reach = r["V1.a"] / 2 + r["M2.c1"]
+    track_line(canvas, plan, y, min(xs) - reach, max(xs) + reach, net)
+
+
+def track_line(canvas, plan, y, x0, x1, net):
+    """Metal2 of track width from x0 to x1 at y."""
+    r = plan.rules
     half = max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"]) / 2
-    canvas.rect("Metal2", min(xs) - reach, y - half, max(xs) + reach, y + half, net=net)
+    canvas.rect("Metal2", x0, y - half, x1, y + half, net=net)

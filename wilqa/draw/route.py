@@ -1,0 +1,321 @@
+# ==============================================================================
+# route.py : Metal1 columns and Metal2 tracks between row-cell devices
+# ==============================================================================
+
+from dataclasses import dataclass, field
+from itertools import product
+
+from wilqa.draw.canvas import DrawError
+
+EPS = 1e-6
+
+
+@dataclass
+class Column:
+    """One vertical Metal1 place: a source/drain slot or a gate, at x."""
+    x: float
+    kind: str
+    shapes: list = field(default_factory=list)   # (y0, y1, net) of Metal1 already drawn
+
+
+@dataclass
+class Terminal:
+    net: str
+    column: int
+    y0: float
+    y1: float
+
+
+class Board:
+    """Metal1 and Metal2 occupancy of one cell while its nets are routed."""
+
+    def __init__(self, plan):
+        self.plan = plan
+        self.columns = []
+        self.terminals = []
+        r = plan.rules
+        self.space = r["M1.b"]
+        self.via_half = plan.via_m1[1] / 2
+        self.line_half = r["M1.a"] / 2
+        self.m2_space = r["M2.b"]
+        self.m2_reach = r["V1.a"] / 2 + r["M2.c1"]
+        self.vias = {}       # (column, y) -> net
+        self.segments = {}   # y -> [(x0, x1, net)]
+        self.bars = []       # (y, first column, last column, net)
+
+    # --------------------------------------------------------------------------
+    # Registration
+    # --------------------------------------------------------------------------
+
+    def column(self, x, kind):
+        self.columns.append(Column(x, kind))
+        return len(self.columns) - 1
+
+    def shape(self, column, y0, y1, net, terminal=True):
+        self.columns[column].shapes.append((y0, y1, net))
+        if terminal and net not in SUPPLY:
+            self.terminals.append(Terminal(net, column, y0, y1))
+
+    def neighbours(self, column):
+        """Columns close enough that vias at one height on both would break V1.b."""
+        x = self.columns[column].x
+        limit = self.plan.rules["V1.a"] + self.plan.rules["V1.b"]
+        return [index for index, other in enumerate(self.columns)
+                if index != column and abs(other.x - x) < limit - EPS]
+
+    # --------------------------------------------------------------------------
+    # Occupancy tests
+    # --------------------------------------------------------------------------
+
+    def free(self, column, y0, y1, net):
+        """Metal1 of net may cover [y0, y1] on the column without nearing another net."""
+        for low, high, owner in self.columns[column].shapes:
+            if owner == net:
+                continue
+            if y0 < high + self.space - EPS and low < y1 + self.space - EPS:
+                return False
+        return True
+
+    def reach(self, terminal, y, half):
+        """Interval the terminal's column must carry to put a shape of half-height at y."""
+        return min(terminal.y0, y - half), max(terminal.y1, y + half)
+
+    def via_free(self, column, y, net):
+        for other in self.neighbours(column):
+            if (other, y) in self.vias:
+                return False
+        owner = self.vias.get((column, y))
+        return owner is None or owner == net
+
+    def segment_free(self, y, x0, x1, net):
+        for low, high, owner in self.segments.get(y, []):
+            if owner != net and x0 < high + self.m2_space - EPS and low < x1 + self.m2_space - EPS:
+                return False
+        return True
+
+    # --------------------------------------------------------------------------
+    # Commitments (each returns an undo record)
+    # --------------------------------------------------------------------------
+
+    def take_shape(self, column, y0, y1, net):
+        self.columns[column].shapes.append((y0, y1, net))
+        return ("shape", column, (y0, y1, net))
+
+    def take_via(self, column, y, net):
+        self.vias[(column, y)] = net
+        return ("via", column, y)
+
+    def take_segment(self, y, x0, x1, net):
+        self.segments.setdefault(y, []).append((x0, x1, net))
+        return ("segment", y, (x0, x1, net))
+
+    def take_bar(self, y, first, last, net):
+        self.bars.append((y, first, last, net))
+        return ("bar", (y, first, last, net))
+
+    def undo(self, records):
+        for record in reversed(records):
+            if record[0] == "shape":
+                self.columns[record[1]].shapes.remove(record[2])
+            elif record[0] == "via":
+                del self.vias[(record[1], record[2])]
+            elif record[0] == "segment":
+                self.segments[record[1]].remove(record[2])
+            elif record[0] == "bar":
+                self.bars.remove(record[1])
+
+
+SUPPLY = ("VDD", "VSS")
+
+
+# ------------------------------------------------------------------------------
+# Net routing
+# ------------------------------------------------------------------------------
+
+def attach(board, terminal, y, half, net):
+    """Claim the column from the terminal to a shape at y; None if blocked."""
+    y0, y1 = board.reach(terminal, y, half)
+    if not board.free(terminal.column, y0, y1, net):
+        return None
+    return [board.take_shape(terminal.column, y0, y1, net)]
+
+
+def try_track(board, net, terminals, y):
+    """All terminals onto one Metal2 track at y."""
+    records = []
+    for terminal in terminals:
+        if not board.via_free(terminal.column, y, net):
+            board.undo(records)
+            return None
+        taken = attach(board, terminal, y, board.via_half, net)
+        if taken is None:
+            board.undo(records)
+            return None
+        records += taken
+        records.append(board.take_via(terminal.column, y, net))
+    xs = [board.columns[terminal.column].x for terminal in terminals]
+    x0, x1 = min(xs) - board.m2_reach, max(xs) + board.m2_reach
+    if not board.segment_free(y, x0, x1, net):
+        board.undo(records)
+        return None
+    records.append(board.take_segment(y, x0, x1, net))
+    return records
+
+
+def try_bar(board, net, terminals, y):
+    """All terminals joined by one horizontal Metal1 bar at y."""
+    columns = sorted(terminal.column for terminal in terminals)
+    first, last = columns[0], columns[-1]
+    half = board.line_half
+    records = []
+    for column in range(first, last + 1):
+        mine = [terminal for terminal in terminals if terminal.column == column]
+        if mine:
+            for terminal in mine:
+                taken = attach(board, terminal, y, half, net)
+                if taken is None:
+                    board.undo(records)
+                    return None
+                records += taken
+        else:
+            if not board.free(column, y - half, y + half, net):
+                board.undo(records)
+                return None
+            records.append(board.take_shape(column, y - half, y + half, net))
+    records.append(board.take_bar(y, first, last, net))
+    return records
+
+
+def options(board, net, terminals, levels, tracks, limit):
+    """Commit each way of routing the net in turn, cheapest first; the caller undoes it."""
+    found = 0
+    spread = max(t.column for t in terminals) - min(t.column for t in terminals)
+    trials = []
+    if spread <= 4:
+        trials += [(try_bar, y) for y in levels]
+    trials += [(try_track, y) for y in tracks]
+    for trial, y in trials:
+        records = trial(board, net, terminals, y)
+        if records is not None:
+            yield records
+            found += 1
+            if found >= limit:
+                return
+    if len(terminals) > 8:
+        return
+
+    # Two tracks, the groups joined through one terminal that takes a via on both
+    for mask in range(1, 2 ** (len(terminals) - 1)):
+        first = [t for bit, t in enumerate(terminals) if mask >> bit & 1]
+        second = [t for bit, t in enumerate(terminals) if not mask >> bit & 1]
+        for bridge in terminals:
+            one = first + ([bridge] if bridge not in first else [])
+            two = second + ([bridge] if bridge not in second else [])
+            for low, high in product(tracks, tracks):
+                if low == high:
+                    continue
+                records = try_track(board, net, one, low)
+                if records is None:
+                    continue
+                more = try_track(board, net, two, high)
+                if more is None:
+                    board.undo(records)
+                    continue
+                yield records + more
+                found += 1
+                if found >= limit:
+                    return
+
+
+def route(board, order=None, levels=None, nodes=20000, per_net=24):
+    """Route every net of two or more columns by depth-first search, at most nodes tries."""
+    nets = {}
+    for terminal in board.terminals:
+        nets.setdefault(terminal.net, []).append(terminal)
+    wanted = {net: merge_columns(terminals) for net, terminals in nets.items()
+              if len({t.column for t in terminals}) > 1}
+    order = [net for net in (order or []) if net in wanted]
+    order += sorted((net for net in wanted if net not in order),
+                    key=lambda net: (-len(wanted[net]), net))
+    levels = levels or board.plan.tracks
+    tracks = board.plan.tracks
+    budget = [nodes]
+    deepest = [0, None]
+
+    def solve(depth):
+        if depth == len(order):
+            return True
+        if depth > deepest[0]:
+            deepest[:] = [depth, order[depth]]
+        for records in options(board, order[depth], wanted[order[depth]], levels, tracks, per_net):
+            budget[0] -= 1
+            if solve(depth + 1):
+                return True
+            board.undo(records)
+            if budget[0] <= 0:
+                return False
+        return False
+
+    if not solve(0):
+        stop = deepest[1] if deepest[1] else order[0]
+        raise DrawError(f"no routing within {nodes} tries; the search never placed {stop}"
+                        f" after {', '.join(order[:deepest[0]])}")
+
+
+def merge_columns(terminals):
+    """One terminal a column: the union of a net's shapes there."""
+    joined = {}
+    for terminal in terminals:
+        if terminal.column in joined:
+            old = joined[terminal.column]
+            joined[terminal.column] = Terminal(terminal.net, terminal.column,
+                                               min(old.y0, terminal.y0), max(old.y1, terminal.y1))
+        else:
+            joined[terminal.column] = terminal
+    return [joined[column] for column in sorted(joined)]
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def fill_area(board):
+    """Lengthen each net's Metal1 on a column to meet M1.d, growing into free room."""
+    r = board.plan.rules
+    least = r["M1.d"] / r["M1.a"]
+    step = board.plan.rules.grid
+    for index, column in enumerate(board.columns):
+        for net in {owner for _, _, owner in column.shapes if owner not in SUPPLY}:
+            low = min(y0 for y0, _, owner in column.shapes if owner == net)
+            high = max(y1 for _, y1, owner in column.shapes if owner == net)
+            while high - low < least - EPS:
+                if board.free(index, low, high + step, net):
+                    high += step
+                elif board.free(index, low - step, high, net):
+                    low -= step
+                else:
+                    break
+            if (low, high) != (min(y0 for y0, _, o in column.shapes if o == net),
+                               max(y1 for _, y1, o in column.shapes if o == net)):
+                column.shapes.append((round(low, 4), round(high, 4), net))
+
+
+def draw(board, canvas):
+    """Draw the claimed Metal1, vias, Metal2 and bars."""
+    from wilqa.draw.row import track_line, via
+
+    fill_area(board)
+    plan = board.plan
+    width = plan.rules["M1.a"]
+    for column in board.columns:
+        for y0, y1, net in column.shapes:
+            canvas.rect("Metal1", column.x - width / 2, y0, column.x + width / 2, y1, net=net)
+    for (column, y), net in board.vias.items():
+        via(canvas, plan, board.columns[column].x, y, net)
+    for y, segments in board.segments.items():
+        for x0, x1, net in segments:
+            track_line(canvas, plan, y, x0, x1, net)
+    for y, first, last, net in board.bars:
+        half = board.line_half
+        canvas.rect("Metal1", board.columns[first].x - half, y - half,
+                    board.columns[last].x + half, y + half, net=net)
