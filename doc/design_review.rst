@@ -159,8 +159,9 @@ that covers it.
 ===============
 
 The second review found S1 to S3. Each was judged by reading the plan, the kit's
-latch-up rules and, for S2, the ``tgdff_1`` schematic. No case was simulated,
-because the reset cell, the storage check and the tap script do not exist yet. All three hold for the plan as written. The following table
+latch-up rules and, for S2, the ``tgdff_1`` schematic. S2 was also simulated on
+that schematic (section 3.2). S1 and S3 were not, because the reset cell and the
+tap script do not exist yet. All three hold for the plan as written. The following table
 gives each case with its severity and coverage, and sections 3.1 to 3.3 give the
 fix that this project takes into its rules.
 
@@ -186,7 +187,8 @@ fix that this project takes into its rules.
        whose slave has lost its feedback passes ``check storage``.
      - high
      - Yes
-     - Not built yet. Pending as ``plan:check:storage``,
+     - ``tests/cases/review_s2_hold.py`` shows the loss (section 3.2). The
+       check is not built yet. Pending as ``plan:check:storage``,
        ``plan:check:storage_definition``,
        ``plan:fault:storage_master_no_feedback`` and
        ``plan:fault:storage_slave_no_feedback``.
@@ -232,6 +234,33 @@ passes LVS and ``check storage``. At 50 MHz the node floats for only half a
 period (10 ns), so the planned simulations are not expected to show the loss.
 With CK stopped low the slave is in hold, and without feedback its node leaks
 away.
+
+The following table gives Q of the ``tgdff_1`` schematic and of a copy without
+``MN_fbs2`` and ``MP_fbs2``, after D = 1 is taken at a rising edge at 10 ns, CK
+falls at 20 ns and stays low, and D falls at 30 ns. The figures come from
+``python3 tests/cases/review_s2_hold.py`` (2026-12-22, ngspice 45, kit models,
+2 fF on Q). Both copies still hold Q at 25 ns, so a 50 MHz bench cannot tell
+them apart, while the copy without feedback has lost Q after 200 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - whole, 25 ns
+     - cut, 25 ns
+     - whole, 200 us
+     - cut, 200 us
+   * - ``typ_1p20V_25C``
+     - 1.2 V
+     - 1.2 V
+     - 1.2 V
+     - 18 uV
+   * - ``slow_1p08V_125C``
+     - 1.08 V
+     - 1.08 V
+     - 1.08 V
+     - 0.68 uV
 
 The project takes this definition. A storage node is any net whose every driver
 is a switchable channel, whatever static gates lie before those channels. It is

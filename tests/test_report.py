@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_report.py : flip-flop figures and the cells page
+# test_report.py : flip-flop and latch figures and the cells page
 # ==============================================================================
 
+import json
 import os
 import subprocess
 import sys
@@ -9,11 +10,13 @@ from pathlib import Path
 
 import pytest
 
+from wilqa.char.liberty import write_library
 from wilqa.errors import InputError
-from wilqa.report import (KIT_LIBERTY, LIBERTIES, Library, bilinear, collect, figures, page,
-                          write_page)
+from wilqa.report import (KIT_CELLS, KIT_LIBERTY, LIBERTIES, Library, bilinear, collect,
+                          declared_cells, figures, page, write_page)
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 TYPICAL = LIBERTIES[0]
 
 SNIPPET = """\
@@ -125,10 +128,13 @@ def snippet(path, setup=(0.05, 0.02), hold=(-0.01, 0.03), time="1ns", swapped=Fa
     return path
 
 
-def without(source, target, pin, attribute):
+def without(source, target, pin, attribute, cell=None):
     """Copy of a Liberty file with the first attribute line in one pin group removed."""
     lines = Path(source).read_text().splitlines(keepends=True)
-    start = next(number for number, line in enumerate(lines) if line.strip() == f"pin ({pin}) {{")
+    first = 0 if cell is None else \
+            next(number for number, line in enumerate(lines) if line.strip() == f"cell ({cell}) {{")
+    start = next(number for number in range(first, len(lines))
+                 if lines[number].strip() == f"pin ({pin}) {{")
     hit = next(number for number in range(start, len(lines))
                if lines[number].strip().startswith(f"{attribute} :"))
     target.write_text("".join(lines[:hit] + lines[hit + 1:]))
@@ -265,3 +271,278 @@ def test_page_says_when_it_interpolates(tmp_path, columns):
     assert ("For ``snipff_1`` in ``ff.lib`` the figures are interpolated bilinearly "
             "within index_1[0] to [1] and index_2[0] to [1].") in text
     assert "the figures are read at entry [1][1]." in text
+
+
+# ------------------------------------------------------------------------------
+# Latches
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "typ":  {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
+    "slow": {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125},
+}
+LATCHES = ("sniplatn_1", "sniplatp_1")
+SLOWER  = 1.5
+
+
+def kit_path():
+    return Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+
+
+def record(name):
+    return json.loads((CASES / f"report_{name}.json").read_text())
+
+
+def arcs_of(item, timing_type):
+    return [entry for entry in item["timing"] if entry["timing_type"] == timing_type]
+
+
+def latch_library(path, corner="typ", names=LATCHES, edit=None):
+    """Liberty file written by wilqa char from the latch records, slower at the slow corner."""
+    records = []
+    for name in names:
+        item = record(name) if name in LATCHES else \
+               json.loads((CASES / f"char_{name}.json").read_text())
+        item["corner"] = CORNERS[corner]
+        if corner == "slow":
+            for entry in item["timing"]:
+                for table in ("cell_rise", "cell_fall"):
+                    if table in entry:
+                        entry[table] = [[value * SLOWER for value in row] for row in entry[table]]
+        if edit:
+            edit(item)
+        records.append(item)
+    write_library(path, CORNERS[corner], records)
+    return path
+
+
+@pytest.fixture(scope="module")
+def latch_files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latches")
+    return (latch_library(folder / "typ.lib"), latch_library(folder / "slow.lib", "slow"))
+
+
+@pytest.fixture(scope="module")
+def latch_columns(latch_files):
+    return collect(liberties=latch_files, kit=kit_path())
+
+
+# The records read at [1][1] for delays and [0][0] for constraints. sniplatp_1
+# has its larger setup in fall_constraint and larger hold in rise_constraint;
+# sniplatn_1 has the two tables swapped, so the worst is picked in both orders.
+EXPECTED = {
+    "sniplatp_1": {"area": 21.7728, "capacitance": 1.9, "rise": 247.226, "fall": 214.098,
+                   "through_rise": 234.226, "through_fall": 202.008, "setup": 95.355,
+                   "hold": 12.642, "leakage": 87.875},
+    "sniplatn_1": {"area": 23.5872, "capacitance": 2.1, "rise": 271.949, "fall": 235.508,
+                   "through_rise": 257.649, "through_fall": 222.209, "setup": 95.355,
+                   "hold": 12.642, "leakage": 97.875},
+    "sg13g2_dlhq_1": {"area": 30.8448, "capacitance": 2.28336, "rise": 250.949,
+                      "fall": 251.575, "through_rise": 276.844, "through_fall": 246.215,
+                      "setup": 102.698, "hold": -36.6779, "leakage": 368.537},
+}
+
+
+def test_latch_columns_sit_beside_the_kit_latch(latch_columns):
+    names = [(column.cell, column.library.path.name, column.kind) for column in latch_columns]
+    assert names == [("sniplatn_1", "typ.lib", "latch"), ("sniplatp_1", "typ.lib", "latch"),
+                     ("sg13g2_dlhq_1", "sg13g2_stdcell_typ_1p20V_25C.lib", "latch"),
+                     ("sniplatn_1", "slow.lib", "latch"), ("sniplatp_1", "slow.lib", "latch")]
+    for column in latch_columns[:3]:
+        for key, value in EXPECTED[column.cell].items():
+            assert column.values[key] == pytest.approx(value, rel=1e-5), (column.cell, key)
+        assert set(column.delay.values()) == {"entry [1][1]"}
+        assert {entry for entry, _, _ in column.checks.values()} == {"entry [0][0]"}
+    slow = latch_columns[4]
+    assert slow.values["rise"] == pytest.approx(247.226 * SLOWER)
+    assert slow.values["through_fall"] == pytest.approx(202.008 * SLOWER)
+
+
+def test_enable_polarity_sets_the_edges(latch_columns):
+    edges = {column.cell: (column.clock, column.enable, column.edge, column.closing)
+             for column in latch_columns[:3]}
+    assert edges == {"sniplatn_1": ("CK", "!CK", "falling", "rising"),
+                     "sniplatp_1": ("CK", "CK", "rising", "falling"),
+                     "sg13g2_dlhq_1": ("GATE", "GATE", "rising", "falling")}
+
+
+def decoy(item):
+    """Arcs on the wrong edges of sniplatn_1, with values that would show if they were read."""
+    for timing_type, wrong in (("falling_edge", "rising_edge"), ("setup_rising", "setup_falling"),
+                               ("hold_rising", "hold_falling")):
+        copy = json.loads(json.dumps(arcs_of(item, timing_type)[0]))
+        copy["timing_type"] = wrong
+        for table in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
+            if table in copy:
+                copy[table] = [[0.9 for _ in row] for row in copy[table]]
+        item["timing"].append(copy)
+
+
+def test_negative_enable_reads_the_falling_edge_arcs(tmp_path):
+    library = Library(latch_library(tmp_path / "typ.lib", names=("sniplatn_1",), edit=decoy))
+    column = figures(library, "sniplatn_1")
+    for key in ("rise", "fall", "setup", "hold"):
+        assert column.values[key] == pytest.approx(EXPECTED["sniplatn_1"][key], rel=1e-5)
+
+
+@pytest.mark.parametrize("timing_type, wrong", [
+    ("falling_edge", "rising_edge"),
+    ("setup_rising", "setup_falling"),
+    ("hold_rising", "hold_falling"),
+])
+def test_negative_enable_with_only_positive_arcs_fails(tmp_path, timing_type, wrong):
+    def edit(item):
+        arcs_of(item, timing_type)[0]["timing_type"] = wrong
+
+    library = Library(latch_library(tmp_path / "typ.lib", names=("sniplatn_1",), edit=edit))
+    with pytest.raises(InputError, match=f"{timing_type} arc from CK: 0 arcs, expected one"):
+        figures(library, "sniplatn_1")
+
+
+def drop_table(timing_type, table):
+    def edit(item):
+        del arcs_of(item, timing_type)[0][table]
+    return edit
+
+
+def drop_arc(timing_type):
+    def edit(item):
+        item["timing"].remove(arcs_of(item, timing_type)[0])
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (drop_table("combinational", "cell_fall"), "combinational arc from D: no cell_fall table"),
+    (drop_table("rising_edge", "cell_rise"), "rising_edge arc from CK: no cell_rise table"),
+    (drop_table("setup_falling", "rise_constraint"),
+     "setup_falling arc from CK: no rise_constraint table"),
+    (drop_arc("combinational"), "combinational arc from D: 0 arcs, expected one"),
+    (drop_arc("hold_falling"), "hold_falling arc from CK: 0 arcs, expected one"),
+])
+def test_missing_latch_table_is_named(tmp_path, edit, message):
+    library = Library(latch_library(tmp_path / "typ.lib", names=("sniplatp_1",), edit=edit))
+    with pytest.raises(InputError, match=message):
+        figures(library, "sniplatp_1")
+
+
+@pytest.mark.parametrize("pin, attribute, message", [
+    ("CK", "capacitance", "no capacitance on enable pin CK"),
+    ("Q", "function", "0 output pins with function IQ"),
+])
+def test_missing_latch_pin_is_named(tmp_path, pin, attribute, message):
+    source = latch_library(tmp_path / "typ.lib", names=("sniplatp_1",))
+    broken = without(source, tmp_path / "broken.lib", pin, attribute)
+    with pytest.raises(InputError, match=message):
+        figures(Library(broken), "sniplatp_1")
+
+
+def test_garbled_enable_fails(tmp_path):
+    source = latch_library(tmp_path / "typ.lib", names=("sniplatp_1",))
+    broken = tmp_path / "broken.lib"
+    broken.write_text(source.read_text().replace('enable : "CK";', 'enable : "CK&D";'))
+    with pytest.raises(InputError, match="must be a single pin"):
+        figures(Library(broken), "sniplatp_1")
+
+
+def test_missing_kit_latch_pin_is_named(tmp_path, latch_files):
+    kit = without(kit_path(), tmp_path / "kit.lib", "GATE", "capacitance", cell="sg13g2_dlhq_1")
+    with pytest.raises(InputError, match="sg13g2_dlhq_1: no capacitance on enable pin GATE"):
+        collect(liberties=latch_files, kit=kit)
+
+
+def test_missing_kit_latch_fails(latch_files):
+    # The typical test file stands in for a kit Liberty that lacks sg13g2_dlhq_1
+    with pytest.raises(InputError, match="0 cell groups named sg13g2_dlhq_1"):
+        collect(liberties=latch_files, kit=latch_files[0])
+
+
+def test_kit_cell_of_the_wrong_kind_fails(latch_files):
+    cells = {**KIT_CELLS, "latch": ("sg13g2_dfrbp_1",)}
+    with pytest.raises(InputError, match="sg13g2_dfrbp_1: an ff group where a latch was expected"):
+        collect(liberties=latch_files, kit=kit_path(), kit_cells=cells)
+
+
+@pytest.mark.parametrize("typical, slow, lacker", [
+    (LATCHES, ("sniplatp_1",), "slow.lib"),
+    (("sniplatp_1",), LATCHES, "typ.lib"),
+])
+def test_cell_in_one_corner_only_fails(tmp_path, typical, slow, lacker):
+    files = (latch_library(tmp_path / "typ.lib", names=typical),
+             latch_library(tmp_path / "slow.lib", "slow", names=slow))
+    with pytest.raises(InputError, match=f"{lacker}: lacks sniplatn_1, which .* holds"):
+        collect(liberties=files, kit=kit_path())
+
+
+def test_cell_of_another_kind_in_the_other_corner_fails(tmp_path):
+    def renamed(item):
+        if item["cell"] == "tgdff_1":
+            item["cell"] = "sniplatn_1"
+
+    files = (latch_library(tmp_path / "typ.lib"),
+             latch_library(tmp_path / "slow.lib", "slow", names=("tgdff_1", "sniplatp_1"),
+                           edit=renamed))
+    with pytest.raises(InputError, match="sniplatn_1: a latch group in .* but an ff group in"):
+        collect(liberties=files, kit=kit_path())
+
+
+def test_cell_without_state_is_left_out(tmp_path):
+    names = LATCHES + ("ha_1",)
+    files = (latch_library(tmp_path / "typ.lib", names=names),
+             latch_library(tmp_path / "slow.lib", "slow", names=names))
+    cells = {column.cell for column in collect(liberties=files, kit=kit_path())}
+    assert cells == set(LATCHES) | {"sg13g2_dlhq_1"}
+    with pytest.raises(InputError, match="ha_1: neither an ff nor a latch group"):
+        figures(Library(files[0]), "ha_1")
+
+
+def test_declared_cell_missing_from_liberty_fails(latch_files):
+    with pytest.raises(InputError, match="lacks gdff_9, which cells/ declares"):
+        collect(liberties=latch_files, kit=kit_path(), declared=("sniplatp_1", "gdff_9"))
+
+
+def test_declared_cells_read_from_cell_tables(tmp_path):
+    for name, kind in (("ff_1", "ff"), ("lat_1", "latch"), ("half_1", "comb")):
+        (tmp_path / "cells" / name).mkdir(parents=True)
+        (tmp_path / "cells" / name / "cell.yaml").write_text(f"logic:\n  kind: {kind}\n")
+    assert declared_cells(tmp_path) == ["ff_1", "lat_1"]
+    (tmp_path / "cells" / "ff_1" / "cell.yaml").write_text("logic: [unclosed\n")
+    with pytest.raises(InputError, match="no readable logic table"):
+        declared_cells(tmp_path)
+
+
+def test_no_flip_flop_or_latch_fails(tmp_path):
+    files = (latch_library(tmp_path / "typ.lib", names=("ha_1",)),
+             latch_library(tmp_path / "slow.lib", "slow", names=("ha_1",)))
+    with pytest.raises(InputError, match="no cell with an ff or latch group"):
+        collect(liberties=files, kit=kit_path())
+
+
+def test_latch_page_gives_the_edges(latch_columns):
+    text = page(latch_columns)
+    flat = " ".join(text.split())
+    for expected in (
+            ".. Generated by wilqa report", " WILQA Latch Datasheet\n", "2 Latch figures\n",
+            "3 Conditions\n", "4 Sources\n",
+            "   * - enable\n     -\n     - !CK\n     - CK\n     - GATE\n",
+            "   * - opening edge\n     -\n     - falling CK\n     - rising CK\n     - rising GATE\n",
+            "   * - closing edge\n     -\n     - rising CK\n     - falling CK\n     - falling GATE\n",
+            "   * - enable to Q delay, rise\n     - ps\n     - 271.9\n     - 247.2\n     - 250.9\n",
+            "   * - setup, larger of rise and fall\n     - ps\n     - 95.4\n     - 95.4\n"):
+        assert expected in text
+    assert ("WILQA contains the latches ``sniplatn_1`` and ``sniplatp_1``. ``sniplatn_1`` "
+            "passes D to Q while CK is low (enable !CK). It opens on the falling edge of CK "
+            "and closes on the rising edge.") in flat
+    assert "the enable pin on the closing edge of a latch" in flat
+
+
+def test_page_with_flip_flops_and_latches(columns, latch_columns):
+    text = page(columns + latch_columns)
+    lines = text.splitlines()
+    headings = [line for line, below in zip(lines, lines[1:])
+                if below == "=" * len(line) and line[:1].isdigit()]
+    assert headings == ["1 Cells", "2 Flip-flop figures", "3 Latch figures", "4 Conditions",
+                        "5 Sources"]
+    assert " WILQA Flip-Flop and Latch Datasheet\n" in text
+    flat = " ".join(text.split())
+    assert "The table in section 2 gives its figures" in flat
+    assert "The table in section 3 gives their figures" in flat

@@ -1,5 +1,5 @@
 # ==============================================================================
-# report.py : flip-flop figures beside the kit cells
+# report.py : flip-flop and latch figures beside the kit cells
 # ==============================================================================
 
 import math
@@ -8,10 +8,9 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import yaml
 from liberty.parser import LibertyParser, LibertyParserError
 
-from wilqa.cells import Cell
-from wilqa.char.run import library_cells
 from wilqa.char.verilog import array, literal, plain, read_cell, worst
 from wilqa.errors import InputError
 
@@ -19,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 LIBERTIES   = (ROOT / "lib" / "wilqa_typ_1p20V_25C.lib", ROOT / "lib" / "wilqa_slow_1p08V_125C.lib")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_CELLS   = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1")
+KIT_CELLS   = {"ff": ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"), "latch": ("sg13g2_dlhq_1",)}
 
 # Reading points in ns and pF
 SLEW            = 0.0966
@@ -37,16 +36,33 @@ AXES = {
     "constraint": ("constrained_pin_transition", "related_pin_transition"),
 }
 
-ROWS = (
-    # key           label                               unit   places
-    ("area",        "area",                             "µm²", 2),
-    ("capacitance", "clock pin capacitance",            "fF",  2),
-    ("rise",        "clock to Q delay, rise",           "ps",  1),
-    ("fall",        "clock to Q delay, fall",           "ps",  1),
-    ("setup",       "setup, larger of rise and fall",   "ps",  1),
-    ("hold",        "hold, larger of rise and fall",    "ps",  1),
-    ("leakage",     "leakage (cell_leakage_power)",     "pW",  0),
-)
+KINDS   = {"ff": "flip-flop", "latch": "latch"}
+PLURALS = {"ff": "flip-flops", "latch": "latches"}
+TITLES  = {"ff": "Flip-Flop", "latch": "Latch"}
+
+ROWS = {
+    "ff": (
+        # key            label                               unit   places
+        ("area",         "area",                             "µm²", 2),
+        ("capacitance",  "clock pin capacitance",            "fF",  2),
+        ("rise",         "clock to Q delay, rise",           "ps",  1),
+        ("fall",         "clock to Q delay, fall",           "ps",  1),
+        ("setup",        "setup, larger of rise and fall",   "ps",  1),
+        ("hold",         "hold, larger of rise and fall",    "ps",  1),
+        ("leakage",      "leakage (cell_leakage_power)",     "pW",  0),
+    ),
+    "latch": (
+        ("area",         "area",                             "µm²", 2),
+        ("capacitance",  "enable pin capacitance",           "fF",  2),
+        ("rise",         "enable to Q delay, rise",          "ps",  1),
+        ("fall",         "enable to Q delay, fall",          "ps",  1),
+        ("through_rise", "data to Q delay, rise",            "ps",  1),
+        ("through_fall", "data to Q delay, fall",            "ps",  1),
+        ("setup",        "setup, larger of rise and fall",   "ps",  1),
+        ("hold",         "hold, larger of rise and fall",    "ps",  1),
+        ("leakage",      "leakage (cell_leakage_power)",     "pW",  0),
+    ),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +173,7 @@ class Library:
         for template in header.get_groups("lu_table_template"):
             variables = tuple(plain(template.get(f"variable_{axis}", "")) for axis in (1, 2))
             self.templates[plain(template.args[0])] = variables
+        self.groups = None
 
     def unit(self, header, key, units):
         value = header.get(key)
@@ -164,8 +181,29 @@ class Library:
             raise InputError(f"{self.path}: {key} missing or not one of {', '.join(units)}")
         return units[plain(value)]
 
+    def cells(self):
+        """Every cell group by name, parsed once and kept."""
+        if self.groups is None:
+            try:
+                whole = LibertyParser().parse_liberty(self.path.read_text())
+            except (LibertyParserError, UnicodeDecodeError) as error:
+                raise InputError(f"{self.path}: not readable as Liberty ({error})") from None
+            groups = {}
+            for group in whole.get_groups("cell"):
+                name = plain(group.args[0]) if group.args else ""
+                if not name or name in groups:
+                    raise InputError(f"{self.path}: cell group {name!r} is unnamed or repeated")
+                groups[name] = group
+            self.groups = groups
+        return self.groups
+
     def cell(self, name):
-        return read_cell(self.path, name)
+        # The kit Liberty is large, so a kit cell is parsed alone unless cells() has run
+        if self.groups is None:
+            return read_cell(self.path, name)
+        if name not in self.groups:
+            raise InputError(f"{self.path}: 0 cell groups named {name}, expected one")
+        return self.groups[name]
 
     def table(self, timing, key, kind, where):
         """Indices and values of one two-index table, and whether its axes are swapped."""
@@ -195,28 +233,42 @@ class Library:
 
 @dataclass
 class Figures:
-    """One column of the page: a cell as one Liberty file gives it."""
+    """One column of the page: a flip-flop or latch as one Liberty file gives it."""
 
     cell:     str
     library:  Library
     kit:      bool
+    kind:     str = ""
     clock:    str = ""
+    inverted: bool = False
     data:     str = ""
     edge:     str = ""
+    closing:  str = ""
     output:   str = ""
     values:   dict = field(default_factory=dict)
     delay:    dict = field(default_factory=dict)
     checks:   dict = field(default_factory=dict)
     features: list = field(default_factory=list)
 
+    @property
+    def enable(self):
+        return f"!{self.clock}" if self.inverted else self.clock
+
     def line(self):
-        parts = [f"{self.values['area']:.2f} um2",
-                 f"{self.clock} {self.values['capacitance']:.2f} fF",
-                 f"rise {formatted(self.values['rise'], 1)} ps",
-                 f"fall {formatted(self.values['fall'], 1)} ps",
-                 f"setup {formatted(self.values['setup'], 1)} ps",
-                 f"hold {formatted(self.values['hold'], 1)} ps",
-                 f"leakage {formatted(self.values['leakage'], 0)} pW"]
+        values = self.values
+        parts = [f"{values['area']:.2f} um2", f"{self.clock} {values['capacitance']:.2f} fF"]
+        if self.kind == "latch":
+            parts += [f"opens on {self.edge} {self.clock}",
+                      f"enable rise {formatted(values['rise'], 1)} ps",
+                      f"enable fall {formatted(values['fall'], 1)} ps",
+                      f"data rise {formatted(values['through_rise'], 1)} ps",
+                      f"data fall {formatted(values['through_fall'], 1)} ps"]
+        else:
+            parts += [f"rise {formatted(values['rise'], 1)} ps",
+                      f"fall {formatted(values['fall'], 1)} ps"]
+        parts += [f"setup {formatted(values['setup'], 1)} ps",
+                  f"hold {formatted(values['hold'], 1)} ps",
+                  f"leakage {formatted(values['leakage'], 0)} pW"]
         return f"{self.cell} ({self.library.path.name}): " + ", ".join(parts)
 
 
@@ -226,12 +278,64 @@ def single(items, what, where):
     return items[0]
 
 
-def figures(library, name, kit=False):
-    """Figures of one flip-flop; any that is missing is an InputError."""
+def state_kind(group, where):
+    """ff or latch by the state group of a cell, or None for a cell with neither."""
+    kinds = [kind for kind in KINDS if group.get_groups(kind)]
+    if len(kinds) > 1:
+        raise InputError(f"{where}: both an ff and a latch group")
+    return kinds[0] if kinds else None
+
+
+def arc(pin, related, timing_type, where):
+    """The one timing group of pin from related with this timing_type, and where it is."""
+    where = f"{where}: pin {plain(pin.args[0])}: {timing_type} arc from {related}"
+    arcs = [timing for timing in pin.get_groups("timing")
+            if plain(timing.get("related_pin", "")) == related
+            and plain(timing.get("timing_type", "combinational")) == timing_type]
+    return single(arcs, "arcs", where), where
+
+
+def delays(library, timing, where, keys, result, name):
+    """cell_rise and cell_fall of one arc at the delay reading point, into keys."""
+    time, load = library.scale["time"], library.scale["load"]
+    point = (SLEW * 1000.0 / time, LOAD * 1000.0 / load)
+    for key, table in zip(keys, ("cell_rise", "cell_fall")):
+        first, second, values, swapped = library.table(timing, table, "delay", where)
+        try:
+            value, entry = bilinear(first, second, values, point[::-1] if swapped else point)
+        except ValueError as error:
+            raise InputError(f"{where}: {table}: {error}") from None
+        result.values[key] = value * time
+        result.delay[f"{name} {table}"] = entry
+
+
+def constraints(library, pin, clock, edge, result, where):
+    """Setup and hold of pin against one edge of clock, the larger of rise and fall."""
+    time = library.scale["time"]
+    target = CONSTRAINT_SLEW * 1000.0 / time
+    for check in ("setup", "hold"):
+        timing, arc_where = arc(pin, clock, f"{check}_{edge}", where)
+        limits = []
+        for table in ("rise_constraint", "fall_constraint"):
+            first, second, values, swapped = library.table(timing, table, "constraint", arc_where)
+            value, (row, column), slews = nearest(first, second, values, (target, target))
+            data_slew, clock_slew = slews[::-1] if swapped else slews
+            limits.append(value)
+            result.checks[f"{check} {table}"] = (f"entry [{row}][{column}]",
+                                                 data_slew * time, clock_slew * time)
+        result.values[check] = worst(*limits) * time
+
+
+def figures(library, name, kit=False, kind=None):
+    """Figures of one flip-flop or latch; any that is missing is an InputError."""
     group = library.cell(name)
     where = f"{library.path}: {name}"
-    result = Figures(name, library, kit)
-    time, load = library.scale["time"], library.scale["load"]
+    found = state_kind(group, where)
+    if found is None:
+        raise InputError(f"{where}: neither an ff nor a latch group")
+    if kind and found != kind:
+        raise InputError(f"{where}: {state_name(found)} where a {KINDS[kind]} was expected")
+    result = Figures(name, library, kit, found)
 
     # Area and leakage
     for key, attribute in (("area", "area"), ("leakage", "cell_leakage_power")):
@@ -243,65 +347,46 @@ def figures(library, name, kit=False):
 
     # Pins and state
     pins = {plain(pin.args[0]): pin for pin in group.get_groups("pin")}
-    state = single(group.get_groups("ff"), "ff groups", where)
-    for key in ("clocked_on", "next_state"):
+    state = single(group.get_groups(found), f"{found} groups", where)
+    trigger, source = ("clocked_on", "next_state") if found == "ff" else ("enable", "data_in")
+    for key in (trigger, source):
         if state.get(key) is None:
-            raise InputError(f"{where}: ff has no {key}")
-    clock, edge = literal(plain(state.get("clocked_on")), set(pins), f"{where}: ff clocked_on")
-    data, _ = literal(plain(state.get("next_state")), set(pins), f"{where}: ff next_state")
-    edge = "rising" if edge == "posedge" else "falling"
-    result.clock, result.data, result.edge = clock, data, edge
+            raise InputError(f"{where}: {found} has no {key}")
+    clock, polarity = literal(plain(state.get(trigger)), set(pins), f"{where}: {found} {trigger}")
+    data, _ = literal(plain(state.get(source)), set(pins), f"{where}: {found} {source}")
+    result.clock, result.data, result.inverted = clock, data, polarity == "negedge"
+    edges = ("rising", "falling")
+    result.edge, result.closing = edges[::-1] if result.inverted else edges
     outputs = [pin for pin in pins.values() if plain(pin.get("function", "")) == "IQ"]
     output = single(outputs, "output pins with function IQ", where)
     result.output = plain(output.args[0])
 
     for key in ("clear", "preset"):
         if state.get(key) is not None:
-            pin, _ = literal(plain(state.get(key)), set(pins), f"{where}: ff {key}")
+            pin, _ = literal(plain(state.get(key)), set(pins), f"{where}: {found} {key}")
             result.features.append(f"an asynchronous {'reset' if key == 'clear' else 'set'} ({pin})")
     for pin in pins.values():
         if plain(pin.get("function", "")) == "IQN":
             result.features.append(f"the inverted output {plain(pin.args[0])}")
 
-    # Clock pin capacitance
+    # Clock or enable pin capacitance
+    role = "clock" if found == "ff" else "enable"
     capacitance = pins[clock].get("capacitance")
     if capacitance is None:
-        raise InputError(f"{where}: no capacitance on clock pin {clock}")
-    result.values["capacitance"] = number(capacitance, f"{where}: pin {clock}: capacitance") * load
+        raise InputError(f"{where}: no capacitance on {role} pin {clock}")
+    result.values["capacitance"] = (number(capacitance, f"{where}: pin {clock}: capacitance")
+                                    * library.scale["load"])
 
-    # Clock to Q delay
-    arcs = [timing for timing in output.get_groups("timing")
-            if plain(timing.get("related_pin", "")) == clock
-            and plain(timing.get("timing_type", "")) == f"{edge}_edge"]
-    arc_where = f"{where}: pin {plain(output.args[0])}: {edge}_edge arc from {clock}"
-    arc = single(arcs, "arcs", arc_where)
-    point = (SLEW * 1000.0 / time, LOAD * 1000.0 / load)
-    for key, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        first, second, values, swapped = library.table(arc, table, "delay", arc_where)
-        try:
-            value, entry = bilinear(first, second, values, point[::-1] if swapped else point)
-        except ValueError as error:
-            raise InputError(f"{arc_where}: {table}: {error}") from None
-        result.values[key] = value * time
-        result.delay[table] = entry
+    # Delays
+    timing, arc_where = arc(output, clock, f"{result.edge}_edge", where)
+    delays(library, timing, arc_where, ("rise", "fall"), result, role)
+    if found == "latch":
+        timing, arc_where = arc(output, data, "combinational", where)
+        delays(library, timing, arc_where, ("through_rise", "through_fall"), result, "data")
 
-    # Setup and hold
-    for check in ("setup", "hold"):
-        arcs = [timing for timing in pins[data].get_groups("timing")
-                if plain(timing.get("related_pin", "")) == clock
-                and plain(timing.get("timing_type", "")) == f"{check}_{edge}"]
-        arc_where = f"{where}: pin {data}: {check}_{edge} arc from {clock}"
-        arc = single(arcs, "arcs", arc_where)
-        limits = []
-        for table in ("rise_constraint", "fall_constraint"):
-            first, second, values, swapped = library.table(arc, table, "constraint", arc_where)
-            target = CONSTRAINT_SLEW * 1000.0 / time
-            value, (row, column), slews = nearest(first, second, values, (target, target))
-            data_slew, clock_slew = slews[::-1] if swapped else slews
-            limits.append(value)
-            result.checks[f"{check} {table}"] = (f"entry [{row}][{column}]",
-                                                 data_slew * time, clock_slew * time)
-        result.values[check] = worst(*limits) * time
+    # Setup and hold, against the closing edge of a latch
+    checked = result.edge if found == "ff" else result.closing
+    constraints(library, pins[data], clock, checked, result, where)
     return result
 
 
@@ -309,12 +394,30 @@ def figures(library, name, kit=False):
 # Cells and sources
 # ------------------------------------------------------------------------------
 
-def flip_flops(root=ROOT):
-    """WILQA cells whose logic is a flip-flop, in name order."""
-    names = [name for name in library_cells(root) if (Cell(name, root).logic or {}).get("kind") == "ff"]
-    if not names:
-        raise InputError(f"{root / 'cells'}: no flip-flop cells")
-    return names
+def sequential(libraries):
+    """Flip-flops and latches by kind, in name order, checked alike in every library."""
+    kinds = []
+    for library in libraries:
+        kinds.append({name: state_kind(group, f"{library.path}: {name}")
+                      for name, group in library.cells().items()})
+    first, *others = libraries
+    for library, found in zip(others, kinds[1:]):
+        for holder, lacker, names in ((first, library, set(kinds[0]) - set(found)),
+                                      (library, first, set(found) - set(kinds[0]))):
+            if names:
+                raise InputError(f"{lacker.path}: lacks {', '.join(sorted(names))}, "
+                                 f"which {holder.path} holds")
+        for name in sorted(kinds[0]):
+            if found[name] != kinds[0][name]:
+                raise InputError(f"{name}: {state_name(kinds[0][name])} in {first.path} but "
+                                 f"{state_name(found[name])} in {library.path}")
+    return {kind: sorted(name for name, found in kinds[0].items() if found == kind)
+            for kind in KINDS}
+
+
+def state_name(kind):
+    return f"an {kind} group" if kind == "ff" else f"a {kind} group" if kind else \
+           "no ff or latch group"
 
 
 def kit_liberty(pdk_root=None):
@@ -324,15 +427,40 @@ def kit_liberty(pdk_root=None):
     return Path(root) / KIT_LIBERTY
 
 
-def collect(liberties=LIBERTIES, kit=None, cells=None, kit_cells=KIT_CELLS):
-    """Columns of the page: every cell at the typical corner, then WILQA at the others."""
-    cells = cells or flip_flops()
-    typical, *others = [Library(path) for path in liberties]
+def declared_cells(root=ROOT):
+    """Cells whose cell.yaml gives an ff or a latch, which the page must hold."""
+    names = []
+    for path in sorted((Path(root) / "cells").glob("*/cell.yaml")):
+        try:
+            logic = (yaml.safe_load(path.read_text()) or {}).get("logic") or {}
+        except (yaml.YAMLError, AttributeError):
+            raise InputError(f"{path}: no readable logic table") from None
+        if logic.get("kind") in KINDS:
+            names.append(path.parent.name)
+    return names
+
+
+def collect(liberties=LIBERTIES, kit=None, kit_cells=KIT_CELLS, declared=()):
+    """Columns of the page by kind: WILQA at the typical corner, the kit, WILQA at the others."""
+    libraries = [Library(path) for path in liberties]
+    cells = sequential(libraries)
+    found = {name for names in cells.values() for name in names}
+    missing = sorted(set(declared) - found)
+    if missing:
+        raise InputError(f"{libraries[0].path}: lacks {', '.join(missing)}, "
+                         f"which cells/ declares as flip-flop or latch")
+    if not any(cells.values()):
+        raise InputError(f"{libraries[0].path}: no cell with an ff or latch group")
+    typical, *others = libraries
     kit = Library(kit or kit_liberty())
-    columns = [figures(typical, name) for name in cells]
-    columns += [figures(kit, name, kit=True) for name in kit_cells]
-    for library in others:
-        columns += [figures(library, name) for name in cells]
+    columns = []
+    for kind, names in cells.items():
+        if not names:
+            continue
+        columns += [figures(typical, name) for name in names]
+        columns += [figures(kit, name, kit=True, kind=kind) for name in kit_cells[kind]]
+        for library in others:
+            columns += [figures(library, name) for name in names]
     return columns
 
 
@@ -361,41 +489,52 @@ def label(column):
     return f"``{column.cell}`` in ``{column.library.path.name}``"
 
 
-def design(columns):
-    wilqa = list(dict.fromkeys(column.cell for column in columns if not column.kit))
-    kit = [column for column in columns if column.kit]
-    others = sorted({column.library.path.name for column in columns
-                     if not column.kit and column.library is not columns[0].library})
-    clauses = []
-    for name in wilqa:
-        column = next(column for column in columns if column.cell == name)
-        clauses.append(f"samples {column.data} on the {column.edge} edge of {column.clock} "
-                       f"and drives {column.output}")
-    if len(wilqa) == 1:
-        text = f"WILQA contains one flip-flop, ``{wilqa[0]}``, which {clauses[0]}."
+def kinds_of(columns):
+    return [kind for kind in KINDS if any(column.kind == kind for column in columns)]
+
+
+def of_kind(columns, kind):
+    return [column for column in columns if column.kind == kind]
+
+
+def behaviour(column):
+    if column.kind == "ff":
+        return (f"samples {column.data} on the {column.edge} edge of {column.clock} "
+                f"and drives {column.output}")
+    level = "low" if column.inverted else "high"
+    return (f"passes {column.data} to {column.output} while {column.clock} is {level} "
+            f"(enable {column.enable}). It opens on the {column.edge} edge of "
+            f"{column.clock} and closes on the {column.closing} edge")
+
+
+def described(columns, kind, section):
+    """Paragraphs on the WILQA cells of one kind and the kit cells beside them."""
+    noun = KINDS[kind]
+    members = of_kind(columns, kind)
+    own = {column.cell: column for column in members if not column.kit}
+    kit = [column for column in members if column.kit]
+    names = list(own)
+    if len(names) == 1:
+        text = f"WILQA contains one {noun}, ``{names[0]}``, which {behaviour(own[names[0]])}."
     else:
-        text = f"WILQA contains the flip-flops {quoted(wilqa)}. " + " ".join(
-            f"``{name}`` {clause}." for name, clause in zip(wilqa, clauses))
-    text += (" The table in section 2 gives the figures beside those of "
-            f"the kit flip-flops {quoted([column.cell for column in kit])}. The comparison "
-            "with the kit is made at the typical corner only.")
-    if others:
-        count = sum(1 for column in columns if column.library.path.name in others)
-        text += (f" The {'column' if count == 1 else 'columns'} read from {quoted(others)} "
-                 f"{'gives' if count == 1 else 'give'} WILQA alone, without a kit counterpart.")
+        text = f"WILQA contains the {PLURALS[kind]} {quoted(names)}. " + " ".join(
+            f"``{name}`` {behaviour(own[name])}." for name in names)
+    pronoun = "its" if len(names) == 1 else "their"
+    kit_noun = PLURALS[kind] if len(kit) > 1 else noun
+    text += (f" The table in section {section} gives {pronoun} figures beside those of the kit "
+             f"{kit_noun} {quoted([column.cell for column in kit])}.")
+    if kind == "latch":
+        text += " " + " ".join(f"``{column.cell}`` {behaviour(column)}." for column in kit)
     lines = [text, ""]
 
     # Unlike cells
-    sentences = []
-    for column in kit:
-        if column.features:
-            sentences.append(f"``{column.cell}`` has {listed(column.features)}.")
-    own = {column.cell: column.features for column in columns if not column.kit}
-    bare = [name for name, features in own.items() if not features]
-    distinct = {feature for column in kit for feature in column.features}
+    sentences = [f"``{column.cell}`` has {listed(column.features)}."
+                 for column in kit if column.features]
     if sentences:
         lines.append("Note that the kit cells carry functions that WILQA lacks. "
                      + " ".join(sentences))
+        bare = [name for name, column in own.items() if not column.features]
+        distinct = {feature for column in kit for feature in column.features}
         if bare:
             lacks = {1: "lacks it", 2: "has neither"}.get(len(distinct), "has none of these")
             lines[-1] += (f" {quoted(bare)} {lacks if len(bare) == 1 else 'each ' + lacks}, "
@@ -404,7 +543,23 @@ def design(columns):
     return lines
 
 
+def design(columns, sections):
+    lines = []
+    for kind in kinds_of(columns):
+        lines += described(columns, kind, sections[kind])
+    typical = columns[0].library
+    others = sorted({column.library.path.name for column in columns
+                     if not column.kit and column.library.path != typical.path})
+    text = "The comparison with the kit is made at the typical corner only."
+    if others:
+        count = sum(1 for column in columns if column.library.path.name in others)
+        text += (f" The {'column' if count == 1 else 'columns'} read from {quoted(others)} "
+                 f"{'gives' if count == 1 else 'give'} WILQA alone, without a kit counterpart.")
+    return lines + [text, ""]
+
+
 def figure_table(columns):
+    kind = columns[0].kind
     width = 64 // max(1, len(columns))
     lines = [
         ".. list-table::",
@@ -415,23 +570,41 @@ def figure_table(columns):
         "     - unit",
     ]
     lines += [f"     - ``{column.cell}``" for column in columns]
-    lines += ["   * - Liberty", "     -"]
-    lines += [f"     - {column.library.path.name}" for column in columns]
-    lines += ["   * - clock pin", "     -"]
-    lines += [f"     - {column.clock}" for column in columns]
-    for key, name, unit, places in ROWS:
+    heads = [("Liberty", lambda column: column.library.path.name)]
+    if kind == "ff":
+        heads.append(("clock pin", lambda column: column.clock))
+    else:
+        heads += [("enable", lambda column: column.enable),
+                  ("opening edge", lambda column: f"{column.edge} {column.clock}"),
+                  ("closing edge", lambda column: f"{column.closing} {column.clock}")]
+    for name, value in heads:
+        lines += [f"   * - {name}", "     -"]
+        lines += [f"     - {value(column)}" for column in columns]
+    for key, name, unit, places in ROWS[kind]:
         lines += [f"   * - {name}", f"     - {unit}"]
         lines += [f"     - {formatted(column.values[key], places)}" for column in columns]
     return lines + [""]
 
 
 def conditions(columns):
-    outputs = listed(list(dict.fromkeys(column.output for column in columns)))
-    lines = [
-        f"The clock to {outputs} delays are read from the ``cell_rise`` and ``cell_fall`` tables "
-        f"of the arc from the clock pin to {outputs}, at an input slew of {SLEW} ns and a load of "
-        f"{LOAD} pF.",
-    ]
+    flops, latches = of_kind(columns, "ff"), of_kind(columns, "latch")
+    sentences = []
+    if flops:
+        outputs = listed(list(dict.fromkeys(column.output for column in flops)))
+        sentences.append(
+            f"The clock to {outputs} delays of a flip-flop are read from the ``cell_rise`` and "
+            f"``cell_fall`` tables of the arc from the clock pin to {outputs} on the sampling "
+            "edge.")
+    if latches:
+        tables = "the same tables" if flops else "the ``cell_rise`` and ``cell_fall`` tables"
+        sentences.append(
+            f"The enable to Q delays of a latch are read from {tables} of the arc from the "
+            "enable pin on the opening edge, and the data to Q delays from those of the "
+            "combinational arc from the data pin, which Q follows while the latch is "
+            "transparent.")
+    sentences.append(f"Every delay is read at an input slew of {SLEW} ns and a load of "
+                     f"{LOAD} pF.")
+    lines = [" ".join(sentences)]
     groups = grouped(columns, lambda column: tuple(sorted(set(column.delay.values()))))
     if len(groups) == 1 and len(next(iter(groups))) == 1:
         entry = next(iter(groups))[0]
@@ -449,10 +622,15 @@ def conditions(columns):
     lines.append("")
 
     data = listed(list(dict.fromkeys(column.data for column in columns)))
+    against = []
+    if flops:
+        against.append("the clock pin on the sampling edge of a flip-flop")
+    if latches:
+        against.append("the enable pin on the closing edge of a latch")
     lines.append(
         "Setup and hold are the larger of the ``rise_constraint`` and ``fall_constraint`` "
-        f"values of the checks on the data pin ({data}) against the clock pin, taken at "
-        f"the entry whose data slew and clock slew lie nearest {CONSTRAINT_SLEW} ns.")
+        f"values of the checks on the data pin ({data}) against {' and '.join(against)}, "
+        f"taken at the entry whose data slew and clock slew lie nearest {CONSTRAINT_SLEW} ns.")
 
     def entries(column):
         return tuple(sorted(set(column.checks.values())))
@@ -464,11 +642,17 @@ def conditions(columns):
         points = [f"{entry} (data slew {data / 1000:g} ns, clock slew {clock / 1000:g} ns)"
                   for entry, data, clock in notes]
         lines[-1] += f" In {where} this is {listed(points)}."
+
+    if flops and latches:
+        capacitance = ("The clock and enable pin capacitances are the ``capacitance`` "
+                       "attributes of those pins")
+    else:
+        role = "clock" if flops else "enable"
+        capacitance = f"The {role} pin capacitance is the ``capacitance`` attribute of the pin"
     lines += [
         "",
-        "The clock pin capacitance is the ``capacitance`` attribute of the pin, and the "
-        "leakage is ``cell_leakage_power``. Every figure is converted from the units "
-        "that its Liberty file declares.",
+        f"{capacitance}, and the leakage is ``cell_leakage_power``. Every figure is converted "
+        "from the units that its Liberty file declares.",
         "",
     ]
     return lines
@@ -502,11 +686,14 @@ def heading(text, mark):
 
 
 def page(columns):
-    title = "WILQA Flip-Flop Datasheet"
+    kinds = kinds_of(columns)
+    nouns = " and ".join(KINDS[kind] for kind in kinds)
+    title = f"WILQA {' and '.join(TITLES[kind] for kind in kinds)} Datasheet"
+    sections = {kind: position + 2 for position, kind in enumerate(kinds)}
     rule = "=" * 77
     lines = [
         f".. {rule}",
-        ".. cells.rst : flip-flop figures beside the kit cells",
+        f".. cells.rst : {nouns} figures beside the kit cells",
         ".. Generated by wilqa report from the Liberty files; do not edit.",
         f".. {rule}",
         "",
@@ -515,13 +702,19 @@ def page(columns):
         "=" * (len(title) + 2),
         "",
     ]
-    lines += heading("1 Cells", "=") + design(columns)
-    lines += heading("2 Figures", "=")
-    lines += ["The following table gives the figures of each cell, with the Liberty file "
-              "that every column is read from.", ""]
-    lines += figure_table(columns)
-    lines += heading("3 Conditions", "=") + conditions(columns)
-    lines += heading("4 Sources", "=") + sources(columns)
+    lines += heading("1 Cells", "=") + design(columns, sections)
+    for kind in kinds:
+        noun = KINDS[kind]
+        lines += heading(f"{sections[kind]} {noun.capitalize()} figures", "=")
+        intro = (f"The following table gives the figures of each {noun}, with the Liberty "
+                 "file that every column is read from")
+        if kind == "latch":
+            intro += " and the edges of the enable pin on which the latch opens and closes"
+        lines += [intro + ".", ""]
+        lines += figure_table(of_kind(columns, kind))
+    last = len(kinds) + 2
+    lines += heading(f"{last} Conditions", "=") + conditions(columns)
+    lines += heading(f"{last + 1} Sources", "=") + sources(columns)
     return "\n".join(wrapped(lines)).rstrip("\n") + "\n"
 
 
@@ -534,6 +727,7 @@ def write_page(columns, out):
 
 def report(out, **options):
     """Read every column and write the page to out."""
+    options.setdefault("declared", declared_cells())
     columns = collect(**options)
     write_page(columns, out)
     return columns
