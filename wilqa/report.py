@@ -444,15 +444,15 @@ def collect(liberties=LIBERTIES, kit=None, kit_cells=KIT_CELLS, declared=()):
     """Columns of the page by kind: WILQA at the typical corner, the kit, WILQA at the others."""
     libraries = [Library(path) for path in liberties]
     cells = sequential(libraries)
-    found = {name for names in cells.values() for name in names}
-    missing = sorted(set(declared) - found)
-    if missing:
-        raise InputError(f"{libraries[0].path}: lacks {', '.join(missing)}, "
-                         f"which cells/ declares as flip-flop or latch")
     if not any(cells.values()):
         raise InputError(f"{libraries[0].path}: no cell with an ff or latch group")
     typical, *others = libraries
     kit = Library(kit or kit_liberty())
+    found = {name for names in cells.values() for name in names}
+    missing = sorted(set(declared) - found)
+    if missing:
+        raise InputError(f"{typical.path}: lacks {', '.join(missing)}, "
+                         f"which cells/ declares as flip-flop or latch")
     columns = []
     for kind, names in cells.items():
         if not names:
