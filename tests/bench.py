@@ -29,7 +29,8 @@ SHARES = {
     "characterisation":                12,
     "routed block":                    6,
     "pytest":                          6,
-    "signoff run":                     25,
+    "energy sweep":                    5,
+    "signoff run":                     20,
 }
 
 # ------------------------------------------------------------------------------

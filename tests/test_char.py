@@ -60,9 +60,9 @@ def test_garbled_end_fails():
 
 
 def test_missing_row_fails():
-    rows, _ = parse("WILQA d0_0 1 2 3 4 5 6 7\nWILQA-END 1\n")
+    rows, _ = parse("WILQA d0_0 1 2 3 4 5 6\nWILQA-END 1\n")
     with pytest.raises(SimulationError, match="no result for d0_1"):
-        tables.delay_tables(rows, {"vdd": 1.2}, "test")
+        tables.delay_tables(rows, {"vdd": 1.2}, "test", -4e-10)
 
 
 # ------------------------------------------------------------------------------
@@ -126,3 +126,46 @@ def test_capacitance_takes_the_larger_edge_in_either_order():
 def test_delay_step_is_finer_at_light_load():
     assert tables.delay_step(tables.LOADS[0]) == "3.4p"
     assert tables.delay_step(tables.LOADS[-1]) == "20p"
+
+
+@pytest.mark.parametrize("table", ["delay", "setup", "hold", "passive", "leakage"])
+def test_every_flip_flop_deck_builds(table):
+    from wilqa.char.run import deck_for
+
+    deck = deck_for(table, Cell("tgdff_1"), find_corner("tt"), NETLIST)
+    assert deck[0].startswith("* wilqa char tgdff_1") and deck[-1] == ".endc"
+
+
+def test_each_passive_clock_window_follows_an_idle_cycle():
+    edges = sorted([(k, "VCK", up) for k, up in tables.PASSIVE_CLOCK] +
+                   [(k, "VD", up) for k, up in tables.PASSIVE_DATA])
+    windows = {start: name for name, (start, _) in tables.PASSIVE_SPANS.items()}
+    d, q, idle = 0, 0, set()
+    for k, source, up in edges:
+        if source == "VD":
+            d, idle = up, set()
+            continue
+        if windows.get(k, "").startswith("ck_"):
+            assert idle == {0, 1}, windows[k]
+            assert windows[k].endswith(f"q{q}") and d == q
+        elif up and d != q:
+            q, idle = d, set()
+        else:
+            idle.add(up)
+    assert q == 1
+
+
+def test_static_current_is_the_mean_in_either_order():
+    states = [{"value": 400.0}, {"value": 560.0}]
+    assert tables.static_current(states, 1.2) == pytest.approx(-4e-10)
+    assert tables.static_current(states[::-1], 1.2) == pytest.approx(-4e-10)
+
+
+def test_output_energy_subtracts_the_static_current():
+    rows = {f"d{i}_{j}": [1e-10, 1e-10, 5e-11, 5e-11, -2e-14, -1e-14]
+            for i in range(len(tables.SLEWS)) for j in range(len(tables.LOADS))}
+    result = tables.delay_tables(rows, {"vdd": 1.2}, "test", -4e-10)
+    h = tables.half_period(tables.SLEWS[0], tables.LOADS[0]) + tables.SETTLE
+    assert result["fall_power"][0][0] == pytest.approx((1e-14 * 1.2 - 4e-10 * 1.2 * h) * 1e12)
+    with pytest.raises(SimulationError, match="has 7 values, not 6"):
+        tables.delay_tables({**rows, "d0_0": rows["d0_0"] + [-4e-10]}, {"vdd": 1.2}, "test", -4e-10)

@@ -158,26 +158,30 @@ def columns():
 
 def test_real_files_give_the_table(columns):
     names = [(column.cell, column.library.path.name) for column in columns]
-    assert names == [("tgdff_1", "wilqa_typ_1p20V_25C.lib"),
-                     ("sg13g2_dfrbp_1", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-                     ("sg13g2_dfrbpq_1", "sg13g2_stdcell_typ_1p20V_25C.lib"),
-                     ("tgdff_1", "wilqa_slow_1p08V_125C.lib")]
+    typical, slow, kit = "wilqa_typ_1p20V_25C.lib", "wilqa_slow_1p08V_125C.lib", \
+        "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert names == [("gdff_1", typical), ("tgdff_1", typical),
+                     ("sg13g2_dfrbp_1", kit), ("sg13g2_dfrbpq_1", kit),
+                     ("gdff_1", slow), ("tgdff_1", slow),
+                     ("glatn_1", typical), ("glatp_1", typical),
+                     ("sg13g2_dlhq_1", kit),
+                     ("glatn_1", slow), ("glatp_1", slow)]
 
     # tgdff_1 typical: cell_rise/cell_fall [1][1], constraints [0][0]
-    own = columns[0]
-    assert own.clock == "CK" and columns[1].clock == "CLK"
+    own = columns[1]
+    assert own.clock == "CK" and columns[2].clock == "CLK"
     assert own.values["area"] == pytest.approx(30.8448)
-    assert own.values["capacitance"] == pytest.approx(3.34743)
+    assert own.values["capacitance"] == pytest.approx(3.3208)
     assert own.values["rise"] == pytest.approx(280.618)
-    assert own.values["fall"] == pytest.approx(232.028)
-    assert own.values["setup"] == pytest.approx(20.3125)
-    assert own.values["hold"] == pytest.approx(55.4687)
-    assert own.values["leakage"] == pytest.approx(370.909)
+    assert own.values["fall"] == pytest.approx(232.022)
+    assert own.values["setup"] == pytest.approx(20.8359)
+    assert own.values["hold"] == pytest.approx(55.5625)
+    assert own.values["leakage"] == pytest.approx(370.898)
     assert set(own.delay.values()) == {"entry [1][1]"}
     assert {entry for entry, _, _ in own.checks.values()} == {"entry [0][0]"}
 
     text = page(columns)
-    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 280.6\n     - 286.6\n",
+    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 356.6\n     - 280.6\n     - 286.6\n",
                      "``wilqa report``", "$PDK_ROOT/" + KIT_LIBERTY, "RESET_B", "Q_N",
                      "no figure is interpolated", "entry [0][0]"):
         assert expected in text
@@ -198,7 +202,8 @@ def test_second_write_is_byte_identical(columns, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_missing_clock_capacitance_is_named(tmp_path):
-    broken = without(TYPICAL, tmp_path / "wilqa_typ_1p20V_25C.lib", "CK", "capacitance")
+    broken = without(TYPICAL, tmp_path / "wilqa_typ_1p20V_25C.lib", "CK", "capacitance",
+                     cell="tgdff_1")
     with pytest.raises(InputError) as caught:
         figures(Library(broken), "tgdff_1")
     message = str(caught.value)
@@ -209,9 +214,10 @@ def test_missing_clock_capacitance_is_named(tmp_path):
 @pytest.mark.parametrize("attribute", ["area", "cell_leakage_power"])
 def test_missing_cell_figure_is_named(tmp_path, attribute):
     text = TYPICAL.read_text()
-    line = next(line for line in text.splitlines() if line.strip().startswith(f"{attribute} :"))
+    start = text.index("cell (tgdff_1) {")
+    line = next(line for line in text[start:].splitlines() if line.strip().startswith(f"{attribute} :"))
     broken = tmp_path / "wilqa_typ_1p20V_25C.lib"
-    broken.write_text(text.replace(line + "\n", "", 1))
+    broken.write_text(text[:start] + text[start:].replace(line + "\n", "", 1))
     with pytest.raises(InputError, match=f"tgdff_1: no {attribute}"):
         figures(Library(broken), "tgdff_1")
 
@@ -544,5 +550,5 @@ def test_page_with_flip_flops_and_latches(columns, latch_columns):
                         "5 Sources"]
     assert " WILQA Flip-Flop and Latch Datasheet\n" in text
     flat = " ".join(text.split())
-    assert "The table in section 2 gives its figures" in flat
+    assert "The table in section 2 gives their figures" in flat
     assert "The table in section 3 gives their figures" in flat

@@ -9,7 +9,7 @@ from wilqa.draw.row import draw_frame
 NAME = "glatp_1"
 SITES = 22
 PINS = ("D", "CK", "Q")
-LABELS = ("ckg", "ckg_n")
+LABELS = ("ckg", "ckg_n", "s")
 
 # The compare network is a cycle in both NMOS and PMOS, so it is cut at gn2 (NMOS) and
 # ckg_n (PMOS), whose two ends are joined in metal; the CK device stands alone.
@@ -45,7 +45,8 @@ def draw(rules, pitch):
 
 
 def label(canvas, board, plan):
-    """Pin and gated-clock labels on the widest Metal1 of each net."""
+    """Pin, gated-clock and storage-node labels on the widest Metal1 of each net."""
+    grid = plan.rules.grid
     half = plan.rules["M1.a"] / 2
     for net in PINS + LABELS:
         shapes = [(y1 - y0, column.x, y0, y1) for column in board.columns
@@ -54,4 +55,4 @@ def label(canvas, board, plan):
         if net in PINS:
             canvas.label("Metal1", net, x - half, y0, x + half, y1)
         else:
-            canvas.net_label("Metal1", net, x, (y0 + y1) / 2)
+            canvas.net_label("Metal1", net, x, round((y0 + y1) / 2 / grid) * grid)

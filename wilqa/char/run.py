@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from wilqa.cells import Cell
-from wilqa.char import tables
+from wilqa.char import latch, tables
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import parse, run
 from wilqa.char.verilog import worst
@@ -17,7 +17,7 @@ from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# One ngspice process for each of these tables of a cell
+# One ngspice process for each of these tables of a flip-flop
 TABLES = ("delay", "setup", "hold", "passive", "leakage")
 
 
@@ -30,7 +30,17 @@ def library_cells(root=ROOT):
     return names
 
 
+def is_latch(cell):
+    return (cell.logic or {}).get("kind") == "latch"
+
+
+def tables_of(cell):
+    return latch.TABLES if is_latch(cell) else TABLES
+
+
 def deck_for(table, cell, corner, netlist):
+    if is_latch(cell):
+        return latch.deck(table, cell, corner, netlist)
     if table == "delay":
         return tables.delay_deck(cell, corner, netlist)
     if table in ("setup", "hold"):
@@ -76,10 +86,13 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
         if name not in known:
             raise InputError(f"unknown cell {name}: it has no cells/{name}/cell.yaml")
     cells = [Cell(name) for name in names]
+    for cell in cells:
+        if is_latch(cell):
+            latch.latch_pins(cell)
     folder = Path(out) / corner["name"]
     jobs = jobs or os.cpu_count() or 1
 
-    work = [(cell, table) for cell in cells for table in TABLES]
+    work = [(cell, table) for cell in cells for table in tables_of(cell)]
     results, done, total_transients = {}, 0, 0
     started = time.monotonic()
 
@@ -100,7 +113,7 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
 
     records = []
     for cell in cells:
-        record = assemble(cell, corner, {table: results[(cell.name, table)] for table in TABLES})
+        record = assemble(cell, corner, {table: results[(cell.name, table)] for table in tables_of(cell)})
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
         records.append(record)
@@ -110,12 +123,31 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
 
 
 def assemble(cell, corner, rows):
+    if is_latch(cell):
+        pins, timing, power, leakage = latch.parts(cell, corner, rows)
+    else:
+        pins, timing, power, leakage = ff_parts(cell, corner, rows)
+    return {
+        "cell": cell.name,
+        "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp")},
+        "area": cell.area,
+        "logic": dict(cell.logic),
+        "pins": {pin: pins[pin] for pin, _ in cell.signals},
+        "timing": timing,
+        "power": power,
+        "leakage": leakage,
+    }
+
+
+def ff_parts(cell, corner, rows):
     clock, data, output = tables.ff_pins(cell)
     source = f"{cell.name} {corner['name']}"
-    delay = tables.delay_tables(rows["delay"], corner, f"{source} delay")
+    leakage = tables.leakage_states(rows["leakage"], cell, corner, f"{source} leakage")
+    leak = tables.static_current(leakage, corner["vdd"])
+    delay = tables.delay_tables(rows["delay"], corner, f"{source} delay", leak)
     setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup")
     hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
-    energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive")
+    energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak)
     report = 1
 
     # Data capacitance is taken with the master open, where it is largest
@@ -130,7 +162,6 @@ def assemble(cell, corner, rows):
                 "fall_capacitance": charge["ck_fall_q0"][report]},
         output: {"direction": "output", "max_capacitance": tables.LOADS[-1]},
     }
-    ordered = {pin: pins[pin] for pin, _ in cell.signals}
 
     slews, loads = tables.SLEWS, tables.LOADS
     constraint = tables.CONSTRAINT_SLEWS
@@ -155,13 +186,4 @@ def assemble(cell, corner, rows):
         {"pin": data, "when": clock, "index_1": slews,
          "rise_power": energy["d_rise_ckh"], "fall_power": energy["d_fall_ckh"]},
     ]
-    return {
-        "cell": cell.name,
-        "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp")},
-        "area": cell.area,
-        "logic": dict(cell.logic),
-        "pins": ordered,
-        "timing": timing,
-        "power": power,
-        "leakage": tables.leakage_states(rows["leakage"], cell, corner, f"{source} leakage"),
-    }
+    return pins, timing, power, leakage

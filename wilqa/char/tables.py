@@ -13,18 +13,27 @@ LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 CONSTRAINT_LOAD = LOADS[1]
 
-# Search settings, all counts or lengths
+# Search settings, all counts or lengths. Each bracket is just under a power of two
+# times RESOLUTION wide, so bisection ends one step sooner than from a round width.
 PUSHOUT = 0.10          # a constraint holds while CK to Q grows by at most this share
 RESOLUTION = 1e-12      # bisection stops when the bracket is this narrow (s)
-FIRST_WINDOW = 100e-12  # half-width of the first point's bracket (s)
-NEXT_WINDOW = 20e-12    # half-width around the neighbour's result (s)
+FIRST_WINDOW = 127e-12  # half-width of the first point's bracket (s)
+NEXT_WINDOW = 31e-12    # half-width around the neighbour's result (s)
 WIDENINGS = 6           # doublings of a bracket that holds no transition
 
 NS, PF, PJ = 1e-9, 1e-12, 1e12
 
+# A gated clock closes its latch only after the stored node has moved, which at the
+# fastest slew and lightest load takes 0.6 ns, longer than half_period. Every delay and
+# passive phase of a sequential cell is lengthened by SETTLE (s). Without it the latch
+# energy came out 3 % low, and the CK to Q event of gdff_1 ran past its window.
+SETTLE = 0.5e-9
 
+
+# Twelve digits keep 1 ps of resolution in decks up to 1 s long. With six, a 31 ps
+# ramp after 10 us collapsed into a step that flipped a latch in the leakage deck.
 def num(value):
-    return f"{value:.6g}"
+    return f"{value:.12g}"
 
 
 def half_period(slew_ns, load_pf=0.0):
@@ -45,9 +54,9 @@ def control_tail(lines):
     return lines + [f'echo "{MARK}-END $&count"', "quit", ".endc"]
 
 
-def sim(stop, measures, pass_expression=None, step=MAX_STEP):
+def sim(stop, measures, pass_expression=None, step=MAX_STEP, reset=True):
     """One transient with its measures; the verdict, if any, leaves in shell variable verdict."""
-    lines = ["reset", f"tran {step} {stop} 0 {step}"] + measures
+    lines = (["reset"] if reset else []) + [f"tran {step} {stop} 0 {step}"] + measures
     if pass_expression:
         lines += [f"let pass = {pass_expression}", 'set verdict = "$&pass"']
     lines += ["setplot const", "destroy all", "let count = count + 1"]
@@ -70,33 +79,67 @@ def ff_pins(cell):
 # CK to Q delay, output slew and output energy (7 x 7)
 # ------------------------------------------------------------------------------
 
-def delay_deck(cell, corner, netlist):
-    clock, data, output = ff_pins(cell)
+# Edges of the delay deck in units of h: the clock rises at odd and falls at even ones,
+# data rises at the first and falls at the second of DELAY_DATA, and the test edges are
+# the last two rising clock edges
+DELAY_CLOCK = (1, 2, 3, 4, 5)
+DELAY_DATA = (2.25, 4.25)
+
+
+def edge_points(edges, ramp_time, h, low, high):
+    """(time s, level) points of a source that starts low and toggles at each k * h."""
+    points, level = [(0, low)], low
+    for k in edges:
+        new = high if level == low else low
+        points += [(k * h, level), (k * h + ramp_time, new)]
+        level = new
+    return points
+
+
+def alter_pwl(source, points):
+    return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{num(t)} {num(v)}" for t, v in points) + " ]"
+
+
+def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, extra=(), first=3):
+    """CK to Q at each slew and load.
+
+    falling inverts the clock and times its falling edges, settle (s) lengthens every
+    phase, extra holds deck lines such as initial conditions, and first is the first test
+    edge. A cell whose state is set by extra needs no priming cycle and can start at 1.
+    """
+    clock, data, output = pins or ff_pins(cell)
     vdd = corner["vdd"]
+    low, high = (vdd, 0.0) if falling else (0.0, vdd)
+    edge = "fall" if falling else "rise"
+    shift = first - 3
+    clock_edges = [k + shift for k in DELAY_CLOCK if k + shift >= 1]
+    data_edges = [k + shift for k in DELAY_DATA]
+
+    # Sources and load are rewritten with alter at each point, because a reset reloads the
+    # kit's models; the values written here are placeholders
     lines = header(f"wilqa char {cell.name} {corner['name']} delay", cell, corner, netlist)
-    lines += [".param rck=1e-10 rd=1e-11 h=1e-9 cl=1e-15",
-              f"VCK {clock} 0 pwl(0 0 {{h}} 0 {{h+rck}} {{vdd}} {{2*h}} {{vdd}} {{2*h+rck}} 0"
-              f" {{3*h}} 0 {{3*h+rck}} {{vdd}} {{4*h}} {{vdd}} {{4*h+rck}} 0 {{5*h}} 0 {{5*h+rck}} {{vdd}})",
-              f"VD {data} 0 pwl(0 0 {{2.25*h}} 0 {{2.25*h+rd}} {{vdd}} {{4.25*h}} {{vdd}} {{4.25*h+rd}} 0)",
-              f"CL {output} 0 {{cl}}",
+    lines += [f"VCK {clock} 0 {pwl(edge_points(clock_edges, 1e-10, 1e-9, low, high))}",
+              f"VD {data} 0 {pwl(edge_points(data_edges, 1e-11, 1e-9, 0.0, vdd))}",
+              f"CL {output} 0 1e-15",
               instance(cell, ports_of(cell, {})),
+              *extra,
               ".control", "set noaskquit", "setplot const", "let count = 0"]
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    half, low_level, high_level = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
-            h = half_period(slew, load)
-            lines += [f"alterparam rck = {num(ramp(slew) * NS)}", f"alterparam rd = {num(ramp(SLEWS[0]) * NS)}",
-                      f"alterparam h = {num(h)}", f"alterparam cl = {num(load * PF)}"]
-            t3, t5 = 3 * h, 5 * h
-            lines += sim(num(6 * h), step=delay_step(load), measures=[
-                f"meas tran dr trig v({clock}) val={half} td={num(t3)} rise=1 targ v({output}) val={half} td={num(t3)} rise=1",
-                f"meas tran df trig v({clock}) val={half} td={num(t5)} rise=1 targ v({output}) val={half} td={num(t5)} fall=1",
-                f"meas tran sr trig v({output}) val={low} td={num(t3)} rise=1 targ v({output}) val={high} td={num(t3)} rise=1",
-                f"meas tran sf trig v({output}) val={high} td={num(t5)} fall=1 targ v({output}) val={low} td={num(t5)} fall=1",
-                f"meas tran qr integ i(VVDD) from={num(t3)} to={num(4 * h)}",
-                f"meas tran qf integ i(VVDD) from={num(t5)} to={num(6 * h)}",
-                f"meas tran il avg i(VVDD) from={num(2.8 * h)} to={num(t3)}",
-                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf $&il"',
+            h = half_period(slew, load) + settle
+            lines += [alter_pwl("VCK", edge_points(clock_edges, ramp(slew) * NS, h, low, high)),
+                      alter_pwl("VD", edge_points(data_edges, ramp(SLEWS[0]) * NS, h, 0.0, vdd)),
+                      f"alter cl = {num(load * PF)}"]
+            rising, falling_at = first * h, (first + 2) * h
+            lines += sim(num((first + 3) * h), step=delay_step(load), reset=False, measures=[
+                f"meas tran dr trig v({clock}) val={half} td={num(rising)} {edge}=1 targ v({output}) val={half} td={num(rising)} rise=1",
+                f"meas tran df trig v({clock}) val={half} td={num(falling_at)} {edge}=1 targ v({output}) val={half} td={num(falling_at)} fall=1",
+                f"meas tran sr trig v({output}) val={low_level} td={num(rising)} rise=1 targ v({output}) val={high_level} td={num(rising)} rise=1",
+                f"meas tran sf trig v({output}) val={high_level} td={num(falling_at)} fall=1 targ v({output}) val={low_level} td={num(falling_at)} fall=1",
+                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
+                f"meas tran qf integ i(VVDD) from={num(falling_at)} to={num(falling_at + h)}",
+                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
             ])
     return control_tail(lines)
 
@@ -111,16 +154,17 @@ def delay_step(load_pf):
     return f"{round(min(20e-12, max(2e-12, transition / 10)) * 1e12, 1):g}p"
 
 
-def delay_tables(rows, corner, source):
+def delay_tables(rows, corner, source, leak, settle=SETTLE):
+    """Delay, slew and energy tables; leak is the static supply current (A, as ngspice signs it)."""
     vdd = corner["vdd"]
     labels = [f"d{i}_{j}" for i in range(len(SLEWS)) for j in range(len(LOADS))]
-    expect(rows, labels, 7, source)
+    expect(rows, labels, 6, source)
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     tables = {name: [[0.0] * len(LOADS) for _ in SLEWS] for name in names}
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
-            rise, fall, slew_rise, slew_fall, charge_rise, charge_fall, leak = rows[f"d{i}_{j}"]
-            h = half_period(slew, load)
+            rise, fall, slew_rise, slew_fall, charge_rise, charge_fall = rows[f"d{i}_{j}"]
+            h = half_period(slew, load) + settle
             leak_energy = -leak * vdd * h
             energy_rise = -charge_rise * vdd - leak_energy - load * PF * vdd ** 2
             energy_fall = -charge_fall * vdd - leak_energy
@@ -198,14 +242,19 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 tc = test_edge(slews[i])
                 tck = tc + ramp(slews[j]) * NS / 2
                 seed, window = seed_of(edge, i, j, windows)
+                # off = 0 keeps the deck's own PWL increasing until each trial rewrites it
+                data_ramp = ramp(slews[i]) * NS
                 lines += [f"alterparam rck = {num(ramp(slews[j]) * NS)}",
-                          f"alterparam rd = {num(ramp(slews[i]) * NS)}", f"alterparam tc = {num(tc)}",
+                          f"alterparam rd = {num(data_ramp)}", f"alterparam tc = {num(tc)}",
+                          "alterparam off = 0", "reset",
                           f"let tp = {num(tck)} + {1 + PUSHOUT} * dnom{j}",
-                          f"let tend = {num(tck)} + 3 * dnom{j} + {num(0.3e-9 + ramp(slews[i]) * NS)}",
+                          f"let tend = {num(tck)} + 3 * dnom{j} + {num(0.3e-9 + data_ramp)}",
                           "let tlast = tend - 1e-12",
                           f"let width = {num(window)}",
                           f"let lo = {seed} - width", f"let hi = {seed} + width", "let tries = 0"]
-                lines += search(label, output, towards, half, widenings)
+                lead = [(0, levels["start"]), (PREAMBLE[2], levels["start"]), (PREAMBLE[2] + fast, levels["between"])]
+                move = data_edge("VD", lead, levels["between"], levels["end"], tck, data_ramp, kind, vdd)
+                lines += search(label, level_probe(output, towards, half, move), widenings)
                 lines += [f"let {edge}{i}{j} = hi"]
     return control_tail(lines)
 
@@ -239,14 +288,36 @@ def seed_of(edge, i, j, windows):
     return (done(i - 1, j) if i else done(i, j - 1)), far
 
 
-def search(label, output, towards, half, widenings):
-    """Bracket check with bounded widening, then bisection; prints the least passing offset."""
+def data_edge(source, lead, before, after, clock_time, data_ramp, kind, vdd):
+    """Trial lines that move the data edge to the offset in control variable probe.
+
+    The source's PWL is rewritten with alter instead of a parameter, because every reset
+    reloads the kit's models. lead holds the fixed (time s, level) points before the
+    edge, and levels are 0 or 1.
+    """
+    sign = "-" if kind == "setup" else "+"
+    points = " ".join(f"{num(time)} {num(level * vdd)}" for time, level in lead)
+    return [f"let t1 = {num(clock_time)} {sign} probe - {num(data_ramp / 2)}",
+            f"let t2 = t1 + {num(data_ramp)}",
+            f"alter @{source.lower()}[pwl] = [ {points} $&t1 {num(before * vdd)} $&t2 {num(after * vdd)} ]"]
+
+
+def level_probe(output, towards, half, move):
+    """A trial that passes when Q is past half the supply at tp and at tlast."""
     def probe(at):
-        return [f"let probe = {at}", "alterparam off = $&probe"] + sim("$&tend", [
+        return [f"let probe = {at}", *move] + sim("$&tend", [
             f"meas tran qa find v({output}) at=$&tp",
             f"meas tran qb find v({output}) at=$&tlast",
-        ], f"(qa {towards} {half}) and (qb {towards} {half})")
+        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False)
+    return probe
 
+
+def search(label, probe, widenings):
+    """Bracket check with bounded widening, then bisection; prints the least passing offset.
+
+    probe returns the lines of one trial at an offset expression and leaves its verdict in
+    shell variable verdict.
+    """
     give_up = [f'echo "{MARK}-NOBRACKET {label} $&lo $&hi"', "quit"]
     lines = ["let found = 0", "while found = 0"] + probe("hi") + [
         "if $verdict = 1", "let found = 1", "else",
@@ -283,32 +354,38 @@ def constraint_tables(rows, kind, source, slews=None):
 # Input capacitance and input energy with no output change (7)
 # ------------------------------------------------------------------------------
 
-def passive_deck(cell, corner, netlist):
+# CK and D edges at k * h, as (k, rises). Q is 0 until the CK edge at 14h and 1 after it.
+# A whole clock cycle runs unmeasured after D or Q has moved and before the CK windows,
+# because the first CK edges after such a move recharge inner nodes of a gated cell's
+# compare stack, which an idle clock never does.
+PASSIVE_CLOCK = ((1, 1), (2, 0), (5, 1), (6, 0), (7, 1), (10, 0), (11, 1), (12, 0), (14, 1), (15, 0),
+                 (16, 1), (17, 0), (18, 1))
+PASSIVE_DATA = ((3, 1), (4, 0), (8, 1), (9, 0), (13, 1))
+PASSIVE_END = 19
+PASSIVE_SPANS = {"d_rise_ckl": (3, "VD"), "d_fall_ckl": (4, "VD"), "ck_rise_q0": (7, "VCK"),
+                 "d_rise_ckh": (8, "VD"), "d_fall_ckh": (9, "VD"), "ck_fall_q0": (12, "VCK"),
+                 "ck_fall_q1": (17, "VCK"), "ck_rise_q1": (18, "VCK")}
+
+
+def passive_deck(cell, corner, netlist, settle=SETTLE):
     clock, data, output = ff_pins(cell)
     lines = header(f"wilqa char {cell.name} {corner['name']} passive", cell, corner, netlist)
-    # CK edges at h, 2h (fall), 5h, 8h (fall), 10h, 11h (fall), 12h; D edges at 3h, 4h (fall),
-    # 6h, 7h (fall), 9h. Q is 0 until the CK edge at 10h, 1 after it.
-    clock_edges = [(1, 1), (2, 0), (5, 1), (8, 0), (10, 1), (11, 0), (12, 1)]
-    data_edges = [(3, 1), (4, 0), (6, 1), (7, 0), (9, 1)]
     lines += [".param r=1e-10 h=1e-9",
-              f"VCK {clock} 0 {edges_pwl(clock_edges)}",
-              f"VD {data} 0 {edges_pwl(data_edges)}",
+              f"VCK {clock} 0 {edges_pwl(PASSIVE_CLOCK)}",
+              f"VD {data} 0 {edges_pwl(PASSIVE_DATA)}",
               f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
               instance(cell, ports_of(cell, {})),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
-    windows = {"d_rise_ckl": (3, "VD"), "d_fall_ckl": (4, "VD"), "ck_rise_q0": (5, "VCK"),
-               "d_rise_ckh": (6, "VD"), "d_fall_ckh": (7, "VD"), "ck_fall_q0": (8, "VCK"),
-               "ck_fall_q1": (11, "VCK"), "ck_rise_q1": (12, "VCK")}
     for i, slew in enumerate(SLEWS):
-        h = half_period(slew)
-        measures = [f"meas tran il avg i(VVDD) from={num(2.8 * h)} to={num(3 * h)}"]
-        echo = f"{MARK} p{i} $&il"
-        for name, (start, source) in windows.items():
+        h = half_period(slew) + settle
+        measures, echo = [], f"{MARK} p{i}"
+        for name in PASSIVE_WINDOWS:
+            start, source = PASSIVE_SPANS[name]
             measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
                          f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
             echo += f" $&e_{name} $&c_{name}"
         lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
-        lines += sim(num(13 * h), measures + [f'echo "{echo}"'])
+        lines += sim(num(PASSIVE_END * h), measures + [f'echo "{echo}"'])
     return control_tail(lines)
 
 
@@ -325,19 +402,19 @@ def edges_pwl(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def passive_tables(rows, corner, source):
+def passive_tables(rows, corner, source, leak, windows=PASSIVE_WINDOWS, settle=SETTLE):
     vdd = corner["vdd"]
     labels = [f"p{i}" for i in range(len(SLEWS))]
-    expect(rows, labels, 1 + 2 * len(PASSIVE_WINDOWS), source)
-    energy = {name: [] for name in PASSIVE_WINDOWS}
-    charge = {name: [] for name in PASSIVE_WINDOWS}
+    expect(rows, labels, 2 * len(windows), source)
+    energy = {name: [] for name in windows}
+    charge = {name: [] for name in windows}
     for i, slew in enumerate(SLEWS):
         values = rows[f"p{i}"]
-        leak_energy = -values[0] * vdd * half_period(slew)
-        for k, name in enumerate(PASSIVE_WINDOWS):
-            energy[name].append((-values[1 + 2 * k] * vdd - leak_energy) * PJ)
+        leak_energy = -leak * vdd * (half_period(slew) + settle)
+        for k, name in enumerate(windows):
+            energy[name].append((-values[2 * k] * vdd - leak_energy) * PJ)
             # A rising input takes charge from its source (negative current), a falling one returns it
-            signed = -values[2 + 2 * k] if "rise" in name else values[2 + 2 * k]
+            signed = -values[2 * k + 1] if "rise" in name else values[2 * k + 1]
             if signed <= 0:
                 raise SimulationError(f"{source}: input charge of {name} at slew {slew} is not positive")
             charge[name].append(signed / vdd / PF)
@@ -358,13 +435,13 @@ HOLD = 2e-6
 LEAKAGE_STEP = "10n"
 
 
-def leakage_deck(cell, corner, netlist):
-    clock, data, output = ff_pins(cell)
+def leakage_deck(cell, corner, netlist, pins=None, steps=LEAKAGE_STEPS, extra=()):
+    clock, data, output = pins or ff_pins(cell)
     lines = header(f"wilqa char {cell.name} {corner['name']} leakage", cell, corner, netlist)
     ramp_time = ramp(SLEWS[0]) * NS
-    points = {clock: [(0, "0")], data: [(0, "0")]}
-    previous = (0, 0)
-    for step, levels in enumerate(LEAKAGE_STEPS):
+    previous = steps[0]
+    points = {clock: [(0, "{vdd}" if previous[0] else "0")], data: [(0, "{vdd}" if previous[1] else "0")]}
+    for step, levels in enumerate(steps):
         start = step * HOLD
         for pin, old, new in ((clock, previous[0], levels[0]), (data, previous[1], levels[1])):
             if old != new and step:
@@ -373,31 +450,57 @@ def leakage_deck(cell, corner, netlist):
     lines += [f"VCK {clock} 0 {pwl(points[clock])}", f"VD {data} 0 {pwl(points[data])}",
               f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
               instance(cell, ports_of(cell, {})),
+              *extra,
               ".control", "set noaskquit", "setplot const", "let count = 0"]
     measures = []
     echo = f"{MARK} leak"
-    for step in range(len(LEAKAGE_STEPS)):
+    for step in range(len(steps)):
         end = (step + 1) * HOLD
         measures += [f"meas tran i{step} avg i(VVDD) from={num(end - 100e-9)} to={num(end)}",
                      f"meas tran q{step} find v({output}) at={num(end)}"]
         echo += f" $&i{step} $&q{step}"
-    lines += sim(num(len(LEAKAGE_STEPS) * HOLD), measures + [f'echo "{echo}"'], step=LEAKAGE_STEP)
+    lines += sim(num(len(steps) * HOLD), measures + [f'echo "{echo}"'], step=LEAKAGE_STEP)
     return control_tail(lines)
 
 
-def leakage_states(rows, cell, corner, source):
-    clock, data, output = ff_pins(cell)
-    expect(rows, ["leak"], 2 * len(LEAKAGE_STEPS), source)
+def ff_states(steps):
+    """Q after each (CK, D) step of a flip-flop: D at a rising CK edge, unknown before the first."""
+    q, previous, levels = None, None, []
+    for ck, d in steps:
+        if previous is not None and not previous and ck:
+            q = d
+        levels.append(q)
+        previous = ck
+    return levels
+
+
+def leakage_states(rows, cell, corner, source, pins=None, steps=LEAKAGE_STEPS, expected=None):
+    """Leakage by state; each state's Q comes from the drive sequence and must be measured so."""
+    clock, data, output = pins or ff_pins(cell)
+    expected = expected or ff_states(steps)
+    expect(rows, ["leak"], 2 * len(steps), source)
     values = rows["leak"]
+    vdd = corner["vdd"]
     states = {}
-    for step, (ck, d) in enumerate(LEAKAGE_STEPS):
+    for step, (ck, d) in enumerate(steps):
         if step == 0:
             continue
-        current, q_level = values[2 * step], values[2 * step + 1]
-        if min(q_level, corner["vdd"] - q_level) > 0.1 * corner["vdd"]:
-            raise SimulationError(f"{source}: {output} is at {q_level:.3f} V in leakage step {step}")
-        q = int(q_level > corner["vdd"] / 2)
+        q = expected[step]
+        if q is None:
+            raise SimulationError(f"{source}: the drive sequence leaves {output} unknown in step {step}")
         when = "&".join(name if level else f"!{name}"
                         for name, level in ((clock, ck), (data, d), (output, q)))
-        states[when] = -current * corner["vdd"] / 1e-12
+        current, q_level = values[2 * step], values[2 * step + 1]
+        if abs(q_level - q * vdd) > 0.1 * vdd:
+            raise SimulationError(f"{source}: {output} is at {q_level:.3f} V in state {when} (step {step}),"
+                                  f" not at its {'high' if q else 'low'} rail")
+        states[when] = -current * vdd / 1e-12
     return [{"when": when, "value": value} for when, value in sorted(states.items())]
+
+
+# Energies subtract the static current of the leakage table over each window. A current
+# read inside the delay deck was not static, because at the slow corner the master of
+# gdff_1 was still switching 0.5 ns after D moved.
+def static_current(states, vdd):
+    """Mean supply current (A, as ngspice signs it) over the leakage states."""
+    return -sum(state["value"] for state in states) / len(states) * 1e-12 / vdd

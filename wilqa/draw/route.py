@@ -102,8 +102,9 @@ class Board:
         return ("shape", column, (y0, y1, net))
 
     def take_via(self, column, y, net):
+        earlier = self.vias.get((column, y))
         self.vias[(column, y)] = net
-        return ("via", column, y)
+        return ("via", column, y, earlier)
 
     def take_segment(self, y, x0, x1, net):
         self.segments.setdefault(y, []).append((x0, x1, net))
@@ -118,7 +119,10 @@ class Board:
             if record[0] == "shape":
                 self.columns[record[1]].shapes.remove(record[2])
             elif record[0] == "via":
-                del self.vias[(record[1], record[2])]
+                if record[3] is None:
+                    del self.vias[(record[1], record[2])]
+                else:
+                    self.vias[(record[1], record[2])] = record[3]
             elif record[0] == "segment":
                 self.segments[record[1]].remove(record[2])
             elif record[0] == "bar":
@@ -186,12 +190,12 @@ def try_bar(board, net, terminals, y):
     return records
 
 
-def options(board, net, terminals, levels, tracks, limit):
+def options(board, net, terminals, levels, tracks, limit, spread_limit=4):
     """Commit each way of routing the net in turn, cheapest first; the caller undoes it."""
     found = 0
     spread = max(t.column for t in terminals) - min(t.column for t in terminals)
     trials = []
-    if spread <= 4:
+    if spread <= spread_limit:
         trials += [(try_bar, y) for y in levels]
     trials += [(try_track, y) for y in tracks]
     for trial, y in trials:
@@ -227,39 +231,133 @@ def options(board, net, terminals, levels, tracks, limit):
                     return
 
 
-def route(board, order=None, levels=None, nodes=20000, per_net=24):
-    """Route every net of two or more columns by depth-first search, at most nodes tries."""
+def count_options(board, net, terminals, levels, tracks, cap, spread_limit):
+    """How many ways the net can still be routed, up to cap."""
+    count = 0
+    for records in options(board, net, terminals, levels, tracks, cap, spread_limit):
+        board.undo(records)
+        count += 1
+    return count
+
+
+def track_order(board, tracks, avoid):
+    """Tracks ordered so that Metal2 first takes those crossing the fewest pin columns."""
+    if not avoid:
+        return tracks
+    pin_xs = [board.columns[t.column].x for t in board.terminals if t.net in avoid]
+
+    def crossings(y):
+        return sum(1 for x in pin_xs for x0, x1, _ in board.segments.get(y, [])
+                   if x0 - EPS <= x <= x1 + EPS)
+    return sorted(tracks, key=crossings)
+
+
+def route(board, order=None, levels=None, nodes=20000, per_net=24, dynamic=False,
+          spread_limit=4, avoid=(), split=False, tracks=None, look=3):
+    """Route every net of two or more columns by depth-first search, at most nodes tries.
+
+    With dynamic set, the search routes next the net with the fewest ways left (counted
+    up to look) and backs up as soon as any net has none. A net of three or more columns
+    that split names, or every such net with split True, is routed as the branches of a
+    spanning tree, each on its own bar or track. Tracks are tried in the order given. Nets
+    in avoid (the pins) keep Metal2 off their columns where another track serves as well.
+    """
     nets = {}
     for terminal in board.terminals:
         nets.setdefault(terminal.net, []).append(terminal)
-    wanted = {net: merge_columns(terminals) for net, terminals in nets.items()
-              if len({t.column for t in terminals}) > 1}
-    order = [net for net in (order or []) if net in wanted]
-    order += sorted((net for net in wanted if net not in order),
-                    key=lambda net: (-len(wanted[net]), net))
-    levels = levels or board.plan.tracks
-    tracks = board.plan.tracks
+    whole = {net: merge_columns(terminals) for net, terminals in nets.items()
+             if len({t.column for t in terminals}) > 1}
+    names = [net for net in (order or []) if net in whole]
+    names += sorted((net for net in whole if net not in names),
+                    key=lambda net: (-len(whole[net]), net))
+    wanted = {}
+    for net in names:
+        if (split is True or net in (split or ())) and len(whole[net]) > 2:
+            for index, pair in enumerate(branches(board, whole[net])):
+                wanted[(net, index)] = pair
+        else:
+            wanted[(net, 0)] = whole[net]
+    order = list(wanted)
+    tracks = list(tracks or board.plan.tracks)
+    if sorted(tracks) != sorted(board.plan.tracks):
+        raise DrawError(f"track order {tracks} is not the plan's tracks {board.plan.tracks}")
+    levels = levels or tracks
     budget = [nodes]
-    deepest = [0, None]
+    deepest = [-1, None, []]
+    placed = []
+
+    def ways(key):
+        net = key[0]
+        return options(board, net, wanted[key], levels, track_order(board, tracks, avoid)
+                       if net not in avoid else tracks, per_net, spread_limit)
+
+    def pick():
+        left = [key for key in order if key not in placed]
+        if not dynamic:
+            return left[0]
+        counts = {key: count_options(board, key[0], wanted[key], levels, tracks, look, spread_limit)
+                  for key in left}
+        least = min(left, key=lambda key: counts[key])
+        return None if counts[least] == 0 else least
 
     def solve(depth):
         if depth == len(order):
             return True
-        if depth > deepest[0]:
-            deepest[:] = [depth, order[depth]]
-        for records in options(board, order[depth], wanted[order[depth]], levels, tracks, per_net):
+        key = pick()
+        if key is None:
             budget[0] -= 1
+            return False
+        if depth > deepest[0]:
+            deepest[:] = [depth, key[0], [done[0] for done in placed]]
+        for records in ways(key):
+            budget[0] -= 1
+            placed.append(key)
             if solve(depth + 1):
                 return True
+            placed.pop()
             board.undo(records)
             if budget[0] <= 0:
                 return False
         return False
 
     if not solve(0):
-        stop = deepest[1] if deepest[1] else order[0]
+        stop = deepest[1] or "a net with no way left"
         raise DrawError(f"no routing within {nodes} tries; the search never placed {stop}"
-                        f" after {', '.join(order[:deepest[0]])}")
+                        f" after {', '.join(deepest[2])}")
+
+
+def reaches(board, terminal):
+    """The sides (n below the lanes, p above) that a terminal's column can carry it to."""
+    plan = board.plan
+    sides = set()
+    for side, y in (("n", min(plan.tracks)), ("p", max(plan.tracks))):
+        low, high = board.reach(terminal, y, board.via_half)
+        if board.free(terminal.column, low, high, terminal.net):
+            sides.add(side)
+    return sides
+
+
+def branches(board, terminals):
+    """Terminal pairs of a spanning tree, shortest first, joining only pairs that share a side."""
+    sides = {t.column: reaches(board, t) for t in terminals}
+    joined, pairs = [terminals[0]], []
+    rest = terminals[1:]
+    while rest:
+        best = None
+        for inside in joined:
+            for outside in rest:
+                if not sides[inside.column] & sides[outside.column]:
+                    continue
+                length = abs(board.columns[inside.column].x - board.columns[outside.column].x)
+                if best is None or length < best[0]:
+                    best = (length, inside, outside)
+        if best is None:
+            return [terminals]
+        _, inside, outside = best
+        pairs.append([inside, outside] if inside.column < outside.column else [outside, inside])
+        joined.append(outside)
+        rest.remove(outside)
+    return pairs
 
 
 def merge_columns(terminals):
@@ -300,6 +398,30 @@ def fill_area(board):
                 column.shapes.append((round(low, 4), round(high, 4), net))
 
 
+def lengthen(board, net, low, high):
+    """Grow the net's Metal1 on its freest column towards low and high; return that column."""
+    step = board.plan.rules.grid
+    best = None
+    for index, column in enumerate(board.columns):
+        mine = [(y0, y1) for y0, y1, owner in column.shapes if owner == net]
+        if not mine:
+            continue
+        bottom, top = min(y0 for y0, _ in mine), max(y1 for _, y1 in mine)
+        if not board.free(index, bottom, top, net):
+            continue
+        while top + step <= high + EPS and board.free(index, bottom, top + step, net):
+            top += step
+        while bottom - step >= low - EPS and board.free(index, bottom - step, top, net):
+            bottom -= step
+        if best is None or top - bottom > best[2] - best[1] + EPS:
+            best = (index, round(bottom, 4), round(top, 4))
+    if best is None:
+        raise DrawError(f"{net} has no Metal1 to lengthen")
+    index, bottom, top = best
+    board.columns[index].shapes.append((bottom, top, net))
+    return best
+
+
 def draw(board, canvas):
     """Draw the claimed Metal1, vias, Metal2 and bars."""
     from wilqa.draw.row import track_line, via
@@ -312,6 +434,14 @@ def draw(board, canvas):
             canvas.rect("Metal1", column.x - width / 2, y0, column.x + width / 2, y1, net=net)
     for (column, y), net in board.vias.items():
         via(canvas, plan, board.columns[column].x, y, net)
+
+    # Two landings of one net on a column closer than M1.b leave a notch, so fill it
+    landing_width, landing_height = plan.via_m1
+    stacked = sorted(board.vias.items())
+    for ((column, y), net), ((other, above), owner) in zip(stacked, stacked[1:]):
+        if column == other and net == owner and above - y - landing_height < board.space - EPS:
+            x = board.columns[column].x
+            canvas.rect("Metal1", x - landing_width / 2, y, x + landing_width / 2, above, net=net)
     for y, segments in board.segments.items():
         for x0, x1, net in segments:
             track_line(canvas, plan, y, x0, x1, net)

@@ -41,6 +41,7 @@ class RowPlan:
         self.rail_width = contract["rail"]["width"]
         self.nwell = tuple(contract["nwell"]["y"])
         self.psd = tuple(contract["psd"]["y"])
+        self.psd_rail = tuple(contract["psd"]["rail_y"])
         self.nwell_beyond = contract["nwell"]["beyond"]
         self.psd_beyond = contract["psd"]["beyond"]
         r = rules
@@ -103,6 +104,8 @@ class RowPlan:
             ("NWell edge below PMOS (NW.c)", self.p_bottom - nwell_low, r["NW.c"]),
             ("pSD edge above NMOS gate (pSD.j)", psd_low - self.n_top, r["pSD.j"]),
             ("pSD edge below PMOS gate (pSD.i)", self.p_bottom - psd_low, r["pSD.i"]),
+            ("rail pSD over the VSS tie (pSD.c1)", self.psd_rail[1] - self.tie_half, r["pSD.c1"]),
+            ("rail pSD below NMOS gate (pSD.j)", self.n_bottom - self.psd_rail[1], r["pSD.j"]),
             ("pSD above PMOS gate (pSD.i)", self.psd[1] - self.p_top, r["pSD.i"]),
             ("NMOS contacts above VSS rail (M1.b)",
              self.n_bottom + r["Cnt.c"] - r["M1.c1"] - self.rail_width / 2, r["M1.b"]),
@@ -145,6 +148,8 @@ def draw_frame(canvas, plan, width):
     canvas.label("Metal1", "VDD", 0, plan.height - half, width, plan.height + half)
     canvas.rect("NWell", -plan.nwell_beyond, plan.nwell[0], width + plan.nwell_beyond, plan.nwell[1])
     canvas.rect("pSD", -plan.psd_beyond, plan.psd[0], width + plan.psd_beyond, plan.psd[1])
+
+    canvas.rect("pSD", -plan.psd_beyond, plan.psd_rail[0], width + plan.psd_beyond, plan.psd_rail[1])
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,374 @@
+# ==============================================================================
+# latch.py : decks and records of latch characterisation
+# ==============================================================================
+
+from collections import namedtuple
+
+from wilqa.char import tables
+from wilqa.char.spice import MARK, SimulationError, header, ramp
+from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LOADS, NS, OFFSET_ROOM, PF, PUSHOUT,
+                               SETTLE, SLEWS, WIDENINGS, alter_pwl, control_tail, data_edge, delay_step,
+                               edge_points, half_period, instance, num, ports_of, pwl, search, seed_of,
+                               sim)
+from wilqa.errors import InputError
+
+# One ngspice process for each of these tables of a latch
+TABLES = ("enable", "data", "setup", "hold", "passive", "leakage")
+
+Pins = namedtuple("Pins", "clock data output high")
+
+# Constraint search timing (s)
+LEAD   = 0.3e-9     # quiet time before the earliest data edge
+FAR    = 1e-9       # reference data edge ends this long before the clock edge starts
+GLITCH = 0.10       # a hold holds while Q moves by at most this share of the supply
+
+
+def latch_pins(cell):
+    """Enable, data and output pins, and whether the latch is transparent while CK is high."""
+    logic = cell.logic or {}
+    where = f"cells/{cell.name}/cell.yaml"
+    for key in ("enable", "data_in", "output"):
+        if key not in logic:
+            raise InputError(f"{where}: latch logic lacks key '{key}'")
+    enable = str(logic["enable"]).replace(" ", "")
+    clock = enable.removeprefix("!")
+    inputs, outputs = cell.inputs(), cell.outputs()
+    if clock not in inputs:
+        raise InputError(f"{where}: enable '{logic['enable']}' is not an input pin or its complement")
+    if logic["data_in"] not in inputs:
+        raise InputError(f"{where}: data_in '{logic['data_in']}' is not an input pin")
+    if logic["output"] not in outputs:
+        raise InputError(f"{where}: output '{logic['output']}' is not an output pin")
+    return Pins(clock, logic["data_in"], logic["output"], enable == clock)
+
+
+def clock_level(pins, enabled):
+    """CK as 0 or 1 for the latch enabled or not."""
+    return int(bool(enabled) == pins.high)
+
+
+def volts(level):
+    return "{vdd}" if level else "0"
+
+
+# A gated latch closes as soon as Q equals D, so it has no transparent DC state, and the
+# operating point can settle with Q and the gated clock at mid-rail, as the schematic of
+# glatn_1 did. Every deck holds Q at its first level through the operating point.
+def initial(output, level):
+    return [f".ic v({output})={level}"]
+
+
+def deck(table, cell, corner, netlist):
+    pins = latch_pins(cell)
+    if table == "enable":
+        return tables.delay_deck(cell, corner, netlist, pins=pins[:3], falling=not pins.high,
+                                 extra=initial(pins.output, 0), first=1)
+    if table == "data":
+        return data_deck(cell, corner, netlist)
+    if table in ("setup", "hold"):
+        return constraint_deck(cell, corner, netlist, table)
+    if table == "passive":
+        return passive_deck(cell, corner, netlist)
+    if table == "leakage":
+        return tables.leakage_deck(cell, corner, netlist, pins=pins[:3], steps=leakage_steps(pins),
+                                   extra=initial(pins.output, volts(LEAKAGE_STEPS[0][1])))
+    raise InputError(f"unknown table {table}")
+
+
+# ------------------------------------------------------------------------------
+# D to Q delay, output slew and output energy, latch transparent (7 x 7)
+# ------------------------------------------------------------------------------
+
+def data_deck(cell, corner, netlist):
+    clock, data, output, _ = pins = latch_pins(cell)
+    vdd = corner["vdd"]
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    lines = header(f"wilqa char {cell.name} {corner['name']} data", cell, corner, netlist)
+    lines += [f"VCK {clock} 0 {volts(clock_level(pins, True))}",
+              f"VD {data} 0 {pwl(edge_points((1, 2), 1e-11, 1e-9, 0.0, vdd))}",
+              f"CL {output} 0 1e-15",
+              instance(cell, ports_of(cell, {})),
+              *initial(output, "0"),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            h = half_period(slew, load) + SETTLE
+            lines += [alter_pwl("VD", edge_points((1, 2), ramp(slew) * NS, h, 0.0, vdd)),
+                      f"alter cl = {num(load * PF)}"]
+            lines += sim(num(3 * h), step=delay_step(load), reset=False, measures=[
+                f"meas tran dr trig v({data}) val={half} td={num(h)} rise=1 targ v({output}) val={half} td={num(h)} rise=1",
+                f"meas tran df trig v({data}) val={half} td={num(2 * h)} fall=1 targ v({output}) val={half} td={num(2 * h)} fall=1",
+                f"meas tran sr trig v({output}) val={low} td={num(h)} rise=1 targ v({output}) val={high} td={num(h)} rise=1",
+                f"meas tran sf trig v({output}) val={high} td={num(2 * h)} fall=1 targ v({output}) val={low} td={num(2 * h)} fall=1",
+                f"meas tran qr integ i(VVDD) from={num(h)} to={num(2 * h)}",
+                f"meas tran qf integ i(VVDD) from={num(2 * h)} to={num(3 * h)}",
+                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
+            ])
+    return control_tail(lines)
+
+
+# ------------------------------------------------------------------------------
+# Setup and hold against the closing edge (3 x 3)
+# ------------------------------------------------------------------------------
+
+def closing_edge(data_slew_ns):
+    """Start of the closing edge, late enough for the reference data edge and the offset room."""
+    return LEAD + FAR + OFFSET_ROOM + ramp(data_slew_ns) * NS
+
+
+def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS):
+    """Setup or hold of D against the closing edge for both data edges.
+
+    The latch is transparent from the start, so Q already holds the first data level. Setup
+    passes while D to Q grows by at most PUSHOUT over its reference, taken with the data edge
+    well clear of the clock. Hold passes while Q stays within GLITCH of its rail after the
+    data pin moves past the closing edge.
+    """
+    clock, data, output, _ = pins = latch_pins(cell)
+    slews = slews or CONSTRAINT_SLEWS
+    vdd = corner["vdd"]
+    half = vdd / 2
+    setup = kind == "setup"
+    sign = "-" if setup else "+"
+    fast = ramp(SLEWS[0]) * NS
+    lines = header(f"wilqa char {cell.name} {corner['name']} {kind}", cell, corner, netlist)
+    lines += [".param rck=1e-10 rd=1e-10 tc=2e-9 off=1e-10 vb=0 vc=1",
+              f"VCK {clock} 0 pwl(0 {volts(clock_level(pins, True))} {{tc}} {volts(clock_level(pins, True))}"
+              f" {{tc+rck}} {volts(clock_level(pins, False))})",
+              f"VD {data} 0 pwl(0 {{vb}} {{tc+rck/2{sign}off-rd/2}} {{vb}} {{tc+rck/2{sign}off+rd/2}} {{vc}})",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              *initial(output, "{vb}"),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+
+    for edge in ("rise", "fall"):
+        held = 0 if edge == "rise" else 1
+        target = 1 - held if setup else held
+        towards = "gt" if target else "lt"
+        lines += [f"alterparam vb = {num(held * vdd)}", f"alterparam vc = {num((1 - held) * vdd)}"]
+
+        # Reference D to Q delay at each data slew
+        for i, data_slew in enumerate(slews):
+            tc = closing_edge(data_slew)
+            far = FAR + ramp(data_slew) * NS / 2 + fast / 2
+            lines += [f"alterparam rck = {num(fast)}", f"alterparam rd = {num(ramp(data_slew) * NS)}",
+                      f"alterparam tc = {num(tc)}", f"alterparam off = {num(far if setup else -far)}"]
+            lines += sim(num(tc + fast + 1e-9), [
+                f"meas tran dn trig v({data}) val={half} {edge}=1 targ v({output}) val={half} {edge}=1",
+                f'echo "{MARK} ref_{edge}_{i} $&dn"',
+                'set dn = "$&dn"'])
+            lines += [f"let dnom{i} = $dn"]
+
+        # Searches in row order, each seeded from the neighbours done
+        for i in range(len(slews)):
+            for j in range(len(slews)):
+                label = f"{kind}_{edge}_{i}_{j}"
+                tc = closing_edge(slews[i])
+                clock_ramp, data_ramp = ramp(slews[j]) * NS, ramp(slews[i]) * NS
+                tck = tc + clock_ramp / 2
+                seed, window = seed_of(edge, i, j, windows)
+                lines += [f"alterparam rck = {num(clock_ramp)}", f"alterparam rd = {num(data_ramp)}",
+                          f"alterparam tc = {num(tc)}", "alterparam off = 0", "reset",
+                          f"let tend = {num(tck + clock_ramp / 2 + data_ramp + 0.3e-9)} + 3 * dnom{i}",
+                          "let tlast = tend - 1e-12",
+                          f"let width = {num(window)}",
+                          f"let lo = {seed} - width", f"let hi = {seed} + width", "let tries = 0"]
+                move = data_edge("VD", [(0, held)], held, 1 - held, tck, data_ramp, kind, vdd)
+                if setup:
+                    probe = setup_probe(output, tck, f"dnom{i}", towards, half, move)
+                else:
+                    probe = hold_probe(output, held, vdd, move)
+                lines += search(label, probe, widenings)
+                lines += [f"let {edge}{i}{j} = hi"]
+    return control_tail(lines)
+
+
+def setup_probe(output, tck, reference, towards, half, move):
+    """Q read PUSHOUT past the reference delay after the data edge, and at the end."""
+    def probe(at):
+        # Past tlast the late data edge has nothing left to show, so tp stops there
+        return [f"let probe = {at}", *move,
+                f"let tp = {num(tck)} - probe + {1 + PUSHOUT} * {reference}",
+                "if tp gt tlast", "let tp = tlast", "end"] + sim("$&tend", [
+            f"meas tran qa find v({output}) at=$&tp",
+            f"meas tran qb find v({output}) at=$&tlast",
+        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False)
+    return probe
+
+
+def hold_probe(output, held, vdd, move):
+    """Q's furthest excursion from its held rail over the whole run."""
+    extreme, test = ("max", f"lt {num(GLITCH * vdd)}") if held == 0 else ("min", f"gt {num((1 - GLITCH) * vdd)}")
+
+    def probe(at):
+        return [f"let probe = {at}", *move] + sim("$&tend", [
+            f"meas tran qx {extreme} v({output}) from={num(LEAD / 2)} to=$&tlast",
+        ], f"qx {test}", reset=False)
+    return probe
+
+
+# ------------------------------------------------------------------------------
+# Input capacitance and input energy with no output change (7)
+# ------------------------------------------------------------------------------
+
+# Edges at k * h as (k, pin, new level, window); CK levels here are enable levels.
+# D moves while the latch is closed, and the latch opens and closes with D = Q = 0.
+# Q then follows D at 9h, the latch closes and opens again with D = Q = 1, and D moves
+# once more while it is closed. Q takes up to 0.6 ns to follow D into the 23 fF load, so
+# 2h pass before the next edge.
+#
+# A whole clock cycle runs unmeasured after D or Q has moved and before the CK windows,
+# because the first CK edges after such a move recharge inner nodes of the compare
+# stack, which an idle clock never does. The CK tables must hold the idle clock.
+PASSIVE_EDGES = ((1, "enable", 0, None), (2, "data", 1, "d_rise_q0"), (3, "data", 0, "d_fall_q0"),
+                 (4, "enable", 1, None), (5, "enable", 0, None),
+                 (6, "enable", 1, "q0"), (7, "enable", 0, "q0"),
+                 (8, "enable", 1, None), (9, "data", 1, None),
+                 (11, "enable", 0, None), (12, "enable", 1, None),
+                 (13, "enable", 0, "q1"), (14, "enable", 1, "q1"),
+                 (15, "enable", 0, None), (16, "data", 0, "d_fall_q1"), (17, "data", 1, "d_rise_q1"))
+PASSIVE_END = 18
+PASSIVE_WINDOWS = ("d_rise_q0", "d_fall_q0", "d_rise_q1", "d_fall_q1",
+                   "ck_rise_q0", "ck_fall_q0", "ck_rise_q1", "ck_fall_q1")
+
+
+def passive_edges(pins):
+    """(k, source, CK or D rises, window name or None) of each edge."""
+    edges = []
+    for start, pin, level, name in PASSIVE_EDGES:
+        if pin == "enable":
+            rising = clock_level(pins, level)
+            window = name and f"ck_{'rise' if rising else 'fall'}_{name}"
+            edges.append((start, "VCK", rising, window))
+        else:
+            edges.append((start, "VD", level, name))
+    return edges
+
+
+def edges_pwl(first, edges):
+    points, level = [f"0 {volts(first)}"], first
+    for start, rising in edges:
+        points += [f"{{{start}*h}} {volts(level)}", f"{{{start}*h+r}} {volts(rising)}"]
+        level = rising
+    return "pwl(" + " ".join(points) + ")"
+
+
+def passive_deck(cell, corner, netlist):
+    clock, data, output, _ = pins = latch_pins(cell)
+    edges = passive_edges(pins)
+    lines = header(f"wilqa char {cell.name} {corner['name']} passive", cell, corner, netlist)
+    lines += [".param r=1e-10 h=1e-9",
+              f"VCK {clock} 0 {edges_pwl(clock_level(pins, True), [(k, up) for k, pin, up, _ in edges if pin == 'VCK'])}",
+              f"VD {data} 0 {edges_pwl(0, [(k, up) for k, pin, up, _ in edges if pin == 'VD'])}",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              *initial(output, "0"),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    windows = {name: (start, source) for start, source, _, name in edges if name}
+    for i, slew in enumerate(SLEWS):
+        h = half_period(slew) + SETTLE
+        measures, echo = [], f"{MARK} p{i}"
+        for name in PASSIVE_WINDOWS:
+            start, source = windows[name]
+            measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
+                         f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
+            echo += f" $&e_{name} $&c_{name}"
+        lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
+        lines += sim(num(PASSIVE_END * h), measures + [f'echo "{echo}"'])
+    return control_tail(lines)
+
+
+# ------------------------------------------------------------------------------
+# Leakage in every state of CK, D and Q
+# ------------------------------------------------------------------------------
+
+# (enable, D) at each step, the first only settling the cell. A transparent latch has
+# Q = D, so six of the eight states of CK, D and Q exist.
+LEAKAGE_STEPS = [(1, 0), (0, 0), (0, 1), (1, 1), (0, 1), (0, 0), (1, 0)]
+LEAKAGE_STATES = 6
+
+
+def leakage_steps(pins):
+    return [(clock_level(pins, enabled), level) for enabled, level in LEAKAGE_STEPS]
+
+
+def leakage_q(steps=LEAKAGE_STEPS):
+    """Q after each (enable, D) step: D while enabled, else the level last taken."""
+    q, levels = None, []
+    for enabled, level in steps:
+        if enabled:
+            q = level
+        levels.append(q)
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def larger_each(first, second):
+    return [max(one, other) for one, other in zip(first, second)]
+
+
+def parts(cell, corner, rows):
+    """Pins, timing, power and leakage of a latch record from the printed rows of its tables."""
+    clock, data, output, _ = pins = latch_pins(cell)
+    source = f"{cell.name} {corner['name']}"
+    leakage = tables.leakage_states(rows["leakage"], cell, corner, f"{source} leakage",
+                                    pins=pins[:3], steps=leakage_steps(pins), expected=leakage_q())
+    if len(leakage) != LEAKAGE_STATES:
+        raise SimulationError(f"{source} leakage: {len(leakage)} states, not {LEAKAGE_STATES}")
+    leak = tables.static_current(leakage, corner["vdd"])
+    enable = tables.delay_tables(rows["enable"], corner, f"{source} enable", leak)
+    through = tables.delay_tables(rows["data"], corner, f"{source} data", leak)
+    setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup")
+    hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
+    energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak,
+                                           windows=PASSIVE_WINDOWS)
+    report = 1
+
+    # D moves with the latch closed at either level of Q, and the larger figure of each
+    # edge is written, because the when of the D table leaves Q open
+    data_charge = {edge: larger_each(charge[f"d_{edge}_q0"], charge[f"d_{edge}_q1"]) for edge in ("rise", "fall")}
+    data_energy = {edge: larger_each(energy[f"d_{edge}_q0"], energy[f"d_{edge}_q1"]) for edge in ("rise", "fall")}
+    found = {
+        data: {"direction": "input",
+               "capacitance": max(data_charge["rise"][report], data_charge["fall"][report]),
+               "rise_capacitance": data_charge["rise"][report],
+               "fall_capacitance": data_charge["fall"][report]},
+        clock: {"direction": "input", "clock": True,
+                "capacitance": max(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
+                "rise_capacitance": charge["ck_rise_q0"][report],
+                "fall_capacitance": charge["ck_fall_q0"][report]},
+        output: {"direction": "output", "max_capacitance": LOADS[-1]},
+    }
+
+    opening, closing = ("rising", "falling") if pins.high else ("falling", "rising")
+    closed = f"!{clock}" if pins.high else clock
+    delays = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    constraint = CONSTRAINT_SLEWS
+    timing = [
+        {"pin": output, "related_pin": data, "timing_type": "combinational",
+         "timing_sense": "positive_unate", "index_1": SLEWS, "index_2": LOADS,
+         **{name: through[name] for name in delays}},
+        {"pin": output, "related_pin": clock, "timing_type": f"{opening}_edge",
+         "timing_sense": "non_unate", "index_1": SLEWS, "index_2": LOADS,
+         **{name: enable[name] for name in delays}},
+        {"pin": data, "related_pin": clock, "timing_type": f"setup_{closing}",
+         "index_1": constraint, "index_2": constraint, **setup},
+        {"pin": data, "related_pin": clock, "timing_type": f"hold_{closing}",
+         "index_1": constraint, "index_2": constraint, **hold},
+    ]
+    power = [
+        {"pin": output, "related_pin": data, "index_1": SLEWS, "index_2": LOADS,
+         "rise_power": through["rise_power"], "fall_power": through["fall_power"]},
+        {"pin": output, "related_pin": clock, "index_1": SLEWS, "index_2": LOADS,
+         "rise_power": enable["rise_power"], "fall_power": enable["fall_power"]},
+        {"pin": clock, "when": f"!{data}&!{output}", "index_1": SLEWS,
+         "rise_power": energy["ck_rise_q0"], "fall_power": energy["ck_fall_q0"]},
+        {"pin": clock, "when": f"{data}&{output}", "index_1": SLEWS,
+         "rise_power": energy["ck_rise_q1"], "fall_power": energy["ck_fall_q1"]},
+        {"pin": data, "when": closed, "index_1": SLEWS,
+         "rise_power": data_energy["rise"], "fall_power": data_energy["fall"]},
+    ]
+    return found, timing, power, leakage
