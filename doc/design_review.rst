@@ -116,7 +116,12 @@ that covers it.
      - Gated-clock nets are labelled in the top cell and in the CDL. The bench
        adds the idle energy ratio and the idle toggle count, and each patch
        changes layout and CDL together.
-     - Not built yet (issue 6). Pending as ``plan:fault:gating_bypass``,
+     - The labels: ``tests/test_labels.py`` draws each gated cell and finds
+       a Metal1 text on Metal1 in its top cell for ``ckg`` and ``ckg_n``
+       (``glatp_1``, ``glatn_1``) and ``ckgm``, ``ckgm_n``, ``ckgs`` and
+       ``ckgs_n`` (``gdff_1``), each also a net of the CDL, and signoff's
+       ``lvs`` item for each cell passes with them (issue 4). The bench is
+       not built yet (issue 6). Pending as ``plan:fault:gating_bypass``,
        ``wilqa:spec:gating_idle_energy_ratio`` and
        ``wilqa:spec:gating_idle_clock_toggles``.
    * - R9
@@ -158,7 +163,8 @@ that covers it.
 3 Second Review
 ===============
 
-The second review found S1 to S3. Each was judged by reading the plan, the kit's
+The second review found S1 to S3, which the WILQA Design Review lists as R13
+to R15. Each was judged by reading the plan, the kit's
 latch-up rules and, for S2, the ``tgdff_1`` schematic. S2 was also simulated on
 that schematic (section 3.2). S1 and S3 were not, because the reset cell and the
 tap script do not exist yet. All three hold for the plan as written. The following table
@@ -314,3 +320,70 @@ so the distance only counts where NWell is continuous from the active to the
 tie, which the pitch contract already demands at every abutment. Note that the
 LU.b code flags an N+ active only when no part of it reaches the tie, so the
 project holds every portion of active to both rules as written.
+
+4 Review Before the Sizing and Check Issues
+===========================================
+
+One further reviewer read the plan with the next five work items before they
+were issued, and found R16 to R20 with three lesser findings. The following
+table gives each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The hold bench probed ``s``, which carried no label, so under the
+       layout fault that removes the slave feedback the probe voided the run
+       instead of catching the fault.
+     - high
+     - Every storage node is labelled in the top cell and in the CDL, as the
+       gated-clock nets are.
+     - ``tests/test_labels.py`` finds ``m`` and ``s`` in ``tgdff_1`` and
+       ``gdff_1`` and ``s`` in both latches, on Metal1 and in the CDL
+       (issue 4). The hold bench is pending with the re-sizing (issue 12).
+   * - R17
+     - Re-sizing changes every device line, so fault patches written before
+       it no longer apply.
+     - high
+     - The re-sizing brings every fault patch of a re-sized cell up to date.
+     - Not built yet. The re-sizing is issue 12, and the gating patches are
+       pending as ``plan:fault:gating_bypass`` and
+       ``plan:fault:gating_plain_ff``.
+   * - R18
+     - An energy hand check on E(1) - E(0) cancels the clock share, so a bench
+       that loses the CK load passes it, and nodes that switch once a cycle
+       were costed at C VDD^2.
+     - high
+     - The clock share is checked at activity 0, and the data share at
+       activity 1 as transitions times C VDD^2 / 2.
+     - Not built yet. Pending as ``plan:figure:clock_share_by_hand`` and
+       ``plan:check:sim_energy``.
+   * - R19
+     - The ``tgdff_1`` area goal lay below its own 17 sites, and 60 um2 left
+       too few sites for the 46 devices of ``gdff_1``.
+     - medium
+     - Goals are given in sites or as no larger than drawn, and an unmet
+       area goal may stand in pending.
+     - The ``[[goal]]`` of ``gdff_1`` (66 um2) fails at 79.83 um2 in
+       ``signoff run`` and stands in ``signoff/pending`` with its gap.
+   * - R20
+     - The energy sweep had no CI share.
+     - high
+     - The sweep has 5 minutes and ``signoff run`` 20, and CI sweeps only
+       ``gdff_1``, ``tgdff_1`` and ``sg13g2_dfrbpq_1`` at tt.
+     - ``tests/bench.py`` holds both shares. The sweep itself is pending as
+       ``plan:check:sim_energy``.
+
+
+The three lesser findings are covered as follows. The leakage states take Q
+from the drive sequence, never from the measured Q, and a state whose measured
+Q is off its rail fails the run with the state named (``tests/test_latch.py``,
+issue 4). The crossover bound of 2 % of the reference energy at a realisable
+activity and the rule-proof box margin belong to parts not built yet, pending
+as ``plan:check:sim_energy`` and ``plan:check:rule_proofs``.

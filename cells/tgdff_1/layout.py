@@ -70,4 +70,9 @@ def draw(rules, pitch):
     canvas.label("Metal1", "CK", c1 - strap, low - 2 * tail, c1 + strap, low)
     canvas.label("Metal1", "D", s3 - strap, plan.n_bottom + 0.1, s3 + strap, plan.p_top - 0.1)
     canvas.label("Metal1", "Q", s11 - strap, plan.n_bottom + 0.1, s11 + strap, plan.p_top - 0.1)
+
+    # Storage nodes, named for probes
+    middle = round((plan.n_bottom + plan.p_top) / 2 / rules.grid) * rules.grid
+    canvas.net_label("Metal1", "m", s4, middle)
+    canvas.net_label("Metal1", "s", s8, middle)
     return canvas

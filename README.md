@@ -11,8 +11,18 @@ kit's `CoreSite`, so it abuts the kit's own cells and places in an OpenROAD row.
 
 Cells are drawn with gdstk from a rule table that holds every value by the kit's rule name. The
 decks hold slices, clock loads and storage nodes to a written contract, and the machine's `signoff`
-command judges DRC, abutment, LVS, extraction, LEF and the simulated behaviour. The first cells are
-`tgdff_1` and the tap cell `tapend_1`.
+command judges DRC, abutment, LVS, extraction, LEF and the simulated behaviour.
+
+The following table gives the cells drawn so far. Figures of each at both corners, beside the kit's
+nearest cells, are in `doc/cells.rst`, which `wilqa report` writes from the Liberty files.
+
+| cell       | function                                                                     | sites |
+|------------|------------------------------------------------------------------------------|-------|
+| `tgdff_1`  | static transmission-gate master-slave flip-flop, rising CK, the reference    | 17    |
+| `tapend_1` | tap and end cell, one ntap and one ptap                                      | 3     |
+| `glatp_1`  | gated latch, transparent while CK is high, XOR compare and AND gating        | 22    |
+| `glatn_1`  | gated latch, transparent while CK is low, XNOR compare and OR gating         | 22    |
+| `gdff_1`   | gated master-slave flip-flop, rising CK, one compare and gating gate a latch | 44    |
 
 ## 2 Set-up
 
@@ -70,12 +80,12 @@ The following table gives the layout as far as it exists or is being built now.
 | path                         | contents                                                           |
 |------------------------------|--------------------------------------------------------------------|
 | `rules/sg13g2.yaml`          | the rule table, each value with the kit deck file it comes from    |
-| `wilqa/`                     | the package: `draw/`, `rules.py`, `build.py`, `lef.py`, `cli.py`   |
-| `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py` |
+| `wilqa/`                     | the package: `draw/`, `char/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
+| `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
 | `slices/pitch.yaml`          | the row and slice contract                                         |
-| `lef/`                       | generated LEF views, equal to the rebuilt ones                     |
+| `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares)    |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet) |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
