@@ -2,9 +2,8 @@
 # layout.py : glatn_1 drawn from the rule table
 # ==============================================================================
 
-from wilqa.draw import Canvas, Gate, RowPlan, Slot, draw_strip
-from wilqa.draw.route import Board, draw as draw_routes, lengthen, route
-from wilqa.draw.row import draw_frame
+from wilqa.draw import Gate, Slot
+from wilqa.draw.cell import draw_routed
 
 NAME = "glatn_1"
 SITES = 22
@@ -27,34 +26,5 @@ STRIPS = [
 
 
 def draw(rules, pitch):
-    plan = RowPlan(rules, pitch_path=pitch)
-    canvas = Canvas(NAME, rules)
-    width = SITES * plan.site
-    draw_frame(canvas, plan, width)
-    board = Board(plan)
-    x = plan.edge
-    for items in STRIPS:
-        _, right = draw_strip(canvas, plan, x, items, board)
-        x = right + rules["Act.b"]
-    if x - rules["Act.b"] + plan.edge > width + 1e-9:
-        raise ValueError(f"{NAME}: devices need {x - rules['Act.b'] + plan.edge:.3f} um, cell is {width} um")
-    route(board, dynamic=True, avoid=PINS)
-    label(canvas, board, plan)
-    draw_routes(board, canvas)
-    return canvas
-
-
-def label(canvas, board, plan):
-    """Pins on their longest Metal1 column, inner nets on their widest Metal1."""
-    r = plan.rules
-    half = r["M1.a"] / 2
-    low = plan.rail_width / 2 + r["M1.b"]
-    for net in PINS:
-        column, y0, y1 = lengthen(board, net, low, plan.height - low)
-        x = board.columns[column].x
-        canvas.label("Metal1", net, x - half, y0, x + half, y1)
-    for net in LABELS:
-        shapes = [(y1 - y0, column.x, y0, y1) for column in board.columns
-                  for y0, y1, owner in column.shapes if owner == net]
-        _, x, y0, y1 = max(shapes)
-        canvas.net_label("Metal1", net, x, round((y0 + y1) / 2 / r.grid) * r.grid)
+    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS,
+                       dynamic=True, avoid=PINS)

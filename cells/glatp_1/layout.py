@@ -2,9 +2,8 @@
 # layout.py : glatp_1 drawn from the rule table
 # ==============================================================================
 
-from wilqa.draw import Canvas, Gate, RowPlan, Slot, draw_strip
-from wilqa.draw.route import Board, draw as draw_routes, route
-from wilqa.draw.row import draw_frame
+from wilqa.draw import Gate, Slot
+from wilqa.draw.cell import draw_routed
 
 NAME = "glatp_1"
 SITES = 22
@@ -27,32 +26,4 @@ STRIPS = [
 
 
 def draw(rules, pitch):
-    plan = RowPlan(rules, pitch_path=pitch)
-    canvas = Canvas(NAME, rules)
-    width = SITES * plan.site
-    draw_frame(canvas, plan, width)
-    board = Board(plan)
-    x = plan.edge
-    for items in STRIPS:
-        _, right = draw_strip(canvas, plan, x, items, board)
-        x = right + rules["Act.b"]
-    if x - rules["Act.b"] + plan.edge > width + 1e-9:
-        raise ValueError(f"{NAME}: devices need {x - rules['Act.b'] + plan.edge:.3f} um, cell is {width} um")
-    route(board)
-    draw_routes(board, canvas)
-    label(canvas, board, plan)
-    return canvas
-
-
-def label(canvas, board, plan):
-    """Pin, gated-clock and storage-node labels on the widest Metal1 of each net."""
-    grid = plan.rules.grid
-    half = plan.rules["M1.a"] / 2
-    for net in PINS + LABELS:
-        shapes = [(y1 - y0, column.x, y0, y1) for column in board.columns
-                  for y0, y1, owner in column.shapes if owner == net]
-        _, x, y0, y1 = max(shapes)
-        if net in PINS:
-            canvas.label("Metal1", net, x - half, y0, x + half, y1)
-        else:
-            canvas.net_label("Metal1", net, x, round((y0 + y1) / 2 / grid) * grid)
+    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS, long_pins=False)

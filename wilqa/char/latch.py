@@ -264,17 +264,8 @@ def passive_deck(cell, corner, netlist):
               instance(cell, ports_of(cell, {})),
               *initial(output, "0"),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
-    windows = {name: (start, source) for start, source, _, name in edges if name}
-    for i, slew in enumerate(SLEWS):
-        h = half_period(slew) + SETTLE
-        measures, echo = [], f"{MARK} p{i}"
-        for name in PASSIVE_WINDOWS:
-            start, source = windows[name]
-            measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
-                         f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
-            echo += f" $&e_{name} $&c_{name}"
-        lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
-        lines += sim(num(PASSIVE_END * h), measures + [f'echo "{echo}"'])
+    spans = {name: (start, source) for start, source, _, name in edges if name}
+    lines += tables.passive_sweep(PASSIVE_WINDOWS, spans, PASSIVE_END, SETTLE)
     return control_tail(lines)
 
 

@@ -376,17 +376,24 @@ def passive_deck(cell, corner, netlist, settle=SETTLE):
               f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
               instance(cell, ports_of(cell, {})),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
+    lines += passive_sweep(PASSIVE_WINDOWS, PASSIVE_SPANS, PASSIVE_END, settle)
+    return control_tail(lines)
+
+
+def passive_sweep(windows, spans, end, settle):
+    """One run a slew, printing supply and source charge over each window (k * h, start)."""
+    lines = []
     for i, slew in enumerate(SLEWS):
         h = half_period(slew) + settle
         measures, echo = [], f"{MARK} p{i}"
-        for name in PASSIVE_WINDOWS:
-            start, source = PASSIVE_SPANS[name]
+        for name in windows:
+            start, source = spans[name]
             measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
                          f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
             echo += f" $&e_{name} $&c_{name}"
         lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
-        lines += sim(num(PASSIVE_END * h), measures + [f'echo "{echo}"'])
-    return control_tail(lines)
+        lines += sim(num(end * h), measures + [f'echo "{echo}"'])
+    return lines
 
 
 PASSIVE_WINDOWS = ("d_rise_ckl", "d_fall_ckl", "ck_rise_q0", "d_rise_ckh", "d_fall_ckh",
