@@ -47,10 +47,11 @@ that covers it.
      - high
      - 55 minutes on 2 cores, split by step (Architecture, section 9), with
        every share measured as cells are added.
-     - ``make bench``, recorded in ``doc/budget.rst`` (issue 2), for the build,
-       LVS netlist and ``signoff run`` shares. The other shares are pending as
-       ``plan:figure:budget_characterisation``,
-       ``plan:figure:budget_routed_block`` and
+     - ``make bench``, recorded in ``doc/budget.rst``, for the install, build,
+       LVS netlist, characterisation, pytest and ``signoff run`` shares with
+       five cells (issue 4). The other shares are pending as
+       ``plan:figure:budget_routed_block``,
+       ``plan:figure:budget_energy_sweep`` and
        ``plan:figure:budget_rule_proofs``.
    * - R2
      - One ngspice run for every table point and every bisection step came to
