@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from wilqa.char.corners import find_corner
-from wilqa.char.spice import kit_root, spiceinit
+from wilqa.char.spice import header, spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "glatn_startup"
@@ -21,15 +21,9 @@ NETLIST = ROOT / "build" / "extracted" / "glatn_1.spice"
 
 
 def deck(corner, start):
-    models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
     nudge = f".ic v(Q)={start}" if start is not None else ""
-    return f"""* glatn_1 power-up with D and CK low, {corner['name']}
-.lib '{models}' {corner['section']}
-.include '{NETLIST}'
-.temp {corner['temp']}
-.option method=gear
-VVDD VDD 0 {corner['vdd']}
-VVSS VSS 0 0
+    lines = header(f"glatn_1 power-up with D and CK low, {corner['name']}", None, corner, NETLIST)
+    return "\n".join(lines) + f"""
 VCK CK 0 0
 VD D 0 0
 X1 D CK Q VDD VSS glatn_1

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from wilqa.char.corners import find_corner
-from wilqa.char.spice import kit_root, spiceinit
+from wilqa.char.spice import header, spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "review_s2"
@@ -31,15 +31,9 @@ def netlists():
 
 
 def deck(corner):
-    models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    return f"""* review S2 slave hold with CK stopped low, {corner['name']}
-.lib '{models}' {corner['section']}
-.include 'cells.sp'
-.temp {corner['temp']}
-.option method=gear
-.param vdd={corner['vdd']}
-VVDD VDD 0 {{vdd}}
-VVSS VSS 0 0
+    lines = header(f"review S2 slave hold with CK stopped low, {corner['name']}", None, corner,
+                   OUT / "cells.sp")
+    return "\n".join(lines) + f"""
 
 * D high through one rising edge at 10 ns, CK low from 20 ns, D low from 30 ns
 VCK CK 0 pwl(0 0 10n 0 10.05n {{vdd}} 20n {{vdd}} 20.05n 0)
