@@ -52,7 +52,11 @@ STEPS = [
      [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES),
       "--netlists", str(SCRATCH / "extracted"), "--out", str(SCRATCH / "char")]),
     ("pytest", "pytest",
-     [sys.executable, "-m", "pytest", "-q", "tests"]),
+     [sys.executable, "-m", "pytest", "-q", "tests",
+      "--deselect", "tests/test_pin_access.py::test_every_row_cell_has_access"]),
+    ("pin access", "pytest",
+     [sys.executable, "-m", "pytest", "-q",
+      "tests/test_pin_access.py::test_every_row_cell_has_access"]),
     ("signoff run", "signoff run",
      ["signoff", "run", CONFIG, "--out", str(SCRATCH / "signoff")]),
 ]

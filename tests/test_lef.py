@@ -35,6 +35,16 @@ PIN_RECTS = {
 }
 INNER_METAL2 = [(0.10, 2.60, 0.90, 2.80)]
 
+# Devices: A reaches a gate 0.13 by 0.34 through a Cont on its poly, Z reaches a
+# diffusion 0.40 by 0.40 through a Cont on its Activ
+DEVICES = {
+    "Activ":   [(0.05, 0.40, 0.90, 0.74), (0.55, 2.40, 0.95, 2.80)],
+    "GatPoly": [(0.40, 0.30, 0.53, 1.20)],
+    "Cont":    [(0.42, 1.05, 0.50, 1.13), (0.65, 2.50, 0.81, 2.66)],
+}
+GATE_A = "0.0442"
+DIFFUSION_Z = "0.16"
+
 
 # ------------------------------------------------------------------------------
 # Fixtures
@@ -46,7 +56,7 @@ def rules():
 
 
 def draw(path, rules, metal=METAL, pins=PIN_RECTS, texts=(("n1", 0.475, 2.80),),
-         boundary=True, metal2_pins=()):
+         boundary=True, metal2_pins=(), devices=DEVICES, extra=None):
     """Write a one-cell GDS from rectangles in um; pins get a label at their centre."""
     cell = gdstk.Cell(CELL)
 
@@ -65,6 +75,9 @@ def draw(path, rules, metal=METAL, pins=PIN_RECTS, texts=(("n1", 0.475, 2.80),),
             put("Metal1", box)
     for box in INNER_METAL2:
         put("Metal2", box)
+    for layer, boxes in list(devices.items()) + list((extra or {}).items()):
+        for box in boxes:
+            put(layer, box)
     for name, box in pins.items():
         put("Metal1.pin", box)
         text("Metal1", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
@@ -158,6 +171,55 @@ def test_clean_cell(tmp_path, rules):
     assert (region(sections["OBS"]["Metal2"]) ^ region(INNER_METAL2)).is_empty()
 
 
+def test_antenna_figures(tmp_path, rules):
+    sections = parse(write(tmp_path, rules, draw(tmp_path / f"{CELL}.gds", rules)))
+    assert sections["A"]["lines"][2:4] == ["ANTENNAMODEL OXIDE1 ;",
+                                           f"ANTENNAGATEAREA {GATE_A} LAYER Metal1 ;"]
+    assert sections["Z"]["lines"][2] == f"ANTENNADIFFAREA {DIFFUSION_Z} LAYER Metal1 ;"
+    assert not any("ANTENNA" in line for line in sections["VDD"]["lines"] +
+                   sections["VSS"]["lines"])
+
+
+def test_antenna_through_metal2(tmp_path, rules):
+    # A climbs through Via1 and Metal2 to n1, whose Cont sits on a second gate 0.15 by 0.30
+    extra = {
+        "Via1":    [(0.15, 1.60, 0.34, 1.79), (0.41, 2.45, 0.54, 2.58)],
+        "Metal2":  [(0.10, 1.55, 0.55, 1.85), (0.40, 1.55, 0.55, 2.70)],
+        "GatPoly": [(0.40, 2.95, 0.55, 3.60)],
+        "Cont":    [(0.43, 3.05, 0.52, 3.14)],
+        "Activ":   [(0.30, 3.20, 0.70, 3.50)],
+    }
+    gds = draw(tmp_path / f"{CELL}.gds", rules, extra=extra)
+    sections = parse(write(tmp_path, rules, gds))
+    assert sections["A"]["lines"][3] == "ANTENNAGATEAREA 0.0892 LAYER Metal1 ;"
+
+
+def test_input_reaching_diffusion(tmp_path, rules):
+    # A transmission-gate input: A's Cont lands on the diffusion right of the gate,
+    # 0.37 by 0.34, and none on poly
+    devices = dict(DEVICES, Cont=[(0.60, 0.50, 0.76, 0.66), (0.65, 2.50, 0.81, 2.66)])
+    metal = dict(METAL, A=METAL["A"] + [(0.45, 0.45, 0.55, 1.05), (0.45, 0.45, 0.80, 0.70)])
+    gds = draw(tmp_path / f"{CELL}.gds", rules, metal=metal, devices=devices)
+    sections = parse(write(tmp_path, rules, gds))
+    assert sections["A"]["lines"][2] == "ANTENNADIFFAREA 0.1258 LAYER Metal1 ;"
+    assert not any("GATEAREA" in line for line in sections["A"]["lines"])
+
+
+def test_input_reaching_nothing(tmp_path, rules):
+    devices = dict(DEVICES, Cont=[(0.65, 2.50, 0.81, 2.66)])
+    gds = draw(tmp_path / f"{CELL}.gds", rules, devices=devices)
+    with pytest.raises(InputError, match=rf"{CELL}: pin A reaches no gate and no diffusion"):
+        write(tmp_path, rules, gds)
+
+
+def test_output_reaching_no_diffusion(tmp_path, rules):
+    devices = dict(DEVICES, Cont=[(0.42, 1.05, 0.50, 1.13), (0.65, 1.05, 0.81, 1.13)],
+                   GatPoly=[(0.40, 0.30, 0.53, 1.20), (0.60, 0.30, 0.86, 1.20)])
+    gds = draw(tmp_path / f"{CELL}.gds", rules, devices=devices)
+    with pytest.raises(InputError, match=rf"{CELL}: output Z reaches no diffusion"):
+        write(tmp_path, rules, gds)
+
+
 def test_rebuild_is_identical(tmp_path, rules):
     gds = draw(tmp_path / f"{CELL}.gds", rules)
     first = write(tmp_path, rules, gds)
@@ -244,3 +306,46 @@ def test_missing_schematic(tmp_path, rules):
 def test_missing_gds(tmp_path, rules):
     with pytest.raises(InputError, match="GDS not found"):
         write(tmp_path, rules, tmp_path / "absent.gds")
+
+
+# ------------------------------------------------------------------------------
+# Library cells against their schematics
+# ------------------------------------------------------------------------------
+
+def microns(value):
+    scale = {"u": 1.0, "n": 1e-3}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+def schematic_gate_area(cdl, cell, net):
+    """Sum of W times L over the schematic's transistors whose gate is net."""
+    text = Path(cdl).read_text()
+    body = re.search(rf"^\.SUBCKT {cell}\b.*?^\.ENDS", text, re.M | re.S | re.I).group(0)
+    total = 0.0
+    for line in body.splitlines():
+        words = line.split()
+        if line[:1].upper() != "M" or words[2] != net:
+            continue
+        size = dict(word.split("=") for word in words[6:] if "=" in word)
+        total += microns(size["w"]) * microns(size["l"])
+    return total
+
+
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda path: path.stem)
+def test_library_antenna_matches_schematic(lef):
+    cell = lef.stem
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    sections = parse(lef.read_text())
+    for pin, section in sections.items():
+        if pin in ("OBS", "VDD", "VSS"):
+            continue
+        lines = section["lines"]
+        gate = [line for line in lines if line.startswith("ANTENNAGATEAREA")]
+        diffusion = [line for line in lines if line.startswith("ANTENNADIFFAREA")]
+        if "DIRECTION OUTPUT ;" in lines:
+            assert diffusion and not gate, f"{cell} {pin}"
+            continue
+        assert gate or diffusion, f"{cell} {pin} has no antenna figure"
+        expected = schematic_gate_area(cdl, cell, pin)
+        written = float(gate[0].split()[1]) if gate else 0.0
+        assert written == pytest.approx(expected, abs=1e-4), f"{cell} {pin}"

@@ -12,8 +12,8 @@ import pytest
 
 from wilqa.char.liberty import write_library
 from wilqa.errors import InputError
-from wilqa.report import (KIT_CELLS, KIT_LIBERTY, LIBERTIES, Library, bilinear, collect,
-                          declared_cells, figures, page, write_page)
+from wilqa.report import (HAND_CHECKS, KIT_CELLS, KIT_LIBERTY, LIBERTIES, Library, antenna,
+                          bilinear, collect, declared_cells, figures, page, write_page)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -171,17 +171,17 @@ def test_real_files_give_the_table(columns):
     own = columns[1]
     assert own.clock == "CK" and columns[2].clock == "CLK"
     assert own.values["area"] == pytest.approx(30.8448)
-    assert own.values["capacitance"] == pytest.approx(3.3208)
-    assert own.values["rise"] == pytest.approx(280.618)
-    assert own.values["fall"] == pytest.approx(232.022)
-    assert own.values["setup"] == pytest.approx(20.8359)
-    assert own.values["hold"] == pytest.approx(55.5625)
-    assert own.values["leakage"] == pytest.approx(370.898)
+    assert own.values["capacitance"] == pytest.approx(4.50895)
+    assert own.values["rise"] == pytest.approx(287.897)
+    assert own.values["fall"] == pytest.approx(235.069)
+    assert own.values["setup"] == pytest.approx(12.8984)
+    assert own.values["hold"] == pytest.approx(58.5391)
+    assert own.values["leakage"] == pytest.approx(370.92)
     assert set(own.delay.values()) == {"entry [1][1]"}
     assert {entry for entry, _, _ in own.checks.values()} == {"entry [0][0]"}
 
     text = page(columns)
-    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 356.6\n     - 280.6\n     - 286.6\n",
+    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 374.3\n     - 287.9\n     - 286.6\n",
                      "``wilqa report``", "$PDK_ROOT/" + KIT_LIBERTY, "RESET_B", "Q_N",
                      "no figure is interpolated", "entry [0][0]"):
         assert expected in text
@@ -189,7 +189,7 @@ def test_real_files_give_the_table(columns):
 
 
 def test_second_write_is_byte_identical(columns, tmp_path):
-    first = write_page(columns, tmp_path / "first.rst")
+    first = write_page(columns, tmp_path / "first.rst", antenna(columns))
     result = cli("--out", str(tmp_path / "second.rst"))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.strip().splitlines()
@@ -552,3 +552,46 @@ def test_page_with_flip_flops_and_latches(columns, latch_columns):
     flat = " ".join(text.split())
     assert "The table in section 2 gives their figures" in flat
     assert "The table in section 3 gives their figures" in flat
+
+
+# ------------------------------------------------------------------------------
+# Antenna figures
+# ------------------------------------------------------------------------------
+
+def test_antenna_section(columns):
+    pins = antenna(columns)
+    text = " ".join(page(columns, pins).split())
+    assert "Pin access and antenna figures" in text
+    for _, _, _, _, working in HAND_CHECKS:
+        assert " ".join(working.split()) in text
+    kit = [pin for pin in pins if pin.cell == "sg13g2_dfrbpq_1"]
+    assert {pin.pin for pin in kit} == {"D", "CLK", "RESET_B", "Q"}
+
+
+def copy_lefs(tmp_path):
+    for path in (ROOT / "lef").glob("*.lef"):
+        (tmp_path / path.name).write_text(path.read_text())
+    return tmp_path
+
+
+def test_antenna_hand_check_guards_the_lef(columns, tmp_path):
+    lefs = copy_lefs(tmp_path)
+    path = lefs / "tgdff_1.lef"
+    path.write_text(path.read_text().replace("ANTENNAGATEAREA 0.2418", "ANTENNAGATEAREA 0.2419"))
+    with pytest.raises(InputError, match="tgdff_1 CK: ANTENNAGATEAREA is 0.2419 in its LEF, "
+                                         "but the hand check gives 0.2418"):
+        antenna(columns, lefs)
+
+
+def test_antenna_figure_missing_fails(columns, tmp_path):
+    lefs = copy_lefs(tmp_path)
+    path = lefs / "glatp_1.lef"
+    text = path.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if "ANTENNADIFFAREA" not in line))
+    with pytest.raises(InputError, match="pin Q of glatp_1 has no antenna figure"):
+        antenna(columns, lefs)
+
+
+def test_antenna_lef_missing_fails(columns, tmp_path):
+    with pytest.raises(InputError, match="LEF not found"):
+        antenna(columns, tmp_path)

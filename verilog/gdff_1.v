@@ -21,9 +21,9 @@ module gdff_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (posedge CK => (Q +: D)) = (0.356624, 0.373464);
-    $setup(D, posedge CK, 0.499883, notifier);
-    $hold(posedge CK, D, 0, notifier);  // characterised -0.43768 ns, negative limit written as 0
+    (posedge CK => (Q +: D)) = (0.374309, 0.373388);
+    $setup(D, posedge CK, 0.48857, notifier);
+    $hold(posedge CK, D, 0, notifier);  // characterised -0.428562 ns, negative limit written as 0
   endspecify
 endmodule
 `endcelldefine

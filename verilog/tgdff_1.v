@@ -21,9 +21,9 @@ module tgdff_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (posedge CK => (Q +: D)) = (0.280618, 0.232022);
-    $setup(D, posedge CK, 0.114805, notifier);
-    $hold(posedge CK, D, 0.177625, notifier);
+    (posedge CK => (Q +: D)) = (0.287897, 0.235069);
+    $setup(D, posedge CK, 0.0913672, notifier);
+    $hold(posedge CK, D, 0.164133, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -13,6 +13,7 @@ DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES   = {"VDD": "POWER", "VSS": "GROUND"}
 CLOCKS     = ("CK",)
 METALS     = ("Metal1", "Metal2")
+OXIDE      = "OXIDE1"
 
 
 # ------------------------------------------------------------------------------
@@ -84,6 +85,44 @@ class Abstract:
         self.obstruction = {}
         for layer in METALS:
             self.read_metal(layer)
+
+    # --------------------------------------------------------------------------
+    # Antenna figures
+    # --------------------------------------------------------------------------
+
+    def antenna(self, name):
+        """Gate and diffusion area in um2 that pin name reaches through its metal.
+
+        The net grows from the pin's metal through Via1 and Metal2 until it stops
+        changing; the Cont under its Metal1 then reach poly, whose overlap with Activ
+        is the gate area, and source or drain regions (Activ less GatPoly), whose area
+        is the diffusion area.
+        """
+        metal1 = self.region("Metal1").merged()
+        metal2 = self.region("Metal2").merged()
+        via1 = self.region("Via1")
+        net1 = kdb.Region()
+        for polygon in self.pins[name].get("Metal1", []):
+            net1.insert(polygon)
+        net2 = kdb.Region()
+        for polygon in self.pins[name].get("Metal2", []):
+            net2.insert(polygon)
+        net1 = metal1.interacting(net1)
+        net2 = metal2.interacting(net2)
+        while True:
+            grown2 = metal2.interacting(via1.interacting(net1)) + net2
+            grown1 = metal1.interacting(via1.interacting(grown2)) + net1
+            grown1, grown2 = grown1.merged(), grown2.merged()
+            if grown1.area() == net1.area() and grown2.area() == net2.area():
+                break
+            net1, net2 = grown1, grown2
+        contacts = self.region("Cont").interacting(net1)
+        poly = self.region("GatPoly").merged()
+        active = self.region("Activ").merged()
+        gate = (poly.interacting(contacts) & active).area()
+        diffusion = (active - poly).interacting(contacts).area()
+        scale = self.dbu * self.dbu
+        return gate * scale, diffusion * scale
 
     def region(self, layer):
         index = self.layout.find_layer(*self.rules.layer(layer))
@@ -212,6 +251,8 @@ def pin_lines(abstract, name, direction):
         lines.append("    USE CLOCK ;")
     else:
         lines.append("    USE SIGNAL ;")
+    if name not in SUPPLIES:
+        lines += antenna_lines(abstract, name, direction)
     lines.append("    PORT")
     for layer in METALS:
         polygons = abstract.pins[name].get(layer)
@@ -219,6 +260,33 @@ def pin_lines(abstract, name, direction):
             lines.append(f"      LAYER {layer} ;")
             lines += abstract.geometry(polygons, "        ")
     lines += ["    END", f"  END {name}"]
+    return lines
+
+
+def area(value):
+    """An area in um2 as the kit's LEF writes it, four decimals at most."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+def antenna_lines(abstract, name, direction):
+    """ANTENNAGATEAREA where an input reaches gates, ANTENNADIFFAREA where a pin reaches
+    diffusion, in the kit's order and indentation; an output carries its diffusion only."""
+    gate, diffusion = abstract.antenna(name)
+    layer = "Metal1" if abstract.pins[name].get("Metal1") else "Metal2"
+    if direction == "OUTPUT":
+        if round(diffusion, 4) <= 0:
+            raise InputError(f"{abstract.name}: output {name} reaches no diffusion")
+        gate = 0.0
+    if round(gate, 4) <= 0 and round(diffusion, 4) <= 0:
+        raise InputError(f"{abstract.name}: pin {name} reaches no gate and no diffusion, "
+                         f"so it has no antenna figure")
+    lines = []
+    if round(diffusion, 4) > 0:
+        lines.append(f"    ANTENNADIFFAREA {area(diffusion)} LAYER {layer} ;")
+    if round(gate, 4) > 0:
+        lines += [f"    ANTENNAMODEL {OXIDE} ;",
+                  f"      ANTENNAGATEAREA {area(gate)} LAYER {layer} ;"]
     return lines
 
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +20,22 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBERTIES   = (ROOT / "lib" / "wilqa_typ_1p20V_25C.lib", ROOT / "lib" / "wilqa_slow_1p08V_125C.lib")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CELLS   = {"ff": ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"), "latch": ("sg13g2_dlhq_1",)}
+KIT_LEF     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+LEFS        = ROOT / "lef"
+
+# Antenna figures by hand calculation from the CDL widths and lengths, in um2
+HAND_CHECKS = (
+    ("tgdff_1", "CK", "ANTENNAGATEAREA", 0.2418,
+     "CK drives the gates of MN_ckn (W 0.74 um) and MP_ckn (W 1.12 um), both of "
+     "L 0.13 um, so its gate area is (0.74 + 1.12) x 0.13 = 0.2418 um2."),
+    ("tgdff_1", "D", "ANTENNADIFFAREA", 0.837,
+     "D reaches no gate. It lands on the source and drain of the master transmission "
+     "gate, MN_tgm (W 0.74 um) and MP_tgm (W 1.12 um), in the first slot of their "
+     "strip. That diffusion runs from the Activ edge to the contact centre (Cnt.a / 2 + "
+     "Cnt.c = 0.15 um), on to the gate centre (0.365 um), and back by half the gate "
+     "length (0.065 um), 0.45 um in all, so its area is (0.74 + 1.12) x 0.45 = "
+     "0.837 um2."),
+)
 
 # Reading points in ns and pF
 SLEW            = 0.0966
@@ -465,6 +482,119 @@ def collect(liberties=LIBERTIES, kit=None, kit_cells=KIT_CELLS, declared=()):
 
 
 # ------------------------------------------------------------------------------
+# Antenna figures
+# ------------------------------------------------------------------------------
+
+@dataclass
+class AntennaPin:
+    cell: str
+    pin: str
+    direction: str
+    gate: float | None
+    diffusion: float | None
+    source: str
+
+
+def antenna_pins(path, cells):
+    """Signal pins of the named MACROs in a LEF file, with their antenna figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: LEF not found")
+    text = path.read_text()
+    found = []
+    for cell in cells:
+        macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                          text, re.M | re.S)
+        if macro is None:
+            raise InputError(f"{path}: no MACRO {cell}")
+        for pin, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$",
+                                    macro.group(1), re.M | re.S):
+            use = re.search(r"^\s*USE\s+(\w+)", body, re.M)
+            if use is None or use.group(1) in ("POWER", "GROUND"):
+                continue
+            direction = re.search(r"^\s*DIRECTION\s+(\w+)", body, re.M)
+            gate = re.search(r"ANTENNAGATEAREA\s+([\d.]+)", body)
+            diffusion = re.search(r"ANTENNADIFFAREA\s+([\d.]+)", body)
+            found.append(AntennaPin(cell, pin, direction.group(1).lower() if direction else "",
+                                    float(gate.group(1)) if gate else None,
+                                    float(diffusion.group(1)) if diffusion else None,
+                                    shown(path)))
+    return found
+
+
+def antenna(columns, lefs=LEFS, kit_lef=None):
+    """Antenna figures of every cell on the page; raises when a hand check no longer holds."""
+    own = list(dict.fromkeys(column.cell for column in columns if not column.kit))
+    kit = list(dict.fromkeys(column.cell for column in columns if column.kit))
+    pins = []
+    for cell in own:
+        pins += antenna_pins(Path(lefs) / f"{cell}.lef", [cell])
+    if kit:
+        if kit_lef is None:
+            root = os.environ.get("PDK_ROOT")
+            if not root:
+                raise InputError("PDK_ROOT is not set")
+            kit_lef = Path(root) / KIT_LEF
+        pins += antenna_pins(kit_lef, kit)
+    for pin in pins:
+        if pin.gate is None and pin.diffusion is None:
+            raise InputError(f"{pin.source}: pin {pin.pin} of {pin.cell} has no antenna figure")
+    for cell, name, keyword, value, _ in HAND_CHECKS:
+        if cell not in own:
+            continue
+        pin = next((pin for pin in pins if pin.cell == cell and pin.pin == name), None)
+        written = None if pin is None else (pin.gate if keyword == "ANTENNAGATEAREA"
+                                            else pin.diffusion)
+        if written is None or abs(written - value) > 5e-5:
+            raise InputError(f"{cell} {name}: {keyword} is {written} in its LEF, but the hand "
+                             f"check gives {value}")
+    return pins
+
+
+def antenna_section(pins):
+    lines = [
+        "Every signal pin is a vertical Metal1 strip. At its top or bottom end it keeps a "
+        "0.24 um stretch where the block router's Via1 can land, clear of the cell's own "
+        "Metal2 and of the Via1 pads of other nets, so the router reaches it at every row "
+        "position. ``tests/test_pin_access.py`` asks OpenROAD's ``pin_access``, on the "
+        "ihp-sg13g2 platform's tracks, for the access points of every row cell at each of "
+        "its 7 offsets against the Metal2 tracks, 8 offsets against the Metal1 tracks and 4 "
+        "orientations.",
+        "",
+        "Every signal pin of the LEF abstracts carries the gate area and the diffusion "
+        "area that its metal reaches, which the block router's antenna check and repair "
+        "read. ``wilqa build`` computes them from the layout. An output carries its "
+        "diffusion alone, as in the kit. The following table gives them beside the kit's "
+        "cells, in um2.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 24 10 14 16 16",
+        "",
+        "   * - cell",
+        "     - pin",
+        "     - direction",
+        "     - ANTENNAGATEAREA",
+        "     - ANTENNADIFFAREA",
+    ]
+    for pin in pins:
+        lines += [f"   * - ``{pin.cell}``", f"     - {pin.pin}", f"     - {pin.direction}",
+                  f"     - {'' if pin.gate is None else f'{pin.gate:g}'}",
+                  f"     - {'' if pin.diffusion is None else f'{pin.diffusion:g}'}"]
+    cells = {pin.cell for pin in pins}
+    checks = [working for cell, _, _, _, working in HAND_CHECKS if cell in cells]
+    if checks:
+        lines += ["", "Two figures of ``tgdff_1`` are checked with a hand calculation from "
+                  "the widths and lengths of its CDL and from the rule table, apart from the "
+                  "layout, and ``wilqa report`` stops if the LEF ever differs from them.", ""]
+        for working in checks:
+            lines += [working, ""]
+    else:
+        lines.append("")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Page
 # ------------------------------------------------------------------------------
 
@@ -664,8 +794,10 @@ def sources(columns):
     return [
         f"The WILQA figures come from the committed Liberty files {quoted(wilqa)}, which "
         "``wilqa char`` generated from ngspice runs on the extracted netlists. The kit "
-        f"figures come from the kit's typical Liberty, {quoted(kit)}. This page "
-        "was generated by ``wilqa report`` from those files.",
+        f"figures come from the kit's typical Liberty, {quoted(kit)}. The antenna figures "
+        "come from the committed LEF files in ``lef/`` and the kit's "
+        f"``$PDK_ROOT/{KIT_LEF}``. This page was generated by ``wilqa report`` from "
+        "those files.",
         "",
     ]
 
@@ -685,7 +817,7 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def page(columns):
+def page(columns, antenna_figures=None):
     kinds = kinds_of(columns)
     nouns = " and ".join(KINDS[kind] for kind in kinds)
     title = f"WILQA {' and '.join(TITLES[kind] for kind in kinds)} Datasheet"
@@ -694,7 +826,7 @@ def page(columns):
     lines = [
         f".. {rule}",
         f".. cells.rst : {nouns} figures beside the kit cells",
-        ".. Generated by wilqa report from the Liberty files; do not edit.",
+        ".. Generated by wilqa report from the Liberty and LEF files; do not edit.",
         f".. {rule}",
         "",
         "=" * (len(title) + 2),
@@ -713,21 +845,25 @@ def page(columns):
         lines += [intro + ".", ""]
         lines += figure_table(of_kind(columns, kind))
     last = len(kinds) + 2
+    if antenna_figures:
+        lines += heading(f"{last} Pin access and antenna figures", "=")
+        lines += antenna_section(antenna_figures)
+        last += 1
     lines += heading(f"{last} Conditions", "=") + conditions(columns)
     lines += heading(f"{last + 1} Sources", "=") + sources(columns)
     return "\n".join(wrapped(lines)).rstrip("\n") + "\n"
 
 
-def write_page(columns, out):
+def write_page(columns, out, antenna_figures=None):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(page(columns))
+    out.write_text(page(columns, antenna_figures))
     return out
 
 
-def report(out, **options):
-    """Read every column and write the page to out."""
+def report(out, lefs=LEFS, kit_lef=None, **options):
+    """Read every column and the LEF antenna figures, and write the page to out."""
     options.setdefault("declared", declared_cells())
     columns = collect(**options)
-    write_page(columns, out)
+    write_page(columns, out, antenna(columns, lefs, kit_lef))
     return columns

@@ -1,6 +1,12 @@
 # ==============================================================================
 # layout.py : glatn_1 drawn from the rule table
 # ==============================================================================
+#
+# Metal2: the router joins a net with a horizontal Metal1 bar where one fits,
+# and takes a horizontal Metal2 track where none does, because the contact
+# columns of the NMOS and PMOS rows leave Metal1 room across the cell only in
+# the lane between them. Every pin keeps a Via1 window on one column that no
+# Metal2 and no other net's pad enters (WINDOWS).
 
 from wilqa.draw import Gate, Slot
 from wilqa.draw.cell import draw_routed
@@ -8,6 +14,7 @@ from wilqa.draw.cell import draw_routed
 NAME = "glatn_1"
 SITES = 22
 PINS = ("D", "CK", "Q")
+WINDOWS = {"D": ("bottom", 1), "CK": ("top", 0), "Q": ("top", 0)}
 LABELS = ("ckg", "ckg_n", "s")
 
 # The compare network is a cycle in PMOS, so it is cut at gp2, whose three slots are
@@ -26,5 +33,5 @@ STRIPS = [
 
 
 def draw(rules, pitch):
-    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS,
+    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS, windows=WINDOWS,
                        dynamic=True, avoid=PINS)

@@ -1,6 +1,12 @@
 # ==============================================================================
 # layout.py : glatp_1 drawn from the rule table
 # ==============================================================================
+#
+# Metal2: the router joins a net with a horizontal Metal1 bar where one fits,
+# and takes a horizontal Metal2 track where none does, because the contact
+# columns of the NMOS and PMOS rows leave Metal1 room across the cell only in
+# the lane between them. Every pin keeps a Via1 window on one column that no
+# Metal2 and no other net's pad enters (WINDOWS).
 
 from wilqa.draw import Gate, Slot
 from wilqa.draw.cell import draw_routed
@@ -8,6 +14,7 @@ from wilqa.draw.cell import draw_routed
 NAME = "glatp_1"
 SITES = 22
 PINS = ("D", "CK", "Q")
+WINDOWS = {"D": ("top", 1), "CK": ("bottom", 0), "Q": ("bottom", 0)}
 LABELS = ("ckg", "ckg_n", "s")
 
 # The compare network is a cycle in both NMOS and PMOS, so it is cut at gn2 (NMOS) and
@@ -26,4 +33,5 @@ STRIPS = [
 
 
 def draw(rules, pitch):
-    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS, long_pins=False)
+    return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS, windows=WINDOWS,
+                       long_pins=False)

@@ -26,6 +26,26 @@ class Terminal:
     y1: float
 
 
+@dataclass
+class Window:
+    """Room on a pin column for the block router's Via1, kept clear while the cell routes.
+
+    w0 and w1 bound the via centre; keep_m1 and keep_m2 are the areas that the via's
+    Metal1 and Metal2 pads, grown by M1.b and M2.b, sweep over that range.
+    """
+    net: str
+    column: int
+    w0: float
+    w1: float
+    keep_m1: tuple
+    keep_m2: tuple
+
+
+def overlaps(a, b):
+    """Two rectangles (x0, y0, x1, y1) share area; touching edges do not count."""
+    return a[0] < b[2] - EPS and b[0] < a[2] - EPS and a[1] < b[3] - EPS and b[1] < a[3] - EPS
+
+
 class Board:
     """Metal1 and Metal2 occupancy of one cell while its nets are routed."""
 
@@ -40,6 +60,12 @@ class Board:
         self.m2_space = r["M2.b"]
         self.m2_reach = r["V1.a"] / 2 + r["M2.c1"]
         self.vias = {}       # (column, y) -> net
+        self.windows = []    # Window of each pin
+        # Pads of the kit's single-cut Via1 (Via1_YY): Metal1 by V1.c and V1.c1, Metal2 by
+        # M2.c and M2.c1
+        self.access_m1 = plan.via_m1
+        self.access_m2 = (r["V1.a"] + 2 * r["M2.c"], r["V1.a"] + 2 * r["M2.c1"])
+        self.m2_half = max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"]) / 2
         self.segments = {}   # y -> [(x0, x1, net)]
         self.bars = []       # (y, first column, last column, net)
 
@@ -55,6 +81,40 @@ class Board:
         self.columns[column].shapes.append((y0, y1, net))
         if terminal and net not in SUPPLY:
             self.terminals.append(Terminal(net, column, y0, y1))
+
+    def reserve(self, column, w0, w1, net):
+        """Claim the column for net from its terminal over the window; None if taken."""
+        r = self.plan.rules
+        x = self.columns[column].x
+        (m1_w, m1_h), (m2_w, m2_h) = self.access_m1, self.access_m2
+        own = [t for t in self.terminals if t.column == column and t.net == net]
+        if not own:
+            raise DrawError(f"{net} has no terminal on column {column}")
+        y0 = min([w0 - m1_h / 2] + [t.y0 for t in own])
+        y1 = max([w1 + m1_h / 2] + [t.y1 for t in own])
+        if not self.free(column, y0, y1, net):
+            return None
+        keep_m1 = (x - m1_w / 2 - r["M1.b"], w0 - m1_h / 2 - r["M1.b"],
+                   x + m1_w / 2 + r["M1.b"], w1 + m1_h / 2 + r["M1.b"])
+        keep_m2 = (x - m2_w / 2 - r["M2.b"], w0 - m2_h / 2 - r["M2.b"],
+                   x + m2_w / 2 + r["M2.b"], w1 + m2_h / 2 + r["M2.b"])
+        for other in self.windows:
+            if other.column == column:
+                return None
+        self.shape(column, y0, y1, net)
+        window = Window(net, column, w0, w1, keep_m1, keep_m2)
+        self.windows.append(window)
+        return window
+
+    def m1_clear(self, rect, net):
+        """Metal1 of net over rect leaves every other net's pin window free."""
+        return not any(overlaps(rect, window.keep_m1) for window in self.windows
+                       if window.net != net)
+
+    def m2_clear(self, rect):
+        """Metal2 over rect leaves every pin window free; a pin's own Metal2 is an
+        obstruction in its LEF, so it is kept out as well."""
+        return not any(overlaps(rect, window.keep_m2) for window in self.windows)
 
     def neighbours(self, column):
         """Columns close enough that vias at one height on both would break V1.b."""
@@ -147,8 +207,11 @@ def attach(board, terminal, y, half, net):
 def try_track(board, net, terminals, y):
     """All terminals onto one Metal2 track at y."""
     records = []
+    m1_w, m1_h = board.access_m1
     for terminal in terminals:
-        if not board.via_free(terminal.column, y, net):
+        x = board.columns[terminal.column].x
+        pad = (x - m1_w / 2, y - m1_h / 2, x + m1_w / 2, y + m1_h / 2)
+        if not board.via_free(terminal.column, y, net) or not board.m1_clear(pad, net):
             board.undo(records)
             return None
         taken = attach(board, terminal, y, board.via_half, net)
@@ -159,7 +222,8 @@ def try_track(board, net, terminals, y):
         records.append(board.take_via(terminal.column, y, net))
     xs = [board.columns[terminal.column].x for terminal in terminals]
     x0, x1 = min(xs) - board.m2_reach, max(xs) + board.m2_reach
-    if not board.segment_free(y, x0, x1, net):
+    line = (x0, y - board.m2_half, x1, y + board.m2_half)
+    if not board.segment_free(y, x0, x1, net) or not board.m2_clear(line):
         board.undo(records)
         return None
     records.append(board.take_segment(y, x0, x1, net))
@@ -171,6 +235,9 @@ def try_bar(board, net, terminals, y):
     columns = sorted(terminal.column for terminal in terminals)
     first, last = columns[0], columns[-1]
     half = board.line_half
+    bar = (board.columns[first].x - half, y - half, board.columns[last].x + half, y + half)
+    if not board.m1_clear(bar, net):
+        return None
     records = []
     for column in range(first, last + 1):
         mine = [terminal for terminal in terminals if terminal.column == column]
@@ -398,11 +465,14 @@ def fill_area(board):
                 column.shapes.append((round(low, 4), round(high, 4), net))
 
 
-def lengthen(board, net, low, high):
-    """Grow the net's Metal1 on its freest column towards low and high; return that column."""
+def lengthen(board, net, low, high, only=None):
+    """Grow the net's Metal1 on its freest column (or on column only) towards low and high;
+    return that column."""
     step = board.plan.rules.grid
     best = None
     for index, column in enumerate(board.columns):
+        if only is not None and index != only:
+            continue
         mine = [(y0, y1) for y0, y1, owner in column.shapes if owner == net]
         if not mine:
             continue

@@ -44,6 +44,7 @@ class RowPlan:
         self.psd_rail = tuple(contract["psd"]["rail_y"])
         self.nwell_beyond = contract["nwell"]["beyond"]
         self.psd_beyond = contract["psd"]["beyond"]
+        self.pin_window = (contract.get("pin_access") or {}).get("window")
         r = rules
 
         # Device rows; the rail ties of tapend_1 and of the kit's cells carry pSD up to

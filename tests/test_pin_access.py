@@ -1,0 +1,209 @@
+# ==============================================================================
+# test_pin_access.py : router access points on every row-cell pin
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+import pytest
+
+from wilqa.build import build
+from wilqa.errors import InputError
+from wilqa.pinaccess import (Macro, PinAccessError, Placement, check, misses, parse_log,
+                             periods, placements, read_macro, read_tracks, routing_layers)
+
+ROOT = Path(__file__).resolve().parent.parent
+# Without FLOW_HOME every test that needs the platform fails on its missing files
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "FLOW_HOME is not set"))
+PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+SITE, HEIGHT = 480, 3780
+
+
+def tracks():
+    return read_tracks(PLATFORM / "make_tracks.tcl")
+
+
+# ------------------------------------------------------------------------------
+# Every row cell, every placement
+# ------------------------------------------------------------------------------
+
+def test_every_row_cell_has_access(tmp_path):
+    build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", tmp_path / "cells",
+          echo=lambda line: None)
+    lefs = sorted((tmp_path / "cells" / "lef").glob("*.lef"))
+    placed, found = check(lefs, tmp_path / "run", home=FLOW_HOME)
+    assert not found, "\n".join(found)
+    names = {placement.macro.name for placement in placed}
+    assert names == {lef.stem for lef in lefs}
+    assert len(placed) == len(lefs) * 7 * 8 * 4
+
+
+# ------------------------------------------------------------------------------
+# Placements
+# ------------------------------------------------------------------------------
+
+def test_platform_periods():
+    # Metal2 tracks 0.42 um apart meet the 0.48 um sites again after 7 sites, and the
+    # 3.78 um rows meet the 0.48 and 0.42 um y tracks again after 8 rows
+    assert periods(SITE, HEIGHT, tracks()) == (7, 8)
+    assert routing_layers(PLATFORM / "config.mk") == ("Metal2", "Metal5")
+
+
+def test_placements_cover_every_class_once():
+    macros = [Macro("wide_1", 17 * SITE, HEIGHT, "CoreSite", ["A"]),
+              Macro("narrow_1", 3 * SITE, HEIGHT, "CoreSite", [])]
+    placed = placements(macros, SITE, HEIGHT, tracks())
+    for macro in macros:
+        mine = [placement for placement in placed if placement.macro is macro]
+        classes = {(placement.column, placement.row, placement.orientation) for placement in mine}
+        assert len(mine) == len(classes) == 7 * 8 * 4
+    rows = {}
+    for placement in placed:
+        assert (placement.x // SITE) % 7 == placement.column
+        assert (placement.y // HEIGHT) % 8 == placement.row
+        flipped = placement.orientation in ("FS", "S")
+        assert rows.setdefault(placement.y, flipped) == flipped, "two orientations in one row"
+    # Rows that touch share a rail: an unflipped row sits on a flipped one or on none
+    for y, flipped in rows.items():
+        below = rows.get(y - HEIGHT)
+        assert below is None or below != flipped
+
+
+# ------------------------------------------------------------------------------
+# Log reading
+# ------------------------------------------------------------------------------
+
+def small():
+    macro = Macro("cell_1", 4 * SITE, HEIGHT, "CoreSite", ["A", "Z"])
+    return [Placement("cell_1__c0_r0_N", macro, 0, 0, "N", 0, 0),
+            Placement("cell_1__c1_r0_FN", macro, 8 * SITE, 0, "FN", 1, 0)]
+
+
+def log(counts, end=True, unique=2, extra=()):
+    lines = [f"[INFO DRT-0164] Number of unique instances = {unique}."]
+    lines += list(extra)
+    lines += [f"PINACCESS {instance} {pin} {count}" for (instance, pin), count in counts.items()]
+    if end:
+        lines.append(f"PINACCESS END {len(counts)}")
+    return "\n".join(lines)
+
+
+def full(count=1):
+    return {(placement.instance, pin): count for placement in small()
+            for pin in placement.macro.pins}
+
+
+def test_one_access_point_passes():
+    counts, errors, refused = parse_log(log(full(1)), small())
+    assert misses(counts, refused, errors, small(), SITE, HEIGHT, tracks()) == []
+    assert errors == []
+
+
+def test_no_access_point_is_named():
+    counts = full(1)
+    counts[("cell_1__c1_r0_FN", "Z")] = 0
+    counts, errors, refused = parse_log(log(counts), small())
+    found = misses(counts, refused, errors, small(), SITE, HEIGHT, tracks())
+    assert found == ["cell_1 pin Z: no access point at column offset 1 (x 0.06 um past a "
+                     "Metal2 track), row offset 0 (y 0.00 um past a Metal1 track), "
+                     "orientation FN"]
+
+
+def test_refused_pin_is_named_even_with_a_count():
+    text = log(full(1), extra=["[ERROR DRT-0073] No access point for cell_1__c0_r0_N/A (cell_1)."])
+    counts, errors, refused = parse_log(text, small())
+    found = misses(counts, refused, errors, small(), SITE, HEIGHT, tracks())
+    assert len(found) == 1 and found[0].startswith("cell_1 pin A:")
+
+
+def test_stopped_run_names_only_the_refused_pins():
+    # pin_access stops on DRT-0073, after which no pin holds a chosen access point
+    text = log(full(0), extra=["[ERROR DRT-0073] No access point for cell_1__c1_r0_FN/Z (cell_1).",
+                               "PINACCESS ERROR DRT-0073"])
+    counts, errors, refused = parse_log(text, small())
+    found = misses(counts, refused, errors, small(), SITE, HEIGHT, tracks())
+    assert len(found) == 1 and found[0].startswith("cell_1 pin Z:")
+
+
+def test_log_cut_short_fails():
+    with pytest.raises(PinAccessError, match="ends before"):
+        parse_log(log(full(), end=False), small())
+
+
+def test_pin_left_out_fails():
+    counts = full()
+    del counts[("cell_1__c0_r0_N", "A")]
+    with pytest.raises(PinAccessError, match="every pin"):
+        parse_log(log(counts), small())
+
+
+def test_garbled_line_fails():
+    with pytest.raises(PinAccessError, match="unread pin access line"):
+        parse_log(log(full(), extra=["PINACCESS cell_1__c0_r0_N A many"]), small())
+
+
+def test_unique_instances_must_match():
+    with pytest.raises(PinAccessError, match="1 unique instances among 2"):
+        parse_log(log(full(), unique=1), small())
+    with pytest.raises(PinAccessError, match="no unique instances"):
+        parse_log(log(full()).split("\n", 1)[1], small())
+
+
+# ------------------------------------------------------------------------------
+# Inputs and tool failures
+# ------------------------------------------------------------------------------
+
+def test_garbled_tracks_fail(tmp_path):
+    path = tmp_path / "make_tracks.tcl"
+    path.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0\n")
+    with pytest.raises(InputError, match="lacks an offset or a pitch"):
+        read_tracks(path)
+    path.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n")
+    with pytest.raises(InputError, match="no tracks for Metal2, Metal3"):
+        read_tracks(path)
+    path.write_text("set tracks 1\n")
+    with pytest.raises(InputError, match="unread line"):
+        read_tracks(path)
+
+
+def test_missing_or_garbled_lef_fails(tmp_path):
+    with pytest.raises(InputError, match="LEF not found"):
+        read_macro(tmp_path / "absent.lef")
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell_1\n  CLASS CORE ;\nEND cell_1\n")
+    with pytest.raises(InputError, match="no SIZE"):
+        read_macro(path)
+
+
+def fake_openroad(tmp_path, body):
+    path = tmp_path / "openroad"
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+@pytest.fixture
+def tapend_lef():
+    return ROOT / "lef" / "tapend_1.lef"
+
+
+def test_missing_openroad_fails(tmp_path, tapend_lef):
+    with pytest.raises(PinAccessError, match="not on PATH"):
+        check([tapend_lef], tmp_path, home=FLOW_HOME, openroad=str(tmp_path / "absent"))
+
+
+def test_crash_fails(tmp_path, tapend_lef):
+    openroad = fake_openroad(tmp_path, "echo Segmentation fault; exit 139")
+    with pytest.raises(PinAccessError, match="exited with status 139"):
+        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad)
+
+
+def test_silent_tool_fails(tmp_path, tapend_lef):
+    openroad = fake_openroad(tmp_path, "exit 0")
+    with pytest.raises(PinAccessError, match="ends before"):
+        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad)
+
+
+def test_missing_platform_fails(tmp_path, tapend_lef):
+    with pytest.raises(PinAccessError, match="platform folder not found"):
+        check([tapend_lef], tmp_path / "run", home=tmp_path)

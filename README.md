@@ -45,16 +45,17 @@ names each item that is not met or not built yet with its reason. CI prints that
 
 The project needs the following tools from the machine.
 
-| tool                  | version | used for                                             |
-|-----------------------|---------|------------------------------------------------------|
-| Python                | 3.11    | the `wilqa` package and its tests                    |
-| KLayout               | 0.30    | the kit's DRC and LVS decks, and the project's decks |
-| Magic                 | 8.3     | extraction with parasitics, run by `signoff`         |
-| netgen                |         | LVS matching, run by `signoff`                       |
-| ngspice               | 45      | simulation on the extracted netlists                 |
-| OpenROAD flow scripts |         | the routed block, found through `$FLOW_HOME`         |
-| IHP SG13G2 PDK        |         | rule decks, models and cells, under `$PDK_ROOT`      |
-| `signoff`             |         | the machine's sign-off command                       |
+| tool                  | version | used for                                                         |
+|-----------------------|---------|------------------------------------------------------------------|
+| Python                | 3.11    | the `wilqa` package and its tests                                |
+| KLayout               | 0.30    | the kit's DRC and LVS decks, and the project's decks             |
+| Magic                 | 8.3     | extraction with parasitics, run by `signoff`                     |
+| netgen                |         | LVS matching, run by `signoff`                                   |
+| ngspice               | 45      | simulation on the extracted netlists                             |
+| OpenROAD              | 26Q2    | pin access of every row cell (`tests/test_pin_access.py`)        |
+| OpenROAD flow scripts |         | the routed block and the platform's tracks, through `$FLOW_HOME` |
+| IHP SG13G2 PDK        |         | rule decks, models and cells, under `$PDK_ROOT`                  |
+| `signoff`             |         | the machine's sign-off command                                   |
 
 ## 5 Python packages
 
