@@ -65,7 +65,7 @@ class Board:
         # M2.c and M2.c1
         self.access_m1 = plan.via_m1
         self.access_m2 = (r["V1.a"] + 2 * r["M2.c"], r["V1.a"] + 2 * r["M2.c1"])
-        self.m2_half = max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"]) / 2
+        self.m2_half = plan.track_width / 2
         self.segments = {}   # y -> [(x0, x1, net)]
         self.bars = []       # (y, first column, last column, net)
 

@@ -84,6 +84,12 @@ class RowPlan:
     # --------------------------------------------------------------------------
 
     @property
+    def track_width(self):
+        """Height of a horizontal Metal2 track line, wide enough to enclose Via1 by M2.c."""
+        r = self.rules
+        return max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"])
+
+    @property
     def via_m1(self):
         r = self.rules
         return (r["V1.a"] + 2 * r["V1.c"], r["V1.a"] + 2 * r["V1.c1"])
@@ -296,6 +302,5 @@ def track(canvas, plan, y, xs, net):
 
 def track_line(canvas, plan, y, x0, x1, net):
     """Metal2 of track width from x0 to x1 at y."""
-    r = plan.rules
-    half = max(r["M2.a"], r["V1.a"] + 2 * r["M2.c"]) / 2
+    half = plan.track_width / 2
     canvas.rect("Metal2", x0, y - half, x1, y + half, net=net)
