@@ -8,9 +8,13 @@ SIGNOFF ?= signoff
 CONFIG  ?= signoff/wilqa.toml
 BUILD   ?= build
 
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+             WILQA_BUILD=$(CURDIR)/$(BUILD) WORK_HOME=$(CURDIR)/$(BUILD)/flow
+
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views report lvs signoff test bench clean
+.PHONY: all install build extract char views flow flow-only report lvs signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -22,6 +26,7 @@ all:
 	$(MAKE) install
 	$(MAKE) build
 	$(MAKE) char
+	$(MAKE) flow-only
 	$(MAKE) report
 
 install:
@@ -44,6 +49,15 @@ views: char
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
+# The routed block, from synthesis to the merged GDS, on the views just built.
+# Each run starts from an empty folder, so no stage is taken from an older build.
+flow: char
+	$(MAKE) flow-only
+
+flow-only:
+	rm -rf $(BUILD)/flow
+	$(FLOW_MAKE)
+
 report:
 	$(WILQA) report
 	@echo
@@ -58,11 +72,11 @@ report:
 # from signoff extract alone.
 lvs: extract
 
-signoff: char
+signoff: flow
 	$(SIGNOFF) run $(CONFIG)
 
 # Both steps run even when pytest fails, so one CI run shows both verdicts.
-test: char
+test: flow
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

@@ -168,7 +168,7 @@ The second review found S1 to S3, which the WILQA Design Review lists as R13
 to R15. Each was judged by reading the plan, the kit's
 latch-up rules and, for S2, the ``tgdff_1`` schematic. S2 was also simulated on
 that schematic (section 3.2). S1 and S3 were not, because the reset cell and the
-tap script do not exist yet. All three hold for the plan as written. The following table
+tap script did not exist then. All three hold for the plan as written. The following table
 gives each case with its severity and coverage, and sections 3.1 to 3.3 give the
 fix that this project takes into its rules.
 
@@ -204,8 +204,12 @@ fix that this project takes into its rules.
        no room for ``gdff2_1`` or for a slice between two taps.
      - medium
      - Yes, already taken into ``slices/pitch.yaml``
-     - ``slices/pitch.yaml`` records the measure. The value is pending as
-       ``plan:slice:tap_span``, and its cases as ``plan:check:pitch``.
+     - ``slices/pitch.yaml`` records the measure and the values (a gap of
+       39.84 um between taps and 19.68 um at a row end). The routed block's
+       tap script keeps its gaps within the first
+       (``tests/test_tap_script.py``), and signoff's ``routed`` check runs
+       LU.a and LU.b on the block (issue 5). The pitch cases are pending as
+       ``plan:check:pitch``.
 
 3.1 S1, Reset Release
 ---------------------

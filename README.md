@@ -30,10 +30,12 @@ A user needs two commands, both run from the repository root. The following tabl
 
 | command     | result                                                                        |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | installs the Python packages, draws every cell into `build/` and reports      |
-| `make test` | runs the tests with pytest, then `signoff run signoff/wilqa.toml`             |
+| `make`      | installs the Python packages, draws and characterises every cell into `build/`, routes the block and reports |
+| `make test` | routes the block, runs the tests with pytest, then `signoff run signoff/wilqa.toml` |
 
-`make test` runs both steps even when the first fails, so one run shows both verdicts.
+`make test` runs both steps even when the first fails, so one run shows both verdicts. `make flow`
+runs the routed block of `doc/routed_block.rst` alone, into `build/flow/`, with OpenROAD flow scripts
+from `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 ## 3 Sign-off
 
@@ -52,7 +54,7 @@ The project needs the following tools from the machine.
 | Magic                 | 8.3     | extraction with parasitics, run by `signoff`                     |
 | netgen                |         | LVS matching, run by `signoff`                                   |
 | ngspice               | 45      | simulation on the extracted netlists                             |
-| OpenROAD              | 26Q2    | pin access of every row cell (`tests/test_pin_access.py`)        |
+| OpenROAD              | 26Q2    | the routed block, pin access and tap placement tests             |
 | OpenROAD flow scripts |         | the routed block and the platform's tracks, through `$FLOW_HOME` |
 | IHP SG13G2 PDK        |         | rule decks, models and cells, under `$PDK_ROOT`                  |
 | `signoff`             |         | the machine's sign-off command                                   |
@@ -84,9 +86,10 @@ The following table gives the layout as far as it exists or is being built now.
 | `wilqa/`                     | the package: `draw/`, `char/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
 | `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
 | `slices/pitch.yaml`          | the row and slice contract                                         |
+| `flow/`                      | the routed block: `config.mk`, RTL, SDC and tap script             |
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet) |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst` |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
