@@ -48,11 +48,11 @@ that covers it.
      - 55 minutes on 2 cores, split by step (Architecture, section 9), with
        every share measured as cells are added.
      - ``make bench``, recorded in ``doc/budget.rst``, for the install, build,
-       LVS netlist, characterisation, pytest and ``signoff run`` shares with
-       five cells (issue 4). The other shares are pending as
-       ``plan:figure:budget_routed_block``,
+       LVS netlist, characterisation, routed block, pytest and ``signoff run``
+       shares with five cells (issues 4 and 5). The other shares are pending as
        ``plan:figure:budget_energy_sweep`` and
-       ``plan:figure:budget_rule_proofs``.
+       ``plan:figure:budget_rule_proofs``, and the total over budget as
+       ``plan:weakness:ci_budget``.
    * - R2
      - One ngspice run for every table point and every bisection step came to
        about 17,800 runs for two corners.
