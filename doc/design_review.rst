@@ -82,8 +82,12 @@ that covers it.
      - CK and D come from kit ``sg13g2_buf_1`` drivers on their own supplies,
        less the same drivers unloaded. The clock share at activity 0 is checked
        by hand against the Liberty.
-     - Not built yet. Pending as ``plan:check:sim_energy`` and
-       ``plan:figure:clock_share_by_hand``.
+     - The gating bench counts energy so (``benches/gating.sp``), and the
+       rows ``gating_clock_hand_gdff_1`` and ``gating_clock_hand_tgdff_1`` of
+       ``signoff/wilqa.toml`` hold the idle energy of each cell within 0.8 to
+       1.25 times the Liberty hand figure at both corners (``doc/energy.rst``,
+       section 3, issue 6). ``wilqa sim energy`` is not built yet. Pending as
+       ``plan:check:sim_energy``.
    * - R5
      - Separate ``run_drc.py`` calls for the rule proofs took 20 to 25 minutes,
        and the density rules flagged every clean structure.
@@ -121,10 +125,12 @@ that covers it.
        a Metal1 text on Metal1 in its top cell for ``ckg`` and ``ckg_n``
        (``glatp_1``, ``glatn_1``) and ``ckgm``, ``ckgm_n``, ``ckgs`` and
        ``ckgs_n`` (``gdff_1``), each also a net of the CDL, and signoff's
-       ``lvs`` item for each cell passes with them (issue 4). The bench is
-       not built yet (issue 6). Pending as ``plan:fault:gating_bypass``,
-       ``wilqa:spec:gating_idle_energy_ratio`` and
-       ``wilqa:spec:gating_idle_clock_toggles``.
+       ``lvs`` item for each cell passes with them (issue 4). The gating
+       bench prints the idle energy ratio and the idle toggle count, and the
+       faults ``gating_bypass`` and ``naive_edge_gating`` of
+       ``signoff/wilqa.toml`` patch layout and CDL together. In the run of
+       ``doc/energy.rst`` the first raised the ratio to 1.75 and the second
+       moved Q six times between edges (issue 6).
    * - R9
      - The damaged pitch cases were a missing tap and a width one site off,
        far past the limits, and pSD had no case.
