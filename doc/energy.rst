@@ -53,8 +53,9 @@ flip-flop, with the rows of the specification that hold them.
 2 Results
 =========
 
-The figures below come from ``signoff run --only spec,faults`` on a copy of
-``signoff/wilqa.toml`` under another name, started on 2026-12-23 at 01:40 UTC.
+The figures below come from a whole ``signoff run`` on a copy of
+``signoff/wilqa.toml`` under another name, started on 2026-12-23 at 02:30 UTC,
+with pin capacitances measured over the input ramp.
 The following table gives the four rows for ``gdff_1`` at both corners.
 
 .. list-table::
@@ -104,32 +105,32 @@ driver alone.
      - typ_1p20V_25C
      - 9.34
      - 9.18
-     - 8.36
-     - 1.118
+     - 8.60
+     - 1.087
    * - ``gdff_1``
      - slow_1p08V_125C
      - 7.54
      - 7.28
-     - 6.69
-     - 1.126
+     - 6.79
+     - 1.109
    * - ``tgdff_1``
      - typ_1p20V_25C
      - 49.06
      - 7.05
-     - 47.30
-     - 1.037
+     - 46.75
+     - 1.049
    * - ``tgdff_1``
      - slow_1p08V_125C
      - 39.87
      - 5.60
-     - 38.10
-     - 1.047
+     - 37.22
+     - 1.071
 
 Almost all of the idle energy of ``gdff_1`` is paid by its CK driver, because
 the gated clocks stay put and only the CK devices of the two compares switch.
 In ``tgdff_1`` the clock inverters and the latch clock gates inside the cell
-take most of it. The simulated figure lies 12 % above the hand figure for
-``gdff_1`` and 4 % above it for ``tgdff_1``.
+take most of it. At the typical corner the simulated figure lies 9 % above the
+hand figure for ``gdff_1`` and 5 % above it for ``tgdff_1``.
 
 4 Faults
 ========

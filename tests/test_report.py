@@ -171,7 +171,7 @@ def test_real_files_give_the_table(columns):
     own = columns[1]
     assert own.clock == "CK" and columns[2].clock == "CLK"
     assert own.values["area"] == pytest.approx(30.8448)
-    assert own.values["capacitance"] == pytest.approx(4.50895)
+    assert own.values["capacitance"] == pytest.approx(3.91845)
     assert own.values["rise"] == pytest.approx(287.897)
     assert own.values["fall"] == pytest.approx(235.069)
     assert own.values["setup"] == pytest.approx(12.8984)
@@ -189,7 +189,10 @@ def test_real_files_give_the_table(columns):
 
 
 def test_second_write_is_byte_identical(columns, tmp_path):
-    first = write_page(columns, tmp_path / "first.rst", antenna(columns))
+    from wilqa.report import CAPACITANCE_CHECK, read_capacitance_check
+
+    first = write_page(columns, tmp_path / "first.rst", antenna(columns),
+                       read_capacitance_check(CAPACITANCE_CHECK))
     result = cli("--out", str(tmp_path / "second.rst"))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.strip().splitlines()
@@ -595,3 +598,51 @@ def test_antenna_figure_missing_fails(columns, tmp_path):
 def test_antenna_lef_missing_fails(columns, tmp_path):
     with pytest.raises(InputError, match="LEF not found"):
         antenna(columns, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance check
+# ------------------------------------------------------------------------------
+
+CHECK = """\
+run: 2026-12-23 02:00 UTC
+cell: tgdff_1
+corner: typ_1p20V_25C
+slew_ns: 0.0966
+settle_ns: 3.0
+step_halving_change_pct: 0.4
+step_halving_energy_change_fj: 0.07
+pins:
+- {pin: D, edge: rise, liberty_ff: 2.0, full_swing_ff: 2.5}
+- {pin: CK, edge: fall, liberty_ff: 4.0, full_swing_ff: 3.0}
+"""
+
+
+def test_capacitance_check_section_names_its_run(tmp_path):
+    from wilqa.report import capacitance_section, read_capacitance_check
+
+    path = tmp_path / "check.yaml"
+    path.write_text(CHECK)
+    lines = capacitance_section(read_capacitance_check(path))
+    text = "\n".join(lines)
+    assert "run on 2026-12-23 02:00 UTC" in text
+    assert "     - 1.250" in lines and "     - 0.750" in lines
+    assert "by more than 0.4 %" in text and "by more than 0.07 fJ" in text
+
+
+def test_missing_capacitance_check_leaves_the_section_out(tmp_path):
+    from wilqa.report import read_capacitance_check
+
+    assert read_capacitance_check(tmp_path / "none.yaml") is None
+
+
+@pytest.mark.parametrize("text", [CHECK.replace("liberty_ff: 2.0", "liberty_ff: two"),
+                                  CHECK.replace("cell: tgdff_1\n", ""),
+                                  "pins: [\n", CHECK.split("pins:")[0] + "pins: []\n"])
+def test_garbled_capacitance_check_fails(tmp_path, text):
+    from wilqa.report import read_capacitance_check
+
+    path = tmp_path / "check.yaml"
+    path.write_text(text)
+    with pytest.raises(InputError):
+        read_capacitance_check(path)

@@ -253,7 +253,7 @@ def edges_pwl(first, edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def passive_deck(cell, corner, netlist):
+def passive_deck(cell, corner, netlist, fineness=1):
     clock, data, output, _ = pins = latch_pins(cell)
     edges = passive_edges(pins)
     lines = header(f"wilqa char {cell.name} {corner['name']} passive", cell, corner, netlist)
@@ -265,7 +265,7 @@ def passive_deck(cell, corner, netlist):
               *initial(output, "0"),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
     spans = {name: (start, source) for start, source, _, name in edges if name}
-    lines += tables.passive_sweep(PASSIVE_WINDOWS, spans, PASSIVE_END, SETTLE)
+    lines += tables.passive_sweep(PASSIVE_WINDOWS, spans, PASSIVE_END, SETTLE, fineness)
     return control_tail(lines)
 
 
@@ -324,11 +324,11 @@ def parts(cell, corner, rows):
     data_energy = {edge: larger_each(energy[f"d_{edge}_q0"], energy[f"d_{edge}_q1"]) for edge in ("rise", "fall")}
     found = {
         data: {"direction": "input",
-               "capacitance": max(data_charge["rise"][report], data_charge["fall"][report]),
+               "capacitance": tables.mean_edge(data_charge["rise"][report], data_charge["fall"][report]),
                "rise_capacitance": data_charge["rise"][report],
                "fall_capacitance": data_charge["fall"][report]},
         clock: {"direction": "input", "clock": True,
-                "capacitance": max(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
+                "capacitance": tables.mean_edge(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
                 "rise_capacitance": charge["ck_rise_q0"][report],
                 "fall_capacitance": charge["ck_fall_q0"][report]},
         output: {"direction": "output", "max_capacitance": LOADS[-1]},

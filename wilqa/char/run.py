@@ -12,7 +12,6 @@ from wilqa.cells import Cell
 from wilqa.char import latch, tables
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import parse, run
-from wilqa.char.verilog import worst
 from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -150,14 +149,15 @@ def ff_parts(cell, corner, rows):
     energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak)
     report = 1
 
-    # Data capacitance is taken with the master open, where it is largest
+    # Data capacitance is taken with the master open, where it is largest, and each
+    # capacitance is the mean of its rise and fall figures, as in the kit's Liberty
     pins = {
         data: {"direction": "input",
-               "capacitance": worst(charge["d_rise_ckl"][report], charge["d_fall_ckl"][report]),
+               "capacitance": tables.mean_edge(charge["d_rise_ckl"][report], charge["d_fall_ckl"][report]),
                "rise_capacitance": charge["d_rise_ckl"][report],
                "fall_capacitance": charge["d_fall_ckl"][report]},
         clock: {"direction": "input", "clock": True,
-                "capacitance": worst(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
+                "capacitance": tables.mean_edge(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
                 "rise_capacitance": charge["ck_rise_q0"][report],
                 "fall_capacitance": charge["ck_fall_q0"][report]},
         output: {"direction": "output", "max_capacitance": tables.LOADS[-1]},

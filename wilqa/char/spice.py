@@ -94,7 +94,9 @@ def run(deck_lines, folder, name="deck"):
 # Printed results
 # ------------------------------------------------------------------------------
 
-ERROR = re.compile(r"\berror\b|\bfailed\b|no such variable|out of interval", re.I)
+# An aborted transient still prints its later measures, as zeros, so the abort itself must fail
+ERROR = re.compile(r"\berror\b|\bfailed\b|no such variable|out of interval|timestep too small|"
+                   r"simulation\(s\) aborted", re.I)
 BENIGN = re.compile(r"Warning: m=xx on \.subckt line")
 
 

@@ -54,9 +54,18 @@ def control_tail(lines):
     return lines + [f'echo "{MARK}-END $&count"', "quit", ".endc"]
 
 
+# A transient that stops on a source breakpoint can end in a timestep too small, which
+# fails the run, so every transient runs this far past the last time that it measures.
+STOP_MARGIN = 50e-12
+
+
 def sim(stop, measures, pass_expression=None, step=MAX_STEP, reset=True):
     """One transient with its measures; the verdict, if any, leaves in shell variable verdict."""
-    lines = (["reset"] if reset else []) + [f"tran {step} {stop} 0 {step}"] + measures
+    try:
+        end = num(float(stop) + STOP_MARGIN)
+    except ValueError:
+        end = stop      # a control variable, whose searches already run past the edge
+    lines = (["reset"] if reset else []) + [f"tran {step} {end} 0 {step}"] + measures
     if pass_expression:
         lines += [f"let pass = {pass_expression}", 'set verdict = "$&pass"']
     lines += ["setplot const", "destroy all", "let count = count + 1"]
@@ -367,7 +376,7 @@ PASSIVE_SPANS = {"d_rise_ckl": (3, "VD"), "d_fall_ckl": (4, "VD"), "ck_rise_q0":
                  "ck_fall_q1": (17, "VCK"), "ck_rise_q1": (18, "VCK")}
 
 
-def passive_deck(cell, corner, netlist, settle=SETTLE):
+def passive_deck(cell, corner, netlist, settle=SETTLE, fineness=1):
     clock, data, output = ff_pins(cell)
     lines = header(f"wilqa char {cell.name} {corner['name']} passive", cell, corner, netlist)
     lines += [".param r=1e-10 h=1e-9",
@@ -376,23 +385,36 @@ def passive_deck(cell, corner, netlist, settle=SETTLE):
               f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
               instance(cell, ports_of(cell, {})),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
-    lines += passive_sweep(PASSIVE_WINDOWS, PASSIVE_SPANS, PASSIVE_END, settle)
+    lines += passive_sweep(PASSIVE_WINDOWS, PASSIVE_SPANS, PASSIVE_END, settle, fineness)
     return control_tail(lines)
 
 
-def passive_sweep(windows, spans, end, settle):
-    """One run a slew, printing supply and source charge over each window (k * h, start)."""
+# Input charge is taken over the input ramp alone, 0 to 100 % of its swing, as the kit's
+# Liberty measures pin capacitance; over the whole phase it also counted the charge of
+# inner nodes that switch after the edge. The step is a twentieth of the ramp, at most
+# MAX_STEP, and fineness divides it further for the step study.
+STEPS_PER_RAMP = 20
+
+
+def passive_step(slew_ns, fineness=1):
+    step = min(float(MAX_STEP.rstrip("p")) * 1e-12, ramp(slew_ns) * NS / STEPS_PER_RAMP) / fineness
+    return f"{round(step * 1e12, 3):g}p"
+
+
+def passive_sweep(windows, spans, end, settle, fineness=1):
+    """One run a slew, printing supply charge over each phase and source charge over its ramp."""
     lines = []
     for i, slew in enumerate(SLEWS):
         h = half_period(slew) + settle
+        edge = ramp(slew) * NS
         measures, echo = [], f"{MARK} p{i}"
         for name in windows:
             start, source = spans[name]
             measures += [f"meas tran e_{name} integ i(VVDD) from={num(start * h)} to={num((start + 1) * h)}",
-                         f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num((start + 1) * h)}"]
+                         f"meas tran c_{name} integ i({source}) from={num(start * h)} to={num(start * h + edge)}"]
             echo += f" $&e_{name} $&c_{name}"
-        lines += [f"alterparam r = {num(ramp(slew) * NS)}", f"alterparam h = {num(h)}"]
-        lines += sim(num(end * h), measures + [f'echo "{echo}"'])
+        lines += [f"alterparam r = {num(edge)}", f"alterparam h = {num(h)}"]
+        lines += sim(num(end * h), measures + [f'echo "{echo}"'], step=passive_step(slew, fineness))
     return lines
 
 
@@ -407,6 +429,11 @@ def edges_pwl(edges):
         points += [f"{{{start}*h}} {level}", f"{{{start}*h+r}} {new}"]
         level = new
     return "pwl(" + " ".join(points) + ")"
+
+
+def mean_edge(rise, fall):
+    """Pin capacitance written beside its rise and fall figures."""
+    return (rise + fall) / 2
 
 
 def passive_tables(rows, corner, source, leak, windows=PASSIVE_WINDOWS, settle=SETTLE):
@@ -482,8 +509,13 @@ def ff_states(steps):
 
 
 def leakage_states(rows, cell, corner, source, pins=None, steps=LEAKAGE_STEPS, expected=None):
-    """Leakage by state; each state's Q comes from the drive sequence and must be measured so."""
+    """Leakage by state; each state's Q comes from the drive sequence and must be measured so.
+
+    A flip-flop's sequence must reach all eight states of CK, D and Q; a latch's caller
+    gives its own expected Q and counts its states.
+    """
     clock, data, output = pins or ff_pins(cell)
+    every = expected is None
     expected = expected or ff_states(steps)
     expect(rows, ["leak"], 2 * len(steps), source)
     values = rows["leak"]
@@ -502,6 +534,13 @@ def leakage_states(rows, cell, corner, source, pins=None, steps=LEAKAGE_STEPS, e
             raise SimulationError(f"{source}: {output} is at {q_level:.3f} V in state {when} (step {step}),"
                                   f" not at its {'high' if q else 'low'} rail")
         states[when] = -current * vdd / 1e-12
+    if every:
+        names = (clock, data, output)
+        wanted = {"&".join(name if (code >> bit) & 1 else f"!{name}" for bit, name in enumerate(names))
+                  for code in range(8)}
+        missing = sorted(wanted - set(states))
+        if missing:
+            raise SimulationError(f"{source}: the drive sequence reaches no state {', '.join(missing)}")
     return [{"when": when, "value": value} for when, value in sorted(states.items())]
 
 
