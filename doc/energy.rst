@@ -1,5 +1,5 @@
 .. =============================================================================
-.. energy.rst : gating bench figures and the idle energy by hand
+.. energy.rst : gating bench figures and the idle energy from Liberty
 .. =============================================================================
 
 =============================
@@ -78,12 +78,13 @@ The following table gives the four rows for ``gdff_1`` at both corners.
      - 0.190
      - 0.189
 
-3 Idle Energy by Hand
-=====================
+3 Idle Energy from Liberty
+==========================
 
 With D idle a flip-flop spends its energy on the clock. The hand figure of one
-idle cycle is the Liberty CK capacitance times VDD squared plus the CK rise and
-fall internal energy, taken from the Liberty file of the same corner. The
+idle cycle, which the post of the bench computes, is the Liberty CK capacitance
+times VDD squared plus the CK rise and fall internal energy, taken from the
+Liberty file of the same corner. The
 internal energy is the mean of the states ``!D&!Q`` and ``D&Q``, each table
 read at the 20 to 80 % transition times that the bench measures on CK. Two rows
 of ``signoff/wilqa.toml`` hold the simulated idle energy within 0.8 to 1.25

@@ -8,6 +8,7 @@
 # sg13g2_decap_8 cells, in every pairing of N and FN, and the kit's DRC deck
 # runs once on the whole, without density, into build/decap_beside/.
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "decap_beside"
-KIT = Path("/opt/pdk/ihp-sg13g2")
+KIT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set")) / "ihp-sg13g2"
 CELLS = ["tgdff_1", "glatp_1", "glatn_1", "gdff_1", "tapend_1"]
 DECAPS = ["sg13g2_decap_4", "sg13g2_decap_8"]
 SITE, HEIGHT, NWELL_BEYOND = 0.48, 3.78, 0.24

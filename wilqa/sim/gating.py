@@ -192,7 +192,7 @@ def transition_time(time, values, vdd, rising):
 
 
 def hand_clock_energy(liberty, cell, vdd, rise_slew, fall_slew, states=IDLE_STATES):
-    """Idle energy per cycle by hand in J: C(CK) VDD^2 plus CK rise and fall internal energy.
+    """Idle energy per cycle from Liberty in J: C(CK) VDD^2 plus CK rise and fall internal energy.
 
     The internal energy is the mean over the idle states, each table read at the
     given 20 to 80 % transition times in seconds.
