@@ -610,6 +610,8 @@ cell: tgdff_1
 corner: typ_1p20V_25C
 slew_ns: 0.0966
 settle_ns: 3.0
+step_divisor: 2.02
+step_divisor_reason: a reason
 step_halving_change_pct: 0.4
 step_halving_energy_change_fj: 0.07
 pins:

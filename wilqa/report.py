@@ -788,7 +788,7 @@ def conditions(columns):
         "WILQA writes the ``capacitance`` of each input as the mean of its "
         "``rise_capacitance`` and ``fall_capacitance``. Each of these is the charge that an "
         "ideal source delivers to the pin over its straight ramp, 0 to 100 % of the swing at "
-        "an input slew of 0.0966 ns, divided by VDD, with a time step of a twentieth of the "
+        f"an input slew of {SLEW:g} ns, divided by VDD, with a time step of a twentieth of the "
         "ramp.",
         "",
     ]
@@ -805,6 +805,7 @@ def read_capacitance_check(path):
         pins = [(str(pin["pin"]), str(pin["edge"]), float(pin["liberty_ff"]),
                  float(pin["full_swing_ff"])) for pin in record["pins"]]
         fields = {key: record[key] for key in ("run", "cell", "corner", "slew_ns", "settle_ns",
+                                               "step_divisor", "step_divisor_reason",
                                                "step_halving_change_pct",
                                                "step_halving_energy_change_fj")}
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as error:
@@ -840,9 +841,9 @@ def capacitance_section(record):
         "",
         "The full swing also counts the charge that flows into the pin after its ramp, while "
         "inner nodes behind it still switch. In the same run the passive deck of "
-        f"``{record['cell']}`` was run again with every time step divided by 2.02 (an exact "
-        "half gives 10 ps at the 1.263 ns slew, where ngspice stops with a timestep too small "
-        "at the end of a CK ramp). No capacitance moved by more than "
+        f"``{record['cell']}`` was run again with every time step divided by "
+        f"{record['step_divisor']:g} ({record['step_divisor_reason']}), and no capacitance "
+        "moved by more than "
         f"{record['step_halving_change_pct']:g} % and no input energy by more than "
         f"{record['step_halving_energy_change_fj']:g} fJ. The energies are compared in fJ, "
         "because those of D with the latch open pass through zero across the slews.",

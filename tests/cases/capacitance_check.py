@@ -34,6 +34,8 @@ CELL = "tgdff_1"
 SETTLE = 3e-9
 STEP = "1p"
 FINER = 2.02
+FINER_WHY = ("an exact half gives 10 ps at the 1.263 ns slew, where ngspice stops with "
+             "a timestep too small at the end of a CK ramp")
 
 # Edges in ns: CK loads Q = 0, then D moves with CK low and CK moves with D and Q low.
 # Each entry is (window, source, start, rising), matching the Liberty's own states.
@@ -132,6 +134,8 @@ def main():
         "step": STEP,
         "pins": [{"pin": pin, "edge": key.split("_")[0], "liberty_ff": round(liberty[(pin, key)], 4),
                   "full_swing_ff": round(full[window], 4)} for pin, key, window in pins],
+        "step_divisor": FINER,
+        "step_divisor_reason": FINER_WHY,
         "step_halving_change_pct": round(change * 100, 3),
         "step_halving_energy_change_fj": round(energy_change, 4),
     }

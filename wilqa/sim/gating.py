@@ -148,31 +148,35 @@ def energy(time, current, start, end, vdd):
     return -vdd * float(np.trapezoid(current[inside], time[inside]))
 
 
+def per_cycle(waves, windows, period, supplies, vdd):
+    """Energy per cycle over the windows: each supply's energy, signed +1 or -1."""
+    time = waves["time"]
+    total = sum(sign * energy(time, waves[column], start, end, vdd)
+                for start, end in windows for column, sign in supplies)
+    return total / sum((end - start) / period for start, end in windows)
+
+
+def driver(probe, pin):
+    """A driver's supply less that of the unloaded driver of the same pin."""
+    return [(probe.supply(pin), 1), (f"i(v{pin}{UNLOADED})", -1)]
+
+
 def idle_energy(waves, probe, vdd, windows=ENERGY_WINDOWS, period=PERIOD):
     """Energy per cycle with D idle: the cell's supply and its drivers' less unloaded ones."""
     time = waves["time"]
-    total, cycles = 0.0, 0.0
+    d, q = waves[probe.column("d")], waves[probe.column("q")]
     for start, end in windows:
-        d, q = waves[probe.column("d")], waves[probe.column("q")]
         inside = (time >= start) & (time <= end)
         if np.any((d[inside] > vdd / 2) != (q[inside] > vdd / 2)):
             raise InputError(f"{probe.cell}: D differs from Q in the idle window "
                              f"{start * 1e9:g} to {end * 1e9:g} ns")
-        total += energy(time, waves[probe.supply("")], start, end, vdd)
-        for pin in ("ck", "d"):
-            total += energy(time, waves[probe.supply(pin)], start, end, vdd)
-            total -= energy(time, waves[f"i(v{pin}{UNLOADED})"], start, end, vdd)
-        cycles += (end - start) / period
-    return total / cycles
+    supplies = [(probe.supply(""), 1)] + driver(probe, "ck") + driver(probe, "d")
+    return per_cycle(waves, windows, period, supplies, vdd)
 
 
 def clock_share(waves, probe, vdd, windows=ENERGY_WINDOWS, period=PERIOD):
     """Energy per idle cycle that the CK driver pays beyond an unloaded one."""
-    time = waves["time"]
-    total = sum(energy(time, waves[probe.supply("ck")], start, end, vdd)
-                - energy(time, waves[f"i(vck{UNLOADED})"], start, end, vdd)
-                for start, end in windows)
-    return total / sum((end - start) / period for start, end in windows)
+    return per_cycle(waves, windows, period, driver(probe, "ck"), vdd)
 
 
 def transition_time(time, values, vdd, rising):
