@@ -93,3 +93,153 @@ pin access, which took 2 min 40 s of CPU in each in the 8-core run before it. Th
 project's own package, because the machine already had the other packages. A
 fresh CI machine also downloads gdstk and liberty-parser from PyPI, which this
 run did not time.
+
+3 Characterisation Cost
+=======================
+
+Each table of a cell and corner is one ngspice process on one core, so the cost
+of a cell is the sum of its tables' run times in core-seconds, which ``wilqa
+char`` prints for every cell and corner. The table below gives that sum at the
+typical corner for the run of ``wilqa char --corner tt --jobs 2`` held to two
+cores on 2026-12-23 (06:59 UTC), beside the goal of the CI capacity work. The
+run shared the machine with the comparison of section 3.1. Eight copies of one
+passive deck, run at once on the eight cores of this machine on 2026-12-23,
+took 7.0 to 9.6 s, so a figure near its goal is read with that spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - cell
+     - transients
+     - core-seconds
+     - goal (core-seconds)
+   * - ``gdff_1``
+     - 141
+     - 93.4
+     - 120
+   * - ``glatn_1``
+     - 190
+     - 52.2
+     - 60
+   * - ``glatp_1``
+     - 192
+     - 54.5
+     - 60
+   * - ``tgdff_1``
+     - 141
+     - 44.9
+     - 60
+
+The cost came down in three ways, and no table index, threshold or measured
+window changed.
+
+* Setup and hold searches start from the figure in the committed Liberty file
+  of the corner. A first trial at that offset and a second one just under 1 ps
+  below it close the search when the figure still holds, so an unchanged cell
+  needs two trials a point. A cell with no committed figure, or one whose figure
+  moved, is searched from its neighbours (``wilqa char --cold`` forces this for
+  every cell). That search steps out from the seed, doubling its step, until the
+  verdict changes, bisects, and interpolates the margins of the bracket ends
+  (Q past half the supply, or the glitch of a latch hold) once the bracket is
+  8 ps wide. The fall table is seeded from the rise table at the same point.
+* A setup trial places its clock edge so that its first edge starts 0.3 ns after
+  the capture pulse, and a latch trial starts its first edge at 0.3 ns, where the
+  old decks waited for a fixed clock edge. Trials rewrite both sources with
+  ``alter`` and reload no models.
+* A flip-flop delay deck captures D = 0 on a 0.9 ns clock pulse instead of a
+  whole priming cycle, the latch data deck drops its idle first phase, and D
+  leads each test edge by three quarters of a phase up to 2 ns. The rows below
+  the first take their time step from a tenth of the faster output slew that the
+  first row measured at the same load, never finer than before.
+
+The cold search costs more. In the comparison of section 3.1, ``gdff_1`` took
+376 transients and 189.1 core-seconds cold against 141 and 92.7 from the
+committed figures, and ``glatp_1`` 442 and 77.9 against 192 and 50.4, so a cell
+redrawn in a change is characterised at about twice the cost of an unchanged
+one.
+
+3.1 Comparison With the Old Method
+----------------------------------
+
+``tests/cases/char_method_compare.py`` takes the characteriser of commit
+6505e56 out of git and runs it, the present one and the present one with
+``--cold`` on the same extracted netlists at the typical corner, each on two
+cores of its own, and compares every figure of ``gdff_1`` and ``glatp_1`` at
+every table point. Times must stay within 1 % or 0.5 ps and every other figure
+within 1 %. The following table gives the largest change of each kind in the
+run of 2026-12-23 (06:59 UTC), recorded in ``doc/char_method_compare.yaml``. No
+figure of either method passed its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 22 34
+
+   * - cell
+     - figures
+     - points
+     - largest change (%)
+     - where
+   * - ``gdff_1``
+     - delay and slew
+     - 196
+     - 0.52
+     - Q fall transition, slew 0.174 ns, load 0.001 pF
+   * - ``gdff_1``
+     - energy
+     - 154
+     - 0.65
+     - Q rise power from CK, slew 0.0966 ns, load 0.3 pF
+   * - ``gdff_1``
+     - setup and hold
+     - 36
+     - 0.23 (cold), 0 (committed)
+     - hold of D falling, data slew 0.0186 ns, clock slew 0.516 ns
+   * - ``glatp_1``
+     - delay and slew
+     - 392
+     - 0.77
+     - D to Q rise transition, slew 0.6408 ns, load 0.001 pF
+   * - ``glatp_1``
+     - energy
+     - 238
+     - 0.33
+     - Q rise power from D, slew 0.0186 ns, load 0.18 pF
+   * - ``glatp_1``
+     - setup and hold
+     - 36
+     - 0.45
+     - setup of D rising, both slews 0.0186 ns
+
+Pin capacitances and leakage did not move, because the passive and leakage
+decks are unchanged. The old method took 224.7 core-seconds for ``gdff_1`` and
+119.7 for ``glatp_1`` in the same run.
+
+3.2 What Was Not Changed
+------------------------
+
+Throwaway runs on 2026-12-23 between 06:05 and 06:45 UTC, made outside the
+tree, tried cheaper settings and measured them against the old method. Each
+moved figures past the limits above, so the settings of the old method stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - setting tried
+     - largest change against the old method
+   * - 20 ps step in every delay point of ``gdff_1``
+     - delay 3.6 ps, output slew 7.3 %
+   * - 50 ps step at the heavy loads of ``gdff_1``
+     - internal energy 1.6 %
+   * - 40 ps step in every search trial
+     - setup of ``glatn_1`` 33.7 ps
+   * - delay phases with the input ramp once instead of twice and half the
+       load term
+     - internal energy 1.4 %
+   * - passive step of a tenth of the input ramp instead of a twentieth
+     - CK input energy of ``gdff_1`` 6.8 %
+   * - latch opened from its operating point, D already at its new level
+     - enable to Q delay of ``glatn_1`` 5.5 %
+   * - Q watched until three reference delays after the data edge ends
+     - hold of ``tgdff_1`` at the slowest data slew 10.5 ps

@@ -398,3 +398,69 @@ Q is off its rail fails the run with the state named (``tests/test_latch.py``,
 issue 4). The crossover bound of 2 % of the reference energy at a realisable
 activity and the rule-proof box margin belong to parts not built yet, pending
 as ``plan:check:sim_energy`` and ``plan:check:rule_proofs``.
+
+5 Review Before the CI Capacity Issues
+======================================
+
+One further reviewer read the plan with the next three work items (CI capacity,
+slices with the pitch check, the decks over the kit's library) before they were
+issued, and found R21 to R25 with one lesser finding. The following table gives
+each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - Four ``gdff_1`` bits between end taps leave 84.5 um between ties, and
+       the fill cells were planned last, so no column could be filled to its
+       pitch. At a pitch of 44 sites the Metal2 pins fall off the platform's
+       tracks.
+     - high
+     - The bit pitch is a multiple of 7 sites, bit and service columns
+       alternate above 41 sites, and the fills come with the first slice.
+     - Not built yet. The slice is issue 22, pending as
+       ``plan:slice:register``, ``plan:cell:fill_1`` and ``plan:cell:fill_2``.
+   * - R22
+     - The pin-access record key left out the platform's ``config.mk`` and
+       the kit's cell LEF, so a platform change would reuse stale records.
+     - high
+     - The key covers the generated script and DEF and every file they read.
+     - Not built yet. The record is issue 21, pending as
+       ``plan:weakness:ci_budget``.
+   * - R23
+     - On the kit's cells a crash of a check exited 1 like a violation, and
+       one unreadable cell stopped the run for every cell.
+     - high
+     - A finding is a per-cell line that names a rule, any other outcome
+       fails, and each kit cell is judged on its own.
+     - Not built yet. The kit report is issue 23, pending as
+       ``plan:check:kit_stdcell_report``.
+   * - R24
+     - The CI work item could close at 35 minutes while the whole library
+       projected past 55.
+     - medium
+     - The work item is done only when the projection fits 55 minutes.
+     - Not built yet. The projection is issue 21, pending as
+       ``plan:weakness:ci_budget``.
+   * - R25
+     - A characterisation that ends a transient when Q settles drops the
+       gated-clock tail of ``gdff_1`` at light loads, about 3 % of its
+       internal energy, which one heavy-load point would not show.
+     - medium
+     - Every figure at every table point of ``gdff_1`` and ``glatp_1`` is
+       compared with a run of the old method, and no transient ends on Q.
+     - ``tests/cases/char_method_compare.py`` runs the characteriser of
+       6505e56 and the present one on the same netlists and compares every
+       figure of both cells (``doc/char_method_compare.yaml``, summarised in
+       ``doc/budget.rst`` section 3). No energy window is shortened, and
+       ``tests/test_char.py`` holds each delay window to h from its test
+       edge.
+
+The lesser finding, that the pitch rail rule held only the outer edges of a
+slice, belongs to the pitch check of issue 22, pending as ``plan:check:pitch``.

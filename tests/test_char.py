@@ -2,6 +2,8 @@
 # test_char.py : characteriser runs, searches and printed results
 # ==============================================================================
 
+import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -95,6 +97,166 @@ def test_search_never_returns_a_bracket_edge(tmp_path):
     passing, failing = rows["setup_rise_0_0"]
     assert -100e-12 < failing < passing < 100e-12
     assert passing - failing <= tables.RESOLUTION
+
+
+# Synthetic push-out curves: the margin of a trial at offset x is a tanh of (x - root)
+# over a width, which is a cliff when the width is far below RESOLUTION
+def synthetic_probe(root, width, level=0.6):
+    def probe(at):
+        return [f"let probe = {at}",
+                f"let margin = {level} * tanh((probe - ({root!r})) / {width!r})",
+                'set margin = "$&margin"', "let pass = margin gt 0", 'set verdict = "$&pass"',
+                "let count = count + 1"]
+    probe.limits = (-0.9 * level, 0.9 * level)
+    return probe
+
+
+def run_searches(tmp_path, points, widenings=tables.WIDENINGS):
+    """(hi, lo, trials) of each (root, width, seed, span), searched in one ngspice run."""
+    lines = ["* synthetic searches", "V1 a 0 1", "R1 a 0 1", ".control", "set noaskquit", "let count = 0"]
+    for number, (root, width, seed, span) in enumerate(points):
+        lines += [f"let seed = {seed!r}", f"let span = {span!r}"]
+        lines += tables.search(f"p{number}", synthetic_probe(root, width), widenings)
+        lines += [f'echo "WILQA n{number} $&tries"']
+    rows, _ = parse(run(tables.control_tail(lines), tmp_path, "search"), source="synthetic")
+    return [(*rows[f"p{number}"], rows[f"n{number}"][0]) for number in range(len(points))]
+
+
+def trial_bound(seed, root, span):
+    """Trials allowed: the seed, the steps out to the bracket, bisection, and two to close."""
+    steps, reach = 1, span
+    while reach < abs(seed - root):
+        steps += 1
+        reach += span * 2 ** (steps - 1)
+    bracket = span * 2 ** (steps - 1)
+    return 1 + steps + math.ceil(math.log2(bracket / tables.RESOLUTION)) + 2
+
+
+@pytest.mark.parametrize("width", [1e-15, 0.5e-12, 3e-12, 20e-12])
+def test_search_finds_a_push_out_curve_to_its_resolution_within_its_count(tmp_path, width):
+    points = [(root, width, seed, span)
+              for root, seed, span in ((423.7e-12, 400e-12, 31e-12), (-262.0e-12, 0.0, 127e-12),
+                                       (1092.5e-12, 950e-12, 31e-12), (-35.8e-12, -36e-12, 62e-12))]
+    for (root, _, seed, span), (hi, lo, trials) in zip(points, run_searches(tmp_path, points)):
+        assert lo < root <= hi and hi - lo <= tables.RESOLUTION
+        assert trials <= trial_bound(seed, root, span), (root, seed, trials)
+
+
+def test_search_from_seeds_on_either_side_finds_the_same_bracket(tmp_path):
+    root = 317.3e-12
+    above, below = run_searches(tmp_path, [(root, 0.1e-12, 350e-12, 31e-12),
+                                           (root, 0.1e-12, 290e-12, 31e-12)])
+    for hi, lo, _ in (above, below):
+        assert lo < root <= hi and hi - lo <= tables.RESOLUTION
+
+
+def test_search_without_a_change_of_verdict_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no transition in the search bracket of p0"):
+        run_searches(tmp_path, [(5e-9, 1e-12, 0.0, 31e-12)])
+
+
+def test_search_past_its_trials_fails(tmp_path):
+    # Enough widenings to outlast TRIALS before the far root is bracketed
+    with pytest.raises(SimulationError, match="search of p0 .* did not converge"):
+        run_searches(tmp_path, [(1.0, 1e-12, 0.0, 1e-12)], widenings=2 * tables.TRIALS)
+
+
+def test_warm_search_that_still_holds_closes_in_two_trials(tmp_path):
+    # A committed 423.664 ps whose failing neighbour lay within RESOLUTION below it
+    (hi, lo, trials), = run_searches(tmp_path, [(423.4e-12, 0.1e-12, 423.664e-12, tables.WARM_STEP)],
+                                     widenings=tables.WARM_WIDENINGS)
+    assert hi == pytest.approx(423.664e-12, abs=1e-18) and trials == 2
+    assert lo < 423.4e-12 <= hi
+
+
+@pytest.mark.parametrize("moved", [-900e-12, 900e-12])
+def test_warm_search_follows_a_figure_that_moved_either_way(tmp_path, moved):
+    root = 423.4e-12 + moved
+    (hi, lo, trials), = run_searches(tmp_path, [(root, 0.1e-12, 423.664e-12, tables.WARM_STEP)],
+                                     widenings=tables.WARM_WIDENINGS)
+    assert lo < root <= hi and hi - lo <= tables.RESOLUTION
+
+
+def test_warm_start_takes_the_committed_figure_and_a_cold_one_the_neighbours():
+    warm = {("rise", 1, 1): 488.57e-12}
+    assert tables.start_of("rise", 1, 1, None, warm, tables.WIDENINGS) == \
+        (tables.num(488.57e-12), tables.WARM_STEP, tables.WARM_WIDENINGS)
+    assert tables.start_of("fall", 1, 1, None, warm, tables.WIDENINGS) == \
+        (*tables.seed_of("fall", 1, 1, None), tables.WIDENINGS)
+
+
+def write_committed(path, cell, setup_rise):
+    """A one-cell Liberty file written as wilqa char writes it, with the given setup table."""
+    from wilqa.char.liberty import write_library
+
+    record = json.loads((ROOT / "tests" / "cases" / "char_tgdff_1.json").read_text())
+    record = dict(record, cell=cell)
+    for arc in record["timing"]:
+        if arc["timing_type"] == "setup_rising":
+            arc["rise_constraint"] = setup_rise
+    write_library(path, find_corner("tt"), [record])
+
+
+def test_committed_constraints_are_read_row_by_data_slew(tmp_path):
+    from wilqa.char.run import committed_constraints
+
+    table = [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6], [0.7, 0.8, 0.9]]
+    library = tmp_path / "wilqa_typ_1p20V_25C.lib"
+    write_committed(library, "tgdff_1", table)
+    found = committed_constraints(Cell("tgdff_1"), find_corner("tt"), library)
+    assert found["setup"][("rise", 1, 2)] == pytest.approx(0.6e-9)
+    assert found["setup"][("rise", 2, 1)] == pytest.approx(0.8e-9)
+    assert set(found) == {"setup", "hold"} and len(found["hold"]) == 18
+
+
+def test_no_committed_library_or_cell_starts_cold(tmp_path):
+    from wilqa.char.run import committed_constraints
+
+    assert committed_constraints(Cell("tgdff_1"), find_corner("tt"), tmp_path / "none.lib") == {}
+    library = tmp_path / "wilqa_typ_1p20V_25C.lib"
+    write_committed(library, "glatp_1", [[0.1] * 3] * 3)
+    assert committed_constraints(Cell("tgdff_1"), find_corner("tt"), library) == {}
+
+
+def test_garbled_committed_library_fails(tmp_path):
+    from wilqa.char.run import committed_constraints
+
+    library = tmp_path / "wilqa_typ_1p20V_25C.lib"
+    library.write_text("library (wilqa) { cell (tgdff_1) { area : ; \n")
+    with pytest.raises(InputError, match="not readable as Liberty"):
+        committed_constraints(Cell("tgdff_1"), find_corner("tt"), library)
+
+
+def seed_value(expression, values):
+    """A seed expression evaluated with the searched points of values."""
+    return eval(expression, {}, dict(values))
+
+
+def test_inner_seed_is_the_same_for_unequal_neighbours_in_either_order():
+    rows = {"rise00": 424e-12, "rise01": 370e-12, "rise10": 547e-12}
+    swapped = {"rise00": 424e-12, "rise01": 547e-12, "rise10": 370e-12}
+    seed, span = tables.seed_of("rise", 1, 1, None)
+    assert seed_value(seed, rows) == pytest.approx(493e-12)
+    assert seed_value(seed, swapped) == pytest.approx(493e-12)
+    assert span == tables.NEXT_WINDOW
+
+
+def test_edge_seed_extrapolates_along_its_row_and_column_in_either_order():
+    row = {"rise00": 424e-12, "rise01": 370e-12}
+    column = {"rise00": 424e-12, "rise10": 370e-12}
+    assert seed_value(tables.seed_of("rise", 0, 2, None)[0], row) == pytest.approx(316e-12)
+    assert seed_value(tables.seed_of("rise", 2, 0, None)[0], column) == pytest.approx(316e-12)
+    assert tables.seed_of("rise", 0, 0, None) == ("0", tables.FIRST_WINDOW)
+
+
+def test_fall_seed_follows_the_rise_table_by_the_extrapolated_difference():
+    values = {"rise00": 400e-12, "rise01": 380e-12, "rise10": 550e-12, "rise11": 500e-12,
+              "fall00": 300e-12, "fall01": 330e-12, "fall10": 480e-12}
+    seed, span = tables.seed_of("fall", 1, 1, None)
+    # Differences -100, -50 and -70 ps extrapolate to -20 ps at (1, 1)
+    assert seed_value(seed, values) == pytest.approx(480e-12)
+    assert span == tables.NEXT_WINDOW
+    assert tables.seed_of("fall", 0, 0, None) == ("rise00", 2 * tables.NEXT_WINDOW)
 
 
 def test_unconverged_search_fails():
@@ -227,10 +389,60 @@ def test_slowest_delay_point_keeps_its_ramps():
     deck = tables.delay_deck(Cell("tgdff_1"), corner, NETLIST)
     last = {source: line for line in deck for source in ("vck", "vd")
             if line.startswith(f"alter @{source}[pwl]")}
-    for source, slew in (("vck", tables.SLEWS[-1]), ("vd", tables.SLEWS[0])):
-        tokens = last[source].split("[", 2)[2].strip(" ]").split()
-        widths = pwl_ramps(tokens, corner["vdd"])
-        assert widths == [pytest.approx(tables.ramp(slew) * tables.NS, abs=1e-12)] * len(widths)
+    fast, slow = (tables.ramp(slew) * tables.NS for slew in (tables.SLEWS[0], tables.SLEWS[-1]))
+    widths = {source: pwl_ramps(last[source].split("[", 2)[2].strip(" ]").split(), corner["vdd"])
+              for source in last}
+
+    # The capture pulse and both data edges are fast, and the three test edges carry the slew
+    assert widths["vck"] == [pytest.approx(fast, abs=1e-12)] * 2 + [pytest.approx(slow, abs=1e-12)] * 3
+    assert widths["vd"] == [pytest.approx(fast, abs=1e-12)] * 2
+
+
+def test_data_leads_each_test_edge_by_three_quarters_of_a_short_phase():
+    h = tables.half_period(tables.SLEWS[0], tables.LOADS[0]) + tables.SETTLE
+    rise, first, fall, second = tables.delay_times(h, 1e-9)
+    assert tables.DATA_AHEAD * h < tables.AHEAD_MAX
+    assert (first - rise, second - first, second - fall) == (pytest.approx(0.75 * h), pytest.approx(2 * h),
+                                                             pytest.approx(0.75 * h))
+
+
+def test_rows_below_the_first_take_their_step_from_its_output_slews():
+    deck = tables.delay_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST)
+    runs = [line for line in deck if line.startswith("tran ")]
+    assert len(runs) == len(tables.SLEWS) * len(tables.LOADS)
+    assert runs[:len(tables.LOADS)] == [f"tran {tables.delay_step(load)} " + line.split()[2] + f" 0 {tables.delay_step(load)}"
+                                         for load, line in zip(tables.LOADS, runs)]
+    assert all(line.startswith("tran $&step ") for line in runs[len(tables.LOADS):])
+    assert sum(line.startswith("set rise") for line in deck) == len(tables.LOADS)
+
+
+@pytest.mark.parametrize("rise, fall, step", [(69.5e-12, 72.9e-12, 6.95e-12), (72.9e-12, 69.5e-12, 6.95e-12),
+                                              (30e-12, 32e-12, 3.4e-12), (400e-12, 300e-12, 20e-12)])
+def test_measured_step_is_a_tenth_of_the_faster_edge_within_its_bounds(tmp_path, rise, fall, step):
+    lines = ["* measured step", "V1 a 0 1", "R1 a 0 1", ".control", "set noaskquit", "let count = 0",
+             f'set rise0 = "{rise!r}"', f'set fall0 = "{fall!r}"'] + tables.measured_step(0, tables.LOADS[0])
+    rows, _ = parse(run(tables.control_tail(lines + ['echo "WILQA step $&step"']), tmp_path, "step"))
+    assert rows["step"][0] == pytest.approx(step)
+
+
+def test_each_delay_test_edge_follows_its_data_edge_and_owns_a_window():
+    corner = find_corner("tt")
+    deck = tables.delay_deck(Cell("tgdff_1"), corner, NETLIST)
+    h = tables.half_period(tables.SLEWS[-1], tables.LOADS[-1]) + tables.SETTLE
+    lines = {source: next(line for line in reversed(deck) if line.startswith(f"alter @{source}[pwl]"))
+             for source in ("vck", "vd")}
+    clock = [float(token) for token in lines["vck"].split("[", 2)[2].strip(" ]").split()[0::2]]
+    data = [float(token) for token in lines["vd"].split("[", 2)[2].strip(" ]").split()[0::2]]
+    pulse_end, first, back, second = clock[4], clock[5], clock[7], clock[9]
+    assert tables.DATA_AHEAD * h > tables.AHEAD_MAX
+    assert pulse_end < data[1] == pytest.approx(tables.PREAMBLE[2])
+    assert first - data[1] == pytest.approx(tables.AHEAD_MAX)
+    assert second - data[3] == pytest.approx(tables.AHEAD_MAX)
+    assert back - first == pytest.approx(h) and data[3] - back == pytest.approx((1 - tables.DATA_AHEAD) * h)
+    for name, start in (("qr", first), ("qf", second)):
+        line = next(line for line in reversed(deck) if line.startswith(f"meas tran {name} integ"))
+        begin, end = (float(word.split("=")[1]) for word in line.split()[-2:])
+        assert begin == pytest.approx(start) and end - begin == pytest.approx(h)
 
 
 def test_six_digit_times_would_lose_the_late_ramps():

@@ -194,8 +194,10 @@ def test_search_trials_do_not_reset(tmp_path):
     netlist.write_text("* stand-in\n")
     deck = latch.constraint_deck(latch_cell(), dict(CORNER, section="mos_tt", temp=25), netlist, "hold",
                                  slews=[tables.SLEWS[0]])
+    # One reset a reference run, none for the search trials, which rewrite both sources
     resets = sum(line == "reset" for line in deck)
-    assert resets == 2 * (1 + 1)
+    assert resets == 2 * 1
+    assert sum(line.startswith("alter @vck[pwl]") for line in deck) == 2
     assert "alterparam off = $&probe" not in deck
 
 
@@ -214,22 +216,23 @@ def test_every_latch_deck_starts_with_q_held(tmp_path, enable, table):
     assert deck.index(held[0]) < deck.index(".control")
 
 
-def test_enable_deck_opens_at_h_and_3h_without_priming(tmp_path):
+def test_enable_deck_opens_twice_without_priming(tmp_path):
     netlist = tmp_path / "glatp_1.spice"
     netlist.write_text("* stand-in\n")
     for enable, before, after in (("CK", 0, 1.2), ("!CK", 1.2, 0)):
         deck = latch.deck("enable", latch_cell(enable=enable), dict(CORNER, section="mos_tt", temp=25), netlist)
         clock = next(line for line in deck if line.startswith("alter @vck[pwl]")).split()[4:-1]
         times, levels = [float(value) for value in clock[0::2]], [float(value) for value in clock[1::2]]
-        h = times[1]
+        first = times[1]
+        h = (first - tables.LATCH_LEAD) / tables.DATA_AHEAD
         assert len(times) == 7
         assert levels[:3] == [before, before, after] and levels[-1] == after
-        assert times[5] == pytest.approx(3 * h)
+        assert times[3] == pytest.approx(first + h) and times[5] == pytest.approx(first + 2 * h)
 
 
-def test_edge_points_toggle_from_the_low_level():
-    assert tables.edge_points((1, 2), 0.1, 1.0, 0.0, 1.2) == [(0, 0.0), (1.0, 0.0), (1.1, 1.2), (2.0, 1.2), (2.1, 0.0)]
-    assert tables.edge_points((1,), 0.1, 1.0, 1.2, 0.0) == [(0, 1.2), (1.0, 1.2), (1.1, 0.0)]
+def test_toggles_start_from_the_low_level():
+    assert tables.toggles([(1.0, 0.1), (2.0, 0.1)], 0.0, 1.2) == [(0, 0.0), (1.0, 0.0), (1.1, 1.2), (2.0, 1.2), (2.1, 0.0)]
+    assert tables.toggles([(1.0, 0.1)], 1.2, 0.0) == [(0, 1.2), (1.0, 1.2), (1.1, 0.0)]
 
 
 def test_data_tables_take_the_larger_q_state_in_either_order():

@@ -235,3 +235,10 @@ def test_unknown_pin_in_expression_raises(tmp_path):
     item = record("tgdff_1")
     item["power"][1]["when"] = "!D&!QN"
     raises_naming(tmp_path, [item], "tgdff_1", "QN")
+
+
+@pytest.mark.parametrize("name", ["VDD", "VSS", "IQ", "IQN", "D[0]", "1D"])
+def test_supply_or_bad_pin_name_raises(tmp_path, name):
+    item = record("tgdff_1")
+    item["pins"][name] = {"direction": "input", "capacitance": 0.0017}
+    raises_naming(tmp_path, [item], "tgdff_1", repr(name), "signal pin name")

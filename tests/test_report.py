@@ -181,7 +181,7 @@ def test_real_files_give_the_table(columns):
     assert {entry for entry, _, _ in own.checks.values()} == {"entry [0][0]"}
 
     text = page(columns)
-    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 374.3\n     - 287.9\n     - 286.6\n",
+    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 374.4\n     - 287.9\n     - 286.6\n",
                      "``wilqa report``", "$PDK_ROOT/" + KIT_LIBERTY, "RESET_B", "Q_N",
                      "no figure is interpolated", "entry [0][0]"):
         assert expected in text

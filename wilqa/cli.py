@@ -27,7 +27,7 @@ def command_char(arguments):
     names = arguments.cell or library_cells()
     out = Path(arguments.out)
     corner, records, _ = characterise(names, arguments.corner, out=out / "char",
-                                      extracted=arguments.netlists, jobs=arguments.jobs)
+                                      extracted=arguments.netlists, jobs=arguments.jobs, cold=arguments.cold)
     typical = corner["name"] == load_corners()[0]["name"]
     if arguments.cell:
         print("char: views not written, because --cell leaves cells out of the library")
@@ -65,6 +65,8 @@ def parser():
     char.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
     char.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     char.add_argument("--out", default="build", help="folder for char/, lib/ and verilog/")
+    char.add_argument("--cold", action="store_true",
+                      help="start setup and hold searches from their neighbours, not the committed Liberty")
     char.set_defaults(run=command_char)
 
     report = commands.add_parser("report", help="write the flip-flop datasheet from the Liberty files")

@@ -6,10 +6,10 @@ from collections import namedtuple
 
 from wilqa.char import tables
 from wilqa.char.spice import MARK, SimulationError, header, ramp
-from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LOADS, NS, OFFSET_ROOM, PF, PUSHOUT,
-                               SETTLE, SLEWS, WIDENINGS, alter_pwl, control_tail, data_edge, delay_step,
-                               edge_points, half_period, instance, num, ports_of, pwl, search, seed_of,
-                               sim)
+from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, OFFSET_ROOM, PF,
+                               PUSHOUT, SETTLE, SLEWS, WATCH, WIDENINGS, alter_pwl, control_tail, delay_step,
+                               half_period, instance, kept_slews, measured_step, nearer, num, ports_of, pwl,
+                               search, sim, start_of, toggles, toward, trial_edges)
 from wilqa.errors import InputError
 
 # One ngspice process for each of these tables of a latch
@@ -58,15 +58,15 @@ def initial(output, level):
     return [f".ic v({output})={level}"]
 
 
-def deck(table, cell, corner, netlist):
+def deck(table, cell, corner, netlist, warm=None):
     pins = latch_pins(cell)
     if table == "enable":
         return tables.delay_deck(cell, corner, netlist, pins=pins[:3], falling=not pins.high,
-                                 extra=initial(pins.output, 0), first=1)
+                                 extra=initial(pins.output, 0), prime=False)
     if table == "data":
         return data_deck(cell, corner, netlist)
     if table in ("setup", "hold"):
-        return constraint_deck(cell, corner, netlist, table)
+        return constraint_deck(cell, corner, netlist, table, warm=warm)
     if table == "passive":
         return passive_deck(cell, corner, netlist)
     if table == "leakage":
@@ -80,12 +80,13 @@ def deck(table, cell, corner, netlist):
 # ------------------------------------------------------------------------------
 
 def data_deck(cell, corner, netlist):
+    """D to Q with the latch held open, D rising at LATCH_LEAD and falling h later."""
     clock, data, output, _ = pins = latch_pins(cell)
     vdd = corner["vdd"]
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines = header(f"wilqa char {cell.name} {corner['name']} data", cell, corner, netlist)
     lines += [f"VCK {clock} 0 {volts(clock_level(pins, True))}",
-              f"VD {data} 0 {pwl(edge_points((1, 2), 1e-11, 1e-9, 0.0, vdd))}",
+              f"VD {data} 0 {pwl(toggles([(LATCH_LEAD, 1e-11), (LATCH_LEAD + 1e-9, 1e-11)], 0.0, vdd))}",
               f"CL {output} 0 1e-15",
               instance(cell, ports_of(cell, {})),
               *initial(output, "0"),
@@ -93,17 +94,19 @@ def data_deck(cell, corner, netlist):
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             h = half_period(slew, load) + SETTLE
-            lines += [alter_pwl("VD", edge_points((1, 2), ramp(slew) * NS, h, 0.0, vdd)),
+            rising, falling = LATCH_LEAD, LATCH_LEAD + h
+            lines += [alter_pwl("VD", toggles([(rising, ramp(slew) * NS), (falling, ramp(slew) * NS)], 0.0, vdd)),
                       f"alter cl = {num(load * PF)}"]
-            lines += sim(num(3 * h), step=delay_step(load), reset=False, measures=[
-                f"meas tran dr trig v({data}) val={half} td={num(h)} rise=1 targ v({output}) val={half} td={num(h)} rise=1",
-                f"meas tran df trig v({data}) val={half} td={num(2 * h)} fall=1 targ v({output}) val={half} td={num(2 * h)} fall=1",
-                f"meas tran sr trig v({output}) val={low} td={num(h)} rise=1 targ v({output}) val={high} td={num(h)} rise=1",
-                f"meas tran sf trig v({output}) val={high} td={num(2 * h)} fall=1 targ v({output}) val={low} td={num(2 * h)} fall=1",
-                f"meas tran qr integ i(VVDD) from={num(h)} to={num(2 * h)}",
-                f"meas tran qf integ i(VVDD) from={num(2 * h)} to={num(3 * h)}",
+            lines += measured_step(j, load) if i else []
+            lines += sim(num(falling + h), step="$&step" if i else delay_step(load), reset=False, measures=[
+                f"meas tran dr trig v({data}) val={half} td={num(rising)} rise=1 targ v({output}) val={half} td={num(rising)} rise=1",
+                f"meas tran df trig v({data}) val={half} td={num(falling)} fall=1 targ v({output}) val={half} td={num(falling)} fall=1",
+                f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1 targ v({output}) val={high} td={num(rising)} rise=1",
+                f"meas tran sf trig v({output}) val={high} td={num(falling)} fall=1 targ v({output}) val={low} td={num(falling)} fall=1",
+                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(falling)}",
+                f"meas tran qf integ i(VVDD) from={num(falling)} to={num(falling + h)}",
                 f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
-            ])
+            ] + ([] if i else kept_slews(j)))
     return control_tail(lines)
 
 
@@ -116,13 +119,14 @@ def closing_edge(data_slew_ns):
     return LEAD + FAR + OFFSET_ROOM + ramp(data_slew_ns) * NS
 
 
-def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS):
+def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS, warm=None):
     """Setup or hold of D against the closing edge for both data edges.
 
     The latch is transparent from the start, so Q already holds the first data level. Setup
     passes while D to Q grows by at most PUSHOUT over its reference, taken with the data edge
     well clear of the clock. Hold passes while Q stays within GLITCH of its rail after the
-    data pin moves past the closing edge.
+    data pin moves past the closing edge. warm holds the committed figure (s) of each
+    (edge, i, j) that a search starts from instead of its neighbours.
     """
     clock, data, output, _ = pins = latch_pins(cell)
     slews = slews or CONSTRAINT_SLEWS
@@ -159,51 +163,55 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 'set dn = "$&dn"'])
             lines += [f"let dnom{i} = $dn"]
 
-        # Searches in row order, each seeded from the neighbours done
+        # Searches in row order, each seeded from the neighbours done. Every trial rewrites
+        # both sources without a reset, and starts its first edge at LEAD, because the latch
+        # has held Q since the operating point.
+        opened = [(0, clock_level(pins, True))]
         for i in range(len(slews)):
             for j in range(len(slews)):
                 label = f"{kind}_{edge}_{i}_{j}"
-                tc = closing_edge(slews[i])
                 clock_ramp, data_ramp = ramp(slews[j]) * NS, ramp(slews[i]) * NS
-                tck = tc + clock_ramp / 2
-                seed, window = seed_of(edge, i, j, windows)
-                lines += [f"alterparam rck = {num(clock_ramp)}", f"alterparam rd = {num(data_ramp)}",
-                          f"alterparam tc = {num(tc)}", "alterparam off = 0", "reset",
-                          f"let tend = {num(tck + clock_ramp / 2 + data_ramp + 0.3e-9)} + 3 * dnom{i}",
-                          "let tlast = tend - 1e-12",
-                          f"let width = {num(window)}",
-                          f"let lo = {seed} - width", f"let hi = {seed} + width", "let tries = 0"]
-                move = data_edge("VD", [(0, held)], held, 1 - held, tck, data_ramp, kind, vdd)
+                seed, window, reach = start_of(edge, i, j, windows, warm, widenings)
+                lines += [f"let seed = {seed}", f"let span = {num(window)}"]
+                move = trial_edges(opened, [(0, held)], held, 1 - held, clock_ramp, data_ramp, kind, vdd, LEAD)
+                move += [f"let tend = tck + 3 * dnom{i} + {num(clock_ramp / 2 + data_ramp + WATCH)}",
+                         "let tlast = tend - 1e-12"]
                 if setup:
-                    probe = setup_probe(output, tck, f"dnom{i}", towards, half, move)
+                    probe = setup_probe(output, f"dnom{i}", towards, half, move)
                 else:
                     probe = hold_probe(output, held, vdd, move)
-                lines += search(label, probe, widenings)
+                lines += search(label, probe, reach)
                 lines += [f"let {edge}{i}{j} = hi"]
     return control_tail(lines)
 
 
-def setup_probe(output, tck, reference, towards, half, move):
+def setup_probe(output, reference, towards, half, move):
     """Q read PUSHOUT past the reference delay after the data edge, and at the end."""
     def probe(at):
         # Past tlast the late data edge has nothing left to show, so tp stops there
         return [f"let probe = {at}", *move,
-                f"let tp = {num(tck)} - probe + {1 + PUSHOUT} * {reference}",
+                f"let tp = tck - probe + {1 + PUSHOUT} * {reference}",
                 "if tp gt tlast", "let tp = tlast", "end"] + sim("$&tend", [
             f"meas tran qa find v({output}) at=$&tp",
             f"meas tran qb find v({output}) at=$&tlast",
-        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False)
+        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False,
+            margin=nearer("margin", toward("qa", towards, half), toward("qb", towards, half)))
+    probe.limits = (-0.9 * half, 0.9 * half)
     return probe
 
 
 def hold_probe(output, held, vdd, move):
     """Q's furthest excursion from its held rail over the whole run."""
     extreme, test = ("max", f"lt {num(GLITCH * vdd)}") if held == 0 else ("min", f"gt {num((1 - GLITCH) * vdd)}")
+    towards, level = ("lt", num(GLITCH * vdd)) if held == 0 else ("gt", num((1 - GLITCH) * vdd))
 
     def probe(at):
         return [f"let probe = {at}", *move] + sim("$&tend", [
             f"meas tran qx {extreme} v({output}) from={num(LEAD / 2)} to=$&tlast",
-        ], f"qx {test}", reset=False)
+        ], f"qx {test}", reset=False, margin=[f"let margin = {toward('qx', towards, level)}"])
+    # The margin runs from GLITCH of the supply with no glitch down to GLITCH less the
+    # whole supply with Q flipped, and is smooth well inside those ends
+    probe.limits = (-(1 - 2 * GLITCH) * vdd, 0.8 * GLITCH * vdd)
     return probe
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -37,13 +38,13 @@ def tables_of(cell):
     return latch.TABLES if is_latch(cell) else TABLES
 
 
-def deck_for(table, cell, corner, netlist):
+def deck_for(table, cell, corner, netlist, warm=None):
     if is_latch(cell):
-        return latch.deck(table, cell, corner, netlist)
+        return latch.deck(table, cell, corner, netlist, warm=warm)
     if table == "delay":
         return tables.delay_deck(cell, corner, netlist)
     if table in ("setup", "hold"):
-        return tables.constraint_deck(cell, corner, netlist, table)
+        return tables.constraint_deck(cell, corner, netlist, table, warm=warm)
     if table == "passive":
         return tables.passive_deck(cell, corner, netlist)
     if table == "leakage":
@@ -51,8 +52,45 @@ def deck_for(table, cell, corner, netlist):
     raise InputError(f"unknown table {table}")
 
 
-def run_table(table, cell, corner, netlist, folder):
-    text = run(deck_for(table, cell, corner, netlist), folder, table)
+def committed_constraints(cell, corner, library=None):
+    """Setup and hold of a cell in the committed Liberty, as {kind: {(edge, i, j): s}}.
+
+    A library or cell that has none yet, or a table on other indices, gives no entries,
+    and those searches start from their neighbours.
+    """
+    from wilqa.char.verilog import plain
+    from wilqa.report import Library
+
+    path = Path(library or ROOT / "lib" / f"wilqa_{corner['name']}.lib")
+    if not path.is_file():
+        return {}
+    liberty = Library(path)
+    group = liberty.cells().get(cell.name)
+    if group is None:
+        return {}
+    found = {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = plain(timing.get("timing_type", "")).split("_")[0]
+            if kind not in ("setup", "hold"):
+                continue
+            for edge in ("rise", "fall"):
+                where = f"{path.name}: {cell.name} {kind} {edge}"
+                first, second, values, swapped = liberty.table(timing, f"{edge}_constraint", "constraint", where)
+                if swapped:
+                    first, second, values = second, first, [list(row) for row in zip(*values)]
+                if not all(len(index) == len(tables.CONSTRAINT_SLEWS) and
+                           all(math.isclose(one, other) for one, other in zip(index, tables.CONSTRAINT_SLEWS))
+                           for index in (first, second)):
+                    continue
+                for i, row in enumerate(values):
+                    for j, value in enumerate(row):
+                        found.setdefault(kind, {})[(edge, i, j)] = value * liberty.scale["time"] * 1e-12
+    return found
+
+
+def run_table(table, cell, corner, netlist, folder, warm=None):
+    text = run(deck_for(table, cell, corner, netlist, warm=warm), folder, table)
     rows, count = parse(text, source=f"{cell.name} {corner['name']} {table}")
     return rows, count
 
@@ -77,8 +115,12 @@ def write_views(corner, records, build=ROOT / "build", typical=False, echo=print
 
 
 def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT / "build" / "extracted",
-                 jobs=None, echo=print):
-    """Run every table of every named cell; write one JSON record per cell and return them."""
+                 jobs=None, echo=print, cold=False, library=None):
+    """Run every table of every named cell; write one JSON record per cell and return them.
+
+    Setup and hold searches start from the committed Liberty (library, by default the
+    corner's file in lib/) unless cold is set.
+    """
     corner = find_corner(corner_name)
     known = library_cells()
     for name in names:
@@ -93,13 +135,16 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
 
     work = [(cell, table) for cell in cells for table in tables_of(cell)]
     results, done, total_transients = {}, 0, 0
+    spent = {cell.name: [0, 0.0] for cell in cells}
     started = time.monotonic()
+
+    warm = {} if cold else {cell.name: committed_constraints(cell, corner, library) for cell in cells}
 
     def task(item):
         cell, table = item
         begin = time.monotonic()
         rows, count = run_table(table, cell, corner, Path(extracted) / f"{cell.name}.spice",
-                                folder / cell.name / table)
+                                folder / cell.name / table, warm=warm.get(cell.name, {}).get(table))
         return item, rows, count, time.monotonic() - begin
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -107,8 +152,15 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
             done += 1
             total_transients += count
             results[(cell.name, table)] = rows
+            spent[cell.name][0] += count
+            spent[cell.name][1] += seconds
             echo(f"[{done}/{len(work)}] {cell.name} {corner['name']} {table}: "
                  f"{count} transients, {seconds:.1f} s")
+
+    # Each ngspice run holds one core, so its wall time is its cost in core-seconds
+    for cell in cells:
+        count, seconds = spent[cell.name]
+        echo(f"char: {cell.name} {corner['name']}: {count} transients, {seconds:.1f} core-seconds")
 
     records = []
     for cell in cells:

@@ -118,6 +118,8 @@ def parse(text, source="ngspice"):
             continue
         if words[0] == MARK + "-NOBRACKET":
             raise SimulationError(f"{source}: no transition in the search bracket of {' '.join(words[1:])}")
+        if words[0] == MARK + "-NOCONVERGE":
+            raise SimulationError(f"{source}: search of {' '.join(words[1:])} did not converge")
         if words[0] != MARK or len(words) < 3:
             raise SimulationError(f"{source}, line {number}: garbled result line {line!r}")
         label, values = words[1], []

@@ -13,13 +13,21 @@ LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 CONSTRAINT_LOAD = LOADS[1]
 
-# Search settings, all counts or lengths. Each bracket is just under a power of two
-# times RESOLUTION wide, so bisection ends one step sooner than from a round width.
+# Search settings, all counts or lengths
 PUSHOUT = 0.10          # a constraint holds while CK to Q grows by at most this share
-RESOLUTION = 1e-12      # bisection stops when the bracket is this narrow (s)
-FIRST_WINDOW = 127e-12  # half-width of the first point's bracket (s)
-NEXT_WINDOW = 31e-12    # half-width around the neighbour's result (s)
-WIDENINGS = 6           # doublings of a bracket that holds no transition
+RESOLUTION = 1e-12      # a search stops when its bracket is this narrow (s)
+FIRST_WINDOW = 127e-12  # first step from the seed of a table's first point (s)
+NEXT_WINDOW = 31e-12    # first step from a seed extrapolated from the neighbours (s)
+WIDENINGS = 6           # doublings of a step that still finds no change of verdict
+NARROW = 8e-12          # bracket width below which the margins are interpolated (s)
+AIM = 0.4               # share of RESOLUTION that a trial is placed past the estimate
+TRIALS = 40             # trials of one search before it is given up
+
+# A search that starts from the committed Liberty's figure steps first by just under
+# RESOLUTION, so that a figure that still holds, with that step failing, closes the search
+# in two trials. The step doubles out to about 4 ns where the figure has moved.
+WARM_STEP = 0.99e-12
+WARM_WIDENINGS = 12
 
 NS, PF, PJ = 1e-9, 1e-12, 1e12
 
@@ -59,8 +67,12 @@ def control_tail(lines):
 STOP_MARGIN = 50e-12
 
 
-def sim(stop, measures, pass_expression=None, step=MAX_STEP, reset=True):
-    """One transient with its measures; the verdict, if any, leaves in shell variable verdict."""
+def sim(stop, measures, pass_expression=None, step=MAX_STEP, reset=True, margin=None):
+    """One transient with its measures.
+
+    The verdict, if any, leaves in shell variable verdict, and a margin that grows with
+    the verdict's distance from failing leaves in shell variable margin.
+    """
     try:
         end = num(float(stop) + STOP_MARGIN)
     except ValueError:
@@ -68,6 +80,8 @@ def sim(stop, measures, pass_expression=None, step=MAX_STEP, reset=True):
     lines = (["reset"] if reset else []) + [f"tran {step} {end} 0 {step}"] + measures
     if pass_expression:
         lines += [f"let pass = {pass_expression}", 'set verdict = "$&pass"']
+    if margin:
+        lines += margin + ['set margin = "$&margin"']
     lines += ["setplot const", "destroy all", "let count = count + 1"]
     return lines
 
@@ -88,47 +102,66 @@ def ff_pins(cell):
 # CK to Q delay, output slew and output energy (7 x 7)
 # ------------------------------------------------------------------------------
 
-# Edges of the delay deck in units of h: the clock rises at odd and falls at even ones,
-# data rises at the first and falls at the second of DELAY_DATA, and the test edges are
-# the last two rising clock edges
-DELAY_CLOCK = (1, 2, 3, 4, 5)
-DELAY_DATA = (2.25, 4.25)
+# A flip-flop first captures D = 0 on a clock pulse with fast edges (PREAMBLE), and D
+# rises at lead. Each test edge comes DATA_AHEAD h, at most AHEAD_MAX, after the D change
+# before it, and the clock returns h after it. D changes again a quarter h after the
+# return. Energies are taken over h from each test edge. A latch held by initial
+# conditions needs no pulse, and its D rises at LATCH_LEAD. AHEAD_MAX is more than twice
+# the slowest setup of gdff_1 at the slow corner (0.82 ns with a 2.5 ns clock slew).
+DATA_AHEAD = 0.75
+AHEAD_MAX = 2e-9
+LATCH_LEAD = 0.2e-9
 
 
-def edge_points(edges, ramp_time, h, low, high):
-    """(time s, level) points of a source that starts low and toggles at each k * h."""
+def toggles(edges, low, high):
+    """(time s, level) points of a source that starts low and toggles at each (time s, ramp s)."""
     points, level = [(0, low)], low
-    for k in edges:
+    for time, ramp_time in edges:
         new = high if level == low else low
-        points += [(k * h, level), (k * h + ramp_time, new)]
+        points += [(time, level), (time + ramp_time, new)]
         level = new
     return points
+
+
+def delay_times(h, lead):
+    """D rise, first test edge, D fall and second test edge (s) of a point with phase h."""
+    ahead = min(DATA_AHEAD * h, AHEAD_MAX)
+    first = lead + ahead
+    fall = first + (2 - DATA_AHEAD) * h
+    return lead, first, fall, fall + ahead
 
 
 def alter_pwl(source, points):
     return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{num(t)} {num(v)}" for t, v in points) + " ]"
 
 
-def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, extra=(), first=3):
+def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, extra=(), prime=True):
     """CK to Q at each slew and load.
 
     falling inverts the clock and times its falling edges, settle (s) lengthens every
-    phase, extra holds deck lines such as initial conditions, and first is the first test
-    edge. A cell whose state is set by extra needs no priming cycle and can start at 1.
+    phase, and extra holds deck lines such as initial conditions. A cell whose state is
+    set by extra is not primed by a clock pulse.
     """
     clock, data, output = pins or ff_pins(cell)
     vdd = corner["vdd"]
     low, high = (vdd, 0.0) if falling else (0.0, vdd)
     edge = "fall" if falling else "rise"
-    shift = first - 3
-    clock_edges = [k + shift for k in DELAY_CLOCK if k + shift >= 1]
-    data_edges = [k + shift for k in DELAY_DATA]
+    fast = ramp(SLEWS[0]) * NS
+    lead = PREAMBLE[2] if prime else LATCH_LEAD
+    pulse = [(PREAMBLE[0], fast), (PREAMBLE[1], fast)] if prime else []
+
+    def sources(h, clock_ramp):
+        rise_data, first, fall_data, second = delay_times(h, lead)
+        clock_points = toggles(pulse + [(first, clock_ramp), (first + h, clock_ramp), (second, clock_ramp)],
+                               low, high)
+        return clock_points, toggles([(rise_data, fast), (fall_data, fast)], 0.0, vdd), first, second
 
     # Sources and load are rewritten with alter at each point, because a reset reloads the
     # kit's models; the values written here are placeholders
+    clock_points, data_points, _, _ = sources(1e-9, 1e-10)
     lines = header(f"wilqa char {cell.name} {corner['name']} delay", cell, corner, netlist)
-    lines += [f"VCK {clock} 0 {pwl(edge_points(clock_edges, 1e-10, 1e-9, low, high))}",
-              f"VD {data} 0 {pwl(edge_points(data_edges, 1e-11, 1e-9, 0.0, vdd))}",
+    lines += [f"VCK {clock} 0 {pwl(clock_points)}",
+              f"VD {data} 0 {pwl(data_points)}",
               f"CL {output} 0 1e-15",
               instance(cell, ports_of(cell, {})),
               *extra,
@@ -137,11 +170,10 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             h = half_period(slew, load) + settle
-            lines += [alter_pwl("VCK", edge_points(clock_edges, ramp(slew) * NS, h, low, high)),
-                      alter_pwl("VD", edge_points(data_edges, ramp(SLEWS[0]) * NS, h, 0.0, vdd)),
-                      f"alter cl = {num(load * PF)}"]
-            rising, falling_at = first * h, (first + 2) * h
-            lines += sim(num((first + 3) * h), step=delay_step(load), reset=False, measures=[
+            clock_points, data_points, rising, falling_at = sources(h, ramp(slew) * NS)
+            lines += [alter_pwl("VCK", clock_points), alter_pwl("VD", data_points), f"alter cl = {num(load * PF)}"]
+            lines += measured_step(j, load) if i else []
+            lines += sim(num(falling_at + h), step="$&step" if i else delay_step(load), reset=False, measures=[
                 f"meas tran dr trig v({clock}) val={half} td={num(rising)} {edge}=1 targ v({output}) val={half} td={num(rising)} rise=1",
                 f"meas tran df trig v({clock}) val={half} td={num(falling_at)} {edge}=1 targ v({output}) val={half} td={num(falling_at)} fall=1",
                 f"meas tran sr trig v({output}) val={low_level} td={num(rising)} rise=1 targ v({output}) val={high_level} td={num(rising)} rise=1",
@@ -149,7 +181,7 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
                 f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
                 f"meas tran qf integ i(VVDD) from={num(falling_at)} to={num(falling_at + h)}",
                 f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
-            ])
+            ] + ([] if i else kept_slews(j)))
     return control_tail(lines)
 
 
@@ -161,6 +193,26 @@ def delay_step(load_pf):
     """
     transition = 30e-12 + 4e-12 * load_pf * 1000
     return f"{round(min(20e-12, max(2e-12, transition / 10)) * 1e12, 1):g}p"
+
+
+# The output slew hardly moves with the input slew, so the first row of a delay table
+# measures it for the rows below. Their step is a tenth of the faster output edge of
+# the first row at the same load, never finer than delay_step and never past 20 ps.
+def kept_slews(j):
+    """Measure lines that keep the first row's output slews at load j in shell variables."""
+    return [f'set rise{j} = "$&sr"', f'set fall{j} = "$&sf"']
+
+
+def measured_step(j, load_pf):
+    """Control lines that set variable step from the slews kept at load j."""
+    floor = float(delay_step(load_pf).rstrip("p")) * 1e-12
+    return [f"let step = $rise{j} / {STEP_SHARE}", f"if $fall{j} / {STEP_SHARE} lt step",
+            f"let step = $fall{j} / {STEP_SHARE}", "end",
+            f"if step lt {num(floor)}", f"let step = {num(floor)}", "end",
+            "if step gt 20e-12", "let step = 20e-12", "end"]
+
+
+STEP_SHARE = 10
 
 
 def delay_tables(rows, corner, source, leak, settle=SETTLE):
@@ -199,8 +251,10 @@ SEARCHES = {
 }
 
 
-def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS):
+def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS, warm=None):
     """Setup or hold of the data pin for both data edges, each search seeded from its neighbours.
+
+    warm holds the committed figure (s) of each (edge, i, j) that a search starts from instead.
 
     The offset is the data pin's 50 % time before (setup) or after (hold) the clock's 50 % time;
     a larger offset always passes, and the least passing one is the constraint. The first
@@ -244,26 +298,23 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 'set dn = "$&dn"'])
             lines += [f"let dnom{j} = $dn"]
 
-        # Searches in row order, each seeded by extrapolating from the neighbours done
+        # Searches in row order, each seeded by extrapolating from the neighbours done. Every
+        # trial rewrites both sources, so no reset reloads the models. A hold trial keeps
+        # the clock edge of test_edge, so that D has its captured level in time.
+        pulse = [(0, 0), (PREAMBLE[0], 0), (PREAMBLE[0] + fast, 1), (PREAMBLE[1], 1), (PREAMBLE[1] + fast, 0)]
+        lead = [(0, levels["start"]), (PREAMBLE[2], levels["start"]), (PREAMBLE[2] + fast, levels["between"])]
         for i in range(len(slews)):
             for j in range(len(slews)):
                 label = f"{kind}_{edge}_{i}_{j}"
-                tc = test_edge(slews[i])
-                tck = tc + ramp(slews[j]) * NS / 2
-                seed, window = seed_of(edge, i, j, windows)
-                # off = 0 keeps the deck's own PWL increasing until each trial rewrites it
-                data_ramp = ramp(slews[i]) * NS
-                lines += [f"alterparam rck = {num(ramp(slews[j]) * NS)}",
-                          f"alterparam rd = {num(data_ramp)}", f"alterparam tc = {num(tc)}",
-                          "alterparam off = 0", "reset",
-                          f"let tp = {num(tck)} + {1 + PUSHOUT} * dnom{j}",
-                          f"let tend = {num(tck)} + 3 * dnom{j} + {num(0.3e-9 + data_ramp)}",
-                          "let tlast = tend - 1e-12",
-                          f"let width = {num(window)}",
-                          f"let lo = {seed} - width", f"let hi = {seed} + width", "let tries = 0"]
-                lead = [(0, levels["start"]), (PREAMBLE[2], levels["start"]), (PREAMBLE[2] + fast, levels["between"])]
-                move = data_edge("VD", lead, levels["between"], levels["end"], tck, data_ramp, kind, vdd)
-                lines += search(label, level_probe(output, towards, half, move), widenings)
+                clock_ramp, data_ramp = ramp(slews[j]) * NS, ramp(slews[i]) * NS
+                seed, window, reach = start_of(edge, i, j, windows, warm, widenings)
+                earliest = EARLIEST if kind == "setup" else test_edge(slews[i])
+                lines += [f"let seed = {seed}", f"let span = {num(window)}"]
+                move = trial_edges(pulse, lead, levels["between"], levels["end"], clock_ramp, data_ramp, kind,
+                                   vdd, earliest, fixed=kind == "hold")
+                move += [f"let tp = tck + {1 + PUSHOUT} * dnom{j}",
+                         f"let tend = tck + 3 * dnom{j} + {num(WATCH + data_ramp)}", "let tlast = tend - 1e-12"]
+                lines += search(label, level_probe(output, towards, half, move), reach)
                 lines += [f"let {edge}{i}{j} = hi"]
     return control_tail(lines)
 
@@ -274,6 +325,15 @@ PREAMBLE = (0.1e-9, 1.0e-9, 1.2e-9)
 # Room before the test edge for the data ramp and the offset (s)
 OFFSET_ROOM = 1e-9
 
+# Earliest start of a setup trial's first edge, after the first capture has settled (s)
+EARLIEST = PREAMBLE[2] + 0.3e-9
+
+# A trial watches Q for three reference delays, the data ramp and WATCH past the clock's
+# 50 % time. A hold trial of tgdff_1 with the slowest data ramp passed at 492.7 ps when Q
+# was read only until the data edge had ended and three reference delays more, and failed
+# at 502.2 ps with this watch, because Q flipped later still.
+WATCH = 0.3e-9
+
 
 def test_edge(data_slew_ns):
     """Start of the clock's test edge, late enough for the data ramp at any offset in the room."""
@@ -281,20 +341,40 @@ def test_edge(data_slew_ns):
 
 
 def seed_of(edge, i, j, windows):
-    """A seed expression and window: a plane through the done neighbours, or a line, or zero."""
+    """A seed expression and first step for point (i, j) from the points already searched.
+
+    The rise table extrapolates its own neighbours, a plane inside the table and a line or
+    a copy along its first row and column. The fall table follows the rise table at the same
+    point, moved by the same extrapolation of its differences from the rise table, which
+    are far smoother than either table.
+    """
     windows = windows or {}
     first, near, far = (windows.get("first", FIRST_WINDOW), windows.get("next", NEXT_WINDOW),
                         windows.get("far", 2 * NEXT_WINDOW))
-    done = lambda a, b: f"{edge}{a}{b}"
+
+    def extrapolated(value):
+        if i >= 1 and j >= 1:
+            return f"{value(i - 1, j)} + {value(i, j - 1)} - {value(i - 1, j - 1)}"
+        if i >= 2:
+            return f"2 * ({value(i - 1, j)}) - ({value(i - 2, j)})"
+        if j >= 2:
+            return f"2 * ({value(i, j - 1)}) - ({value(i, j - 2)})"
+        return value(i - 1, j) if i else value(i, j - 1)
+
+    if edge == "rise":
+        if i == 0 and j == 0:
+            return "0", first
+        return extrapolated(lambda a, b: f"rise{a}{b}"), near if i and j else far
     if i == 0 and j == 0:
-        return "0", first
-    if i >= 1 and j >= 1:
-        return f"{done(i - 1, j)} + {done(i, j - 1)} - {done(i - 1, j - 1)}", near
-    if i >= 2:
-        return f"2 * {done(i - 1, j)} - {done(i - 2, j)}", near
-    if j >= 2:
-        return f"2 * {done(i, j - 1)} - {done(i, j - 2)}", near
-    return (done(i - 1, j) if i else done(i, j - 1)), far
+        return f"rise{i}{j}", far
+    return f"rise{i}{j} + {extrapolated(lambda a, b: f'({edge}{a}{b} - rise{a}{b})')}", near
+
+
+def start_of(edge, i, j, windows, warm, widenings):
+    """Seed, first step and widenings of a search: the committed figure where there is one."""
+    if warm and (edge, i, j) in warm:
+        return num(warm[(edge, i, j)]), WARM_STEP, WARM_WIDENINGS
+    return (*seed_of(edge, i, j, windows), widenings)
 
 
 def data_edge(source, lead, before, after, clock_time, data_ramp, kind, vdd):
@@ -302,42 +382,118 @@ def data_edge(source, lead, before, after, clock_time, data_ramp, kind, vdd):
 
     The source's PWL is rewritten with alter instead of a parameter, because every reset
     reloads the kit's models. lead holds the fixed (time s, level) points before the
-    edge, and levels are 0 or 1.
+    edge, levels are 0 or 1, and clock_time is a time or a control variable.
     """
     sign = "-" if kind == "setup" else "+"
+    at = clock_time if isinstance(clock_time, str) else num(clock_time)
     points = " ".join(f"{num(time)} {num(level * vdd)}" for time, level in lead)
-    return [f"let t1 = {num(clock_time)} {sign} probe - {num(data_ramp / 2)}",
+    return [f"let t1 = {at} {sign} probe - {num(data_ramp / 2)}",
             f"let t2 = t1 + {num(data_ramp)}",
             f"alter @{source.lower()}[pwl] = [ {points} $&t1 {num(before * vdd)} $&t2 {num(after * vdd)} ]"]
 
 
+def trial_edges(clock_lead, data_lead, before, after, clock_ramp, data_ramp, kind, vdd, earliest, fixed=False):
+    """Trial lines that place the clock and data edges of one offset in control variable probe.
+
+    The clock's 50 % time tck is set so that the earlier of the two edges starts at
+    earliest, which saves the quiet time that a fixed clock edge leaves before the data
+    edge, or with fixed the clock edge starts at earliest. The leads are fixed (time s,
+    level) points, and the clock moves away from the last level of its lead.
+    """
+    lag = f"probe + {num(data_ramp / 2)}" if kind == "setup" else f"{num(data_ramp / 2)} - probe"
+    points = " ".join(f"{num(time)} {num(level * vdd)}" for time, level in clock_lead)
+    start, end = num(clock_lead[-1][1] * vdd), num((1 - clock_lead[-1][1]) * vdd)
+    lines = [f"let tck = {num(earliest + clock_ramp / 2)}"]
+    if not fixed:
+        lines += [f"let lag = {lag}", f"if lag gt {num(clock_ramp / 2)}", f"let tck = {num(earliest)} + lag", "end"]
+    lines += [f"let tc = tck - {num(clock_ramp / 2)}", f"let tr = tc + {num(clock_ramp)}",
+              f"alter @vck[pwl] = [ {points} $&tc {start} $&tr {end} ]"]
+    return lines + data_edge("VD", data_lead, before, after, "tck", data_ramp, kind, vdd)
+
+
+def toward(value, towards, level):
+    """A distance that is positive when value lies past level in the direction towards."""
+    return f"{value} - {level}" if towards == "gt" else f"{level} - {value}"
+
+
+def nearer(name, first, second):
+    """Control lines that set name to the smaller of two expressions."""
+    return [f"let {name} = {first}", f"let other = {second}", f"if other lt {name}", f"let {name} = other", "end"]
+
+
 def level_probe(output, towards, half, move):
-    """A trial that passes when Q is past half the supply at tp and at tlast."""
+    """A trial that passes when Q is past half the supply at tp and at tlast.
+
+    Its margin is the smaller distance of the two readings past half the supply, so it
+    runs smoothly through zero while Q moves and stops at the rails.
+    """
     def probe(at):
         return [f"let probe = {at}", *move] + sim("$&tend", [
             f"meas tran qa find v({output}) at=$&tp",
             f"meas tran qb find v({output}) at=$&tlast",
-        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False)
+        ], f"(qa {towards} {half}) and (qb {towards} {half})", reset=False,
+            margin=nearer("margin", toward("qa", towards, half), toward("qb", towards, half)))
+    probe.limits = (-0.9 * half, 0.9 * half)
     return probe
 
 
 def search(label, probe, widenings):
-    """Bracket check with bounded widening, then bisection; prints the least passing offset.
+    """Least passing offset to RESOLUTION from seed; prints it and the failing offset below it.
 
-    probe returns the lines of one trial at an offset expression and leaves its verdict in
-    shell variable verdict.
+    probe returns the lines of one trial at an offset expression, which leave the verdict and
+    a margin that grows with the offset in shell variables verdict and margin, and carries
+    the margins between which they are smooth as probe.limits. A larger offset always passes.
+
+    From the seed the search steps away by span, doubling it on each further step, until the
+    verdict changes, and bisects the bracket until it is at most NARROW wide. Constraints
+    fall off a cliff within a few ps, so only then are the margins of the two ends worth
+    interpolating (regula falsi, halving the margin of an end that stays put twice in a
+    row). Each such trial is placed AIM times RESOLUTION past the estimate, towards the far
+    end, so that two trials on either side of a good estimate close the search.
     """
-    give_up = [f'echo "{MARK}-NOBRACKET {label} $&lo $&hi"', "quit"]
-    lines = ["let found = 0", "while found = 0"] + probe("hi") + [
-        "if $verdict = 1", "let found = 1", "else",
-        "let lo = hi", "let hi = hi + 2 * width", "let width = 2 * width", "let tries = tries + 1",
-        f"if tries gt {widenings}"] + give_up + ["end", "end", "end"]
-    lines += ["let found = 0", "while found = 0"] + probe("lo") + [
-        "if $verdict = 0", "let found = 1", "else",
-        "let hi = lo", "let lo = lo - 2 * width", "let width = 2 * width", "let tries = tries + 1",
-        f"if tries gt {widenings}"] + give_up + ["end", "end", "end"]
-    lines += [f"while hi - lo gt {num(RESOLUTION)}"] + probe("(hi + lo) / 2") + [
-        "if $verdict = 1", "let hi = probe", "else", "let lo = probe", "end", "end",
+    low, high = probe.limits
+    resolution, aim = num(RESOLUTION), num(AIM * RESOLUTION)
+    give_up = lambda why: [f'echo "{MARK}-{why} {label} $&lo $&hi"', "quit"]
+    lines = ["let x = seed", "let lo = seed", "let hi = seed", "let havelo = 0", "let havehi = 0",
+             "let tries = 0", "let steps = 0", "let kept = 0", "let last = -1", "let found = 0",
+             "while found = 0"] + probe("x") + [
+        "let m = $margin", "let tries = tries + 1",
+        f"if tries gt {TRIALS}"] + give_up("NOCONVERGE") + ["end",
+
+        # Bracket ends, and how often the same end moved
+        "let side = $verdict",
+        "if side = last", "let kept = kept + 1", "else", "let kept = 0", "end",
+        "let last = side",
+        "if side = 1", "let hi = x", "let mhi = m", "let havehi = 1",
+        "else", "let lo = x", "let mlo = m", "let havelo = 1", "end",
+
+        # Next trial inside the bracket
+        "if havelo + havehi = 2",
+        "let width = hi - lo",
+        f"if width le {resolution}", "let found = 1",
+        "else",
+        "let x = (lo + hi) / 2",
+        f"if (width le {num(NARROW)}) and (mlo gt {num(low)}) and (mhi lt {num(high)}) and (kept lt 3)",
+        "let wlo = mlo", "let whi = mhi",
+        "if (side = 1) and (kept gt 0)", "let wlo = mlo / 2 ^ kept", "end",
+        "if (side = 0) and (kept gt 0)", "let whi = mhi / 2 ^ kept", "end",
+        "let r = lo + width * wlo / (wlo - whi)",
+        f"let x = r + {aim}",
+        f"if hi - r lt r - lo", f"let x = r - {aim}", "end",
+        f"if x lt lo + {aim} / 4", f"let x = lo + {aim} / 4", "end",
+        f"if x gt hi - {aim} / 4", f"let x = hi - {aim} / 4", "end",
+        "end",
+        f"if width le 2 * {resolution}", "let x = (lo + hi) / 2", "end",
+        "end",
+
+        # Next step beyond the one end found so far
+        "else",
+        "let steps = steps + 1",
+        f"if steps gt {widenings + 1}"] + give_up("NOBRACKET") + ["end",
+        "if steps gt 1", "let span = 2 * span", "end",
+        "if side = 1", "let x = hi - span", "else", "let x = lo + span", "end",
+        "end",
+        "end",
         f'echo "{MARK} {label} $&hi $&lo"']
     return lines
 
@@ -402,7 +558,12 @@ def passive_step(slew_ns, fineness=1):
 
 
 def passive_sweep(windows, spans, end, settle, fineness=1):
-    """One run a slew, printing supply charge over each phase and source charge over its ramp."""
+    """One run a slew, printing supply charge over each phase and source charge over its ramp.
+
+    Each slew starts from a reset, because a fresh operating point keeps the inner nodes
+    of one slew's run from carrying over to the next. Runs that skipped it moved input
+    energies and pin capacitances by up to 0.5 %.
+    """
     lines = []
     for i, slew in enumerate(SLEWS):
         h = half_period(slew) + settle
