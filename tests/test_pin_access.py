@@ -3,14 +3,18 @@
 # ==============================================================================
 
 import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from wilqa.build import build
 from wilqa.errors import InputError
-from wilqa.pinaccess import (Macro, PinAccessError, Placement, check, misses, parse_log,
-                             periods, placements, read_macro, read_tracks, routing_layers)
+from wilqa.pinaccess import (Macro, PinAccessError, Placement, check, cores, misses, parse_log, periods,
+                             placements, platform_files, prepare, read_macro, read_record, read_tracks,
+                             record_key, reusable, routing_layers, write_record)
 
 ROOT = Path(__file__).resolve().parent.parent
 # Without FLOW_HOME every test that needs the platform fails on its missing files
@@ -31,7 +35,7 @@ def test_every_row_cell_has_access(tmp_path):
     build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", tmp_path / "cells",
           echo=lambda line: None)
     lefs = sorted((tmp_path / "cells" / "lef").glob("*.lef"))
-    placed, found = check(lefs, tmp_path / "run", home=FLOW_HOME)
+    placed, found = check(lefs, tmp_path / "run", home=FLOW_HOME, echo=print)
     assert not found, "\n".join(found)
     names = {placement.macro.name for placement in placed}
     assert names == {lef.stem for lef in lefs}
@@ -195,15 +199,128 @@ def test_missing_openroad_fails(tmp_path, tapend_lef):
 def test_crash_fails(tmp_path, tapend_lef):
     openroad = fake_openroad(tmp_path, "echo Segmentation fault; exit 139")
     with pytest.raises(PinAccessError, match="exited with status 139"):
-        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad)
+        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad, records=tmp_path)
 
 
 def test_silent_tool_fails(tmp_path, tapend_lef):
     openroad = fake_openroad(tmp_path, "exit 0")
     with pytest.raises(PinAccessError, match="ends before"):
-        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad)
+        check([tapend_lef], tmp_path / "run", home=FLOW_HOME, openroad=openroad, records=tmp_path)
 
 
 def test_missing_platform_fails(tmp_path, tapend_lef):
     with pytest.raises(PinAccessError, match="platform folder not found"):
         check([tapend_lef], tmp_path / "run", home=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def platform_copy(tmp_path):
+    """A platform folder with the files that a run reads, for a FLOW_HOME of its own."""
+    home = tmp_path / "flow"
+    for name in ("lef/sg13g2_tech.lef", "lef/sg13g2_stdcell.lef", "make_tracks.tcl", "config.mk"):
+        target = home / "platforms" / "ihp-sg13g2" / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((PLATFORM / name).read_bytes())
+    return home
+
+
+def keyed_run(home, lef, out, version="26Q2"):
+    files, config = platform_files(home)
+    run = prepare(lef, out, files, SITE, HEIGHT, read_tracks(files["tracks.tcl"]), routing_layers(config))
+    run.key = record_key(run, config, version)
+    return run
+
+
+def recorded(tmp_path, home, lef):
+    """A folder holding a record of the run of lef, as a live run that passed writes it."""
+    records = tmp_path / "records"
+    run = keyed_run(home, lef, tmp_path / "first")
+    write_record(records / f"{run.macro.name}.yaml", run, "26Q2")
+    return records
+
+
+def version_only(tmp_path):
+    """An OpenROAD that gives its version and fails any run."""
+    return fake_openroad(tmp_path, 'if [ "$1" = "-version" ]; then echo 26Q2; exit 0; fi; exit 3')
+
+
+def test_matching_record_is_reused_without_a_run(tmp_path):
+    lef = ROOT / "lef" / "tgdff_1.lef"
+    records = recorded(tmp_path, FLOW_HOME, lef)
+    placed, found = check([lef], tmp_path / "run", home=FLOW_HOME, openroad=version_only(tmp_path),
+                          records=records)
+    assert found == [] and len(placed) == 7 * 8 * 4
+
+
+def test_lef_moved_one_grid_step_runs_again(tmp_path):
+    lef = ROOT / "lef" / "tgdff_1.lef"
+    records = recorded(tmp_path, FLOW_HOME, lef)
+    text = lef.read_text()
+    rect = re.search(r"RECT ([\d.]+) ", text)
+    moved = tmp_path / "tgdff_1.lef"
+    moved.write_text(text[:rect.start(1)] + f"{float(rect.group(1)) + 0.005:.3f}" + text[rect.end(1):])
+    assert reusable(keyed_run(FLOW_HOME, lef, tmp_path / "same"), records)
+    assert not reusable(keyed_run(FLOW_HOME, moved, tmp_path / "moved"), records)
+    with pytest.raises(PinAccessError, match="exited with status 3"):
+        check([moved], tmp_path / "run", home=FLOW_HOME, openroad=version_only(tmp_path), records=records)
+
+
+def test_changed_platform_config_line_runs_again(tmp_path):
+    lef = ROOT / "lef" / "tgdff_1.lef"
+    home = platform_copy(tmp_path)
+    records = recorded(tmp_path, home, lef)
+    assert reusable(keyed_run(home, lef, tmp_path / "same"), records)
+    config = home / "platforms" / "ihp-sg13g2" / "config.mk"
+    config.write_text(config.read_text().replace("export MAX_ROUTING_LAYER    ?= Metal5",
+                                                 "export MAX_ROUTING_LAYER    ?= Metal4", 1))
+    assert not reusable(keyed_run(home, lef, tmp_path / "changed"), records)
+
+
+def test_new_router_version_runs_again(tmp_path):
+    lef = ROOT / "lef" / "tgdff_1.lef"
+    records = recorded(tmp_path, FLOW_HOME, lef)
+    assert not reusable(keyed_run(FLOW_HOME, lef, tmp_path / "newer", version="26Q3"), records)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell: tgdff_1\nkey: [\n", "not a pin access record"),
+    ("cell: tgdff_1\n", "keys cell, key"),
+    ("cell: tgdff_1\nkey: abc\nrouter: 26Q2\nplacements: 224\npins: 672\nmisses: 0\nrun: now\n",
+     "key is not a sha256"),
+    (f"cell: tgdff_1\nkey: {'ab' * 32}\nrouter: 26Q2\nplacements: many\npins: 672\nmisses: 0\nrun: now\n",
+     "placements is not a int"),
+    (f"cell: tgdff_1\nkey: {'ab' * 32}\nrouter: 26Q2\nplacements: 224\npins: 672\nmisses: 3\nrun: now\n",
+     "with misses"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    records = tmp_path / "records"
+    records.mkdir()
+    (records / "tgdff_1.yaml").write_text(text)
+    with pytest.raises(InputError, match=message):
+        check([ROOT / "lef" / "tgdff_1.lef"], tmp_path / "run", home=FLOW_HOME,
+              openroad=version_only(tmp_path), records=records)
+
+
+def test_record_written_by_a_run_reads_back(tmp_path):
+    records = recorded(tmp_path, FLOW_HOME, ROOT / "lef" / "tgdff_1.lef")
+    record = read_record(records / "tgdff_1.yaml")
+    assert record["placements"] == 7 * 8 * 4 and record["pins"] == 3 * 7 * 8 * 4 and record["misses"] == 0
+
+
+def test_every_row_cell_has_a_committed_record():
+    cells = sorted(path.parent.name for path in (ROOT / "cells").glob("*/layout.py"))
+    records = ROOT / "tests" / "records" / "pinaccess"
+    assert sorted(path.stem for path in records.glob("*.yaml")) == cells
+    for path in records.glob("*.yaml"):
+        assert read_record(path)["cell"] == path.stem
+
+
+def test_jobs_default_to_the_cores_a_run_may_use():
+    held = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                           "from wilqa.pinaccess import cores; print(cores())"],
+                          cwd=ROOT, capture_output=True, text=True, check=True)
+    assert held.stdout.strip() == "1"
+    assert cores() == len(os.sched_getaffinity(0))

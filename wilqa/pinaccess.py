@@ -3,18 +3,25 @@
 # ==============================================================================
 
 import argparse
+import datetime
+import hashlib
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import yaml
 
 from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "tests" / "records" / "pinaccess"
 PLATFORM = "ihp-sg13g2"
 SUPPLY_USES = ("POWER", "GROUND")
 ORIENTATIONS = {"N": "FN", "FS": "S"}   # row orientation, then the same row mirrored in x
@@ -177,15 +184,18 @@ def write_def(path, placed, site_name, site, height):
 # OpenROAD
 # ------------------------------------------------------------------------------
 
+# Every file that the router reads is copied into the run folder under a fixed name, so
+# the script and the record key do not depend on where the tree lies. Batches run side by
+# side with one router thread each.
 SCRIPT = """\
-# pinaccess.tcl : written by wilqa.pinaccess
-read_lef {tech}
-read_lef {site_lef}
-{cells}
-read_def {def_file}
-source {tracks}
+# {name}.tcl : written by wilqa.pinaccess
+read_lef tech.lef
+read_lef site.lef
+read_lef cell.lef
+read_def {name}.def
+source tracks.tcl
 set_routing_layers -signal {bottom}-{top}
-set_thread_count {threads}
+set_thread_count 1
 if {{[catch {{pin_access}} message]}} {{
   puts "PINACCESS ERROR [string map [list \\n " "] $message]"
 }}
@@ -200,7 +210,6 @@ foreach inst [[ord::get_db_block] getInsts] {{
 }}
 puts "PINACCESS END $count"
 """
-
 
 def flow_home():
     home = os.environ.get("FLOW_HOME")
@@ -274,53 +283,141 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def check(lefs, out, threads=None, home=None, openroad="openroad"):
-    """Run the router's pin access on every placement; return the list of misses."""
-    home = Path(home) if home else flow_home()
-    platform = platform_dir(home)
-    tech_lef = platform / "lef" / "sg13g2_tech.lef"
-    site_lef = platform / "lef" / "sg13g2_stdcell.lef"
-    for path in (tech_lef, site_lef):
-        if not path.is_file():
-            raise PinAccessError(f"{path}: platform LEF not found")
-    tracks_tcl = platform / "make_tracks.tcl"
-    tracks = read_tracks(tracks_tcl)
-    bottom, top = routing_layers(platform / "config.mk")
+def router_version(openroad):
+    """The router's version line, part of every record key."""
     if shutil.which(openroad) is None:
         raise PinAccessError(f"{openroad} is not on PATH")
-
-    macros = [read_macro(path) for path in lefs]
-    sites = {macro.site for macro in macros}
-    if len(sites) != 1:
-        raise InputError(f"cells sit on more than one site: {', '.join(sorted(sites))}")
-    site_size = re.search(rf"^SITE\s+{re.escape(macros[0].site)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+"
-                          rf"([\d.]+)", site_lef.read_text(), re.M | re.S)
-    if site_size is None:
-        raise InputError(f"{site_lef}: no SITE {macros[0].site}")
-    site = round(float(site_size.group(1)) * DBU)
-    height = round(float(site_size.group(2)) * DBU)
-    for macro in macros:
-        if macro.height != height or macro.width % site:
-            raise InputError(f"{macro.name}: {macro.width} by {macro.height} dbu does not fit "
-                             f"{site} by {height} dbu sites")
-
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    placed = placements(macros, site, height, tracks)
-    write_def(out / "pinaccess.def", placed, macros[0].site, site, height)
-    script = SCRIPT.format(tech=tech_lef, site_lef=site_lef,
-                           cells="\n".join(f"read_lef {Path(path).resolve()}" for path in lefs),
-                           def_file=out / "pinaccess.def", tracks=tracks_tcl, bottom=bottom,
-                           top=top, threads=threads or cores())
-    (out / "pinaccess.tcl").write_text(script)
-    log = out / "pinaccess.log"
     try:
-        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit",
-                                 str(out / "pinaccess.tcl")], stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=TIME_LIMIT,
-                                stdin=subprocess.DEVNULL)
+        result = subprocess.run([openroad, "-version"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=60, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        raise PinAccessError(f"OpenROAD ran past {TIME_LIMIT} s") from None
+        raise PinAccessError("OpenROAD gave no version within 60 s") from None
+    if result.returncode != 0:
+        raise PinAccessError(f"OpenROAD exited with status {result.returncode} when asked its version")
+    return (result.stdout.strip().splitlines() or [""])[0]
+
+
+# ------------------------------------------------------------------------------
+# Runs and records
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """One cell's placements in batches, in a folder holding every file the router reads."""
+    macro: Macro
+    folder: Path
+    batches: list                                  # (name, placements)
+    key: str = ""
+    found: list = field(default_factory=list)
+    ran: int = 0                                   # batches run, all unless one missed
+
+
+def platform_files(home):
+    """The platform files that a run copies, by their names in the run folder, and config.mk."""
+    platform = platform_dir(home)
+    files = {"tech.lef": platform / "lef" / "sg13g2_tech.lef",
+             "site.lef": platform / "lef" / "sg13g2_stdcell.lef",
+             "tracks.tcl": platform / "make_tracks.tcl"}
+    for path in files.values():
+        if not path.is_file():
+            raise PinAccessError(f"{path}: platform file not found")
+    return files, platform / "config.mk"
+
+
+# With n batches, batch k takes every n-th placement from the k-th, so that each batch
+# meets several row and column offsets and both orientations. A pin that the router
+# refuses in some classes is then found in the first batches, where a refused placement
+# costs the router about twice a placed one.
+BATCH = 7
+
+
+def prepare(lef, out, files, site, height, tracks, layers):
+    """The run folder of one cell: its inputs, and a DEF and script for each batch."""
+    macro = read_macro(lef)
+    folder = Path(out) / macro.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    for name, path in files.items():
+        shutil.copyfile(path, folder / name)
+    shutil.copyfile(lef, folder / "cell.lef")
+    placed = placements([macro], site, height, tracks)
+    count = math.ceil(len(placed) / BATCH)
+    batches = []
+    for index in range(count):
+        name = f"batch{index:02d}"
+        members = placed[index::count]
+        write_def(folder / f"{name}.def", members, macro.site, site, height)
+        (folder / f"{name}.tcl").write_text(SCRIPT.format(name=name, bottom=layers[0], top=layers[1]))
+        batches.append((name, members))
+    return Run(macro, folder, batches)
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def record_key(run, config, version):
+    """sha256 of every file the router reads, the platform config, its version and this checker."""
+    digest = hashlib.sha256()
+    inputs = sorted(path for path in run.folder.iterdir() if path.suffix in (".lef", ".def", ".tcl"))
+    for path in inputs + [Path(config), Path(__file__)]:
+        digest.update(f"{path.name} {sha256(path)}\n".encode())
+    digest.update(f"router {version}\n".encode())
+    return digest.hexdigest()
+
+
+RECORD_KEYS = {"cell": str, "key": str, "router": str, "placements": int, "pins": int, "misses": int,
+               "run": str}
+
+
+def read_record(path):
+    """A committed record; one that cannot be read as a passing record fails."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (yaml.YAMLError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: not a pin access record ({error})") from None
+    if not isinstance(data, dict) or set(data) != set(RECORD_KEYS):
+        raise InputError(f"{path}: not a pin access record (keys {', '.join(RECORD_KEYS)} expected)")
+    for key, kind in RECORD_KEYS.items():
+        if not isinstance(data[key], kind) or isinstance(data[key], bool):
+            raise InputError(f"{path}: {key} is not a {kind.__name__}")
+    if not re.fullmatch(r"[0-9a-f]{64}", data["key"]):
+        raise InputError(f"{path}: key is not a sha256")
+    if data["misses"] != 0:
+        raise InputError(f"{path}: a record with misses cannot stand for a run")
+    return data
+
+
+def write_record(path, run, version):
+    pins = sum(len(placement.macro.pins) for _, placed in run.batches for placement in placed)
+    record = {"cell": run.macro.name, "key": run.key, "router": version,
+              "placements": sum(len(placed) for _, placed in run.batches), "pins": pins, "misses": 0,
+              "run": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("# Generated by python3 -m wilqa.pinaccess; do not edit.\n"
+                          + yaml.safe_dump(record, sort_keys=False))
+
+
+def reusable(run, records):
+    """Whether a committed record stands for this run; a garbled record fails."""
+    path = Path(records) / f"{run.macro.name}.yaml"
+    if not path.is_file():
+        return False
+    record = read_record(path)
+    placed = sum(len(placed) for _, placed in run.batches)
+    return record["key"] == run.key and record["cell"] == run.macro.name and record["placements"] == placed
+
+
+def run_batch(run, name, placed, site, height, tracks, openroad):
+    """Misses of one batch; a crash or a log that cannot be read fails."""
+    log = run.folder / f"{name}.log"
+    try:
+        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", f"{name}.tcl"],
+                                cwd=run.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=TIME_LIMIT, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise PinAccessError(f"OpenROAD ran past {TIME_LIMIT} s on {run.macro.name} {name}") from None
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise PinAccessError(f"OpenROAD exited with status {result.returncode}; see {log}")
@@ -328,7 +425,77 @@ def check(lefs, out, threads=None, home=None, openroad="openroad"):
     found = misses(counts, refused, errors, placed, site, height, tracks)
     if errors and not found:
         raise PinAccessError(f"pin_access failed with no pin named: {errors[0]}")
-    return placed, found
+    return found
+
+
+def check(lefs, out, jobs=None, home=None, openroad="openroad", records=RECORDS, update=False,
+          echo=lambda line: None):
+    """Pin access of every placement of every cell; return the placements and the misses.
+
+    A cell whose record key matches a committed record is not run again. Otherwise its
+    batches run side by side, and no further batch of the cell starts once one has a miss,
+    because its verdict is then settled. With update, each cell that passed writes its record to records.
+    """
+    home = Path(home) if home else flow_home()
+    files, config = platform_files(home)
+    if not config.is_file():
+        raise PinAccessError(f"{config}: platform config not found")
+    tracks = read_tracks(files["tracks.tcl"])
+    layers = routing_layers(config)
+    version = router_version(openroad)
+
+    macros = [read_macro(path) for path in lefs]
+    sites = {macro.site for macro in macros}
+    if len(sites) != 1:
+        raise InputError(f"cells sit on more than one site: {', '.join(sorted(sites))}")
+    site_size = re.search(rf"^SITE\s+{re.escape(macros[0].site)}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+"
+                          rf"([\d.]+)", files["site.lef"].read_text(), re.M | re.S)
+    if site_size is None:
+        raise InputError(f"{files['site.lef']}: no SITE {macros[0].site}")
+    site = round(float(site_size.group(1)) * DBU)
+    height = round(float(site_size.group(2)) * DBU)
+    for macro in macros:
+        if macro.height != height or macro.width % site:
+            raise InputError(f"{macro.name}: {macro.width} by {macro.height} dbu does not fit "
+                             f"{site} by {height} dbu sites")
+
+    runs = []
+    for lef in lefs:
+        run = prepare(lef, out, files, site, height, tracks, layers)
+        run.key = record_key(run, config, version)
+        runs.append(run)
+    live = [run for run in runs if not reusable(run, records)]
+    for run in runs:
+        if run not in live:
+            echo(f"{run.macro.name}: record {run.key[:12]} reused")
+
+    lock = threading.Lock()
+
+    def task(item):
+        run, name, placed = item
+        with lock:
+            if run.found:
+                return
+        found = run_batch(run, name, placed, site, height, tracks, openroad)
+        with lock:
+            run.ran += 1
+            run.found += found
+
+    work = [(run, name, placed) for run in live for name, placed in run.batches]
+    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+        list(pool.map(task, work))
+    for run in live:
+        skipped = len(run.batches) - run.ran
+        state = f", {skipped} not run after a miss" if skipped else ""
+        echo(f"{run.macro.name}: {run.ran} of {len(run.batches)} batches run live{state}, "
+             f"{len(run.found)} misses")
+        if not run.found:
+            write_record(run.folder / "record.yaml", run, version)
+            if update:
+                write_record(Path(records) / f"{run.macro.name}.yaml", run, version)
+
+    placed = [placement for run in runs for _, batch in run.batches for placement in batch]
+    return placed, [line for run in runs for line in run.found]
 
 
 # ------------------------------------------------------------------------------
@@ -341,8 +508,10 @@ def main(argv=None):
     parser.add_argument("lef", nargs="*", help="cell LEF files; default: draw the cells first")
     parser.add_argument("--cell", action="append", help="draw only this cell (repeatable)")
     parser.add_argument("--out", default="build/pinaccess", help="run folder")
-    parser.add_argument("--threads", type=int, default=None,
-                        help="router threads (default: the cores this run may use)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="router runs at once (default: the cores this run may use)")
+    parser.add_argument("--update-records", action="store_true",
+                        help=f"write the record of each cell that passes into {RECORDS.relative_to(ROOT)}")
     arguments = parser.parse_args(argv)
     try:
         lefs = arguments.lef
@@ -354,7 +523,8 @@ def main(argv=None):
             build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", drawn, only=arguments.cell,
                   echo=lambda line: None)
             lefs = sorted((drawn / "lef").glob("*.lef"))
-        placed, found = check(lefs, arguments.out, arguments.threads)
+        placed, found = check(lefs, arguments.out, arguments.jobs, update=arguments.update_records,
+                              echo=print)
     except InputError as error:
         print(f"pinaccess: {error}", file=sys.stderr)
         print("verdict: ERROR")
@@ -363,7 +533,7 @@ def main(argv=None):
         print(line)
     pins = sum(len(placement.macro.pins) for placement in placed)
     if found:
-        print(f"verdict: FAIL ({len(found)} of {pins} pins have no access point)")
+        print(f"verdict: FAIL ({len(found)} pins have no access point)")
         return 1
     print(f"verdict: PASS ({pins} pins of {len(placed)} placements have access points)")
     return 0
