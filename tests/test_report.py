@@ -648,3 +648,35 @@ def test_garbled_capacitance_check_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(InputError):
         read_capacitance_check(path)
+
+
+# ------------------------------------------------------------------------------
+# Constraint slews and page title
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("time", ["1ns", "1ps"])
+def test_constraint_entry_gives_its_slews_in_ns(tmp_path, columns, time):
+    scale = {"1ns": 1.0, "1ps": 1000.0}[time]
+    path = snippet(tmp_path / "ff.lib", time=time)
+
+    # Clock slews from 0.03 ns, so the nearest entry has unlike data and clock slews
+    fast, clock, slow = (f"{slew * scale:g}" for slew in (0.0186, 0.03, 0.5))
+    text = path.read_text()
+    edited = text.replace(f'index_2 ("{fast}, {slow}")', f'index_2 ("{clock}, {slow}")')
+    assert edited.count(f'index_2 ("{clock}, {slow}")') == 4, "no constraint index_2 to edit"
+    path.write_text(edited)
+
+    flat = " ".join(page([figures(Library(path), "snipff_1")] + columns[1:]).split())
+    assert ("In the tables of ``snipff_1`` in ``ff.lib`` this is entry [0][0] (data slew "
+            "0.0186 ns, clock slew 0.03 ns).") in flat
+
+
+def test_page_title_is_over_and_underlined_alike(columns, latch_columns):
+    for chosen in (columns, latch_columns, columns + latch_columns):
+        lines = page(chosen).splitlines()
+        start = next(index for index, line in enumerate(lines)
+                     if line and not line.startswith(".."))
+        over, title, under = lines[start:start + 3]
+        assert title.startswith(" WILQA ") and title.endswith(" Datasheet"), title
+        assert set(over) == {"="} and over == under, (over, title, under)
+        assert len(over) >= len(title), (over, title)

@@ -12,7 +12,7 @@ import pytest
 
 from wilqa.checks.ruletable import DECKS, LAYER_MAP, TECH, VALUES, check_rule_table, main
 from wilqa.errors import InputError
-from wilqa.rules import DEFAULT
+from wilqa.rules import DEFAULT, Rules
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT  = Path(__file__).resolve().parent.parent
@@ -83,6 +83,19 @@ def test_layer_purpose_off():
     problems = check_rule_table(CASES / "rules_layer_off.yaml")
     assert any("metal1_pin at 8/2" in problem
                for problem in problems_about(problems, "Metal1.pin")), problems
+
+
+def test_layer_lines_show_the_table_pair(capsys):
+    assert main([]) == 0
+    shown = dict(line.split()[:2] for line in capsys.readouterr().out.splitlines()[:-1])
+    table = Rules(DEFAULT).layer_table
+    assert {name: shown.get(name) for name in table} == \
+           {name: f"{number}/{datatype}" for name, (number, datatype) in table.items()}
+
+    # The pair of the table stands beside the kit's own
+    assert main([str(CASES / "rules_layer_off.yaml")]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("Metal1.pin 8/3 FAIL") and "at 8/2" in line for line in lines), lines
 
 
 def test_command_exit_status_on_disagreement(capsys):
