@@ -82,7 +82,8 @@ test: flow
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-bench: build
+# The bench's pytest step reads the netlists in build/extracted, as make test does
+bench: extract
 	$(PYTHON) tests/bench.py
 
 # ------------------------------------------------------------------------------

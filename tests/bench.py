@@ -37,24 +37,23 @@ SHARES = {
 # Steps, in CI order
 # ------------------------------------------------------------------------------
 
+# Every step writes where make test writes, so the sign-off finds the views, the routed
+# block and the netlists that the steps before it made
 STEPS = [
     ("install", "install",
      [sys.executable, "-m", "pip", "install", "-q", "-e", "."]),
     ("build", "build, LVS netlists, extraction",
-     [sys.executable, "-m", "wilqa.cli", "build", "slices/", "--out", str(SCRATCH / "build")]),
+     [sys.executable, "-m", "wilqa.cli", "build", "slices/", "--out", "build"]),
     ("lvs netlists", "build, LVS netlists, extraction",
-     ["signoff", "extract", CONFIG,
-      "--out", str(SCRATCH / "extract"), "--to", str(SCRATCH / "extracted")]),
+     ["signoff", "extract", CONFIG]),
     ("char typical", "characterisation",
-     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "tt", "--jobs", str(CI_CORES),
-      "--netlists", str(SCRATCH / "extracted"), "--out", str(SCRATCH / "build")]),
+     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "tt", "--jobs", str(CI_CORES)]),
     ("char slow", "characterisation",
-     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES),
-      "--netlists", str(SCRATCH / "extracted"), "--out", str(SCRATCH / "build")]),
+     [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES)]),
     ("routed block", "routed block",
-     ["make", "-f", os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "Makefile"),
-      f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WILQA_BUILD={ROOT / SCRATCH / 'build'}",
-      f"WORK_HOME={ROOT / SCRATCH / 'flow'}", f"NUM_CORES={CI_CORES}"]),
+     ["sh", "-c", f"rm -rf build/flow && make -f {os.path.join(os.environ.get('FLOW_HOME', '/opt/orfs/flow'), 'Makefile')}"
+      f" DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'} WILQA_BUILD={ROOT / 'build'}"
+      f" WORK_HOME={ROOT / 'build' / 'flow'} NUM_CORES={CI_CORES}"]),
     ("pytest", "pytest",
      [sys.executable, "-m", "pytest", "-q", "tests",
       "--deselect", "tests/test_pin_access.py::test_every_row_cell_has_access"]),
@@ -62,7 +61,7 @@ STEPS = [
      [sys.executable, "-m", "pytest", "-q",
       "tests/test_pin_access.py::test_every_row_cell_has_access"]),
     ("signoff run", "signoff run",
-     ["signoff", "run", CONFIG, "--out", str(SCRATCH / "signoff")]),
+     ["signoff", "run", CONFIG]),
 ]
 
 
