@@ -17,13 +17,12 @@ the machine has more.
 2 Measured Shares
 =================
 
-The following table gives the shares measured by ``make bench`` on 2026-12-23
-(00:36 to 01:32 UTC), on an 8-core machine with every step held to 2 cores with
-``taskset``, with ``tgdff_1``, ``tapend_1``, ``glatp_1``, ``glatn_1`` and
-``gdff_1`` drawn, the four logic cells characterised at both corners and the
-routed block built on them. Two layout searches of up to three cores each ran
-on the cores that the bench did not use, with a few simulations of under a
-minute each.
+The following table gives the shares measured by ``make bench`` in a fresh clone
+of the tree on 2026-12-23 (07:45 to 07:53 UTC), on an 8-core machine with every
+step held to 2 cores with ``taskset`` and no other run on the machine, with
+``tgdff_1``, ``tapend_1``, ``glatp_1``, ``glatn_1`` and ``gdff_1`` drawn, the
+four logic cells characterised at both corners and the routed block built on
+them.
 
 .. list-table::
    :header-rows: 1
@@ -35,64 +34,54 @@ minute each.
      - command
    * - install
      - 3
-     - 6.2
+     - 4.5
      - ``pip install -e .``, packages already cached
    * - build, LVS netlists, extraction
      - 3
-     - 6.7
-     - ``wilqa build slices/`` (3.4 s) and ``signoff extract`` (3.3 s)
+     - 2.6
+     - ``wilqa build slices/`` (1.2 s) and ``signoff extract`` (1.4 s)
    * - characterisation
      - 12
-     - 758.9
-     - ``wilqa char`` at the typical corner (365.3 s, 1828 transients) and the
-       slow corner (393.6 s, 1877 transients), 2 jobs each
+     - 192.8
+     - ``wilqa char`` at the typical corner (96.6 s) and the slow corner
+       (96.2 s), 662 transients and 2 jobs each
    * - routed block
      - 6
-     - 280.1
+     - 109.7
      - OpenROAD flow scripts on ``flow/config.mk`` with ``NUM_CORES=2``, from
        synthesis to the merged GDS
    * - pytest
      - 6
-     - 1316.0
-     - ``pytest -q tests`` without the pin-access test (64.5 s), and the
-       pin-access test alone (1251.5 s)
+     - 30.6
+     - ``pytest -q tests`` without the pin-access test (28.7 s), and the
+       pin-access test alone (2.0 s)
    * - energy sweep
      - 5
      - not measured
      - not built yet (issue 11)
    * - ``signoff run``
      - 20
-     - 993.5
-     - ``signoff run signoff/wilqa.toml``, whole, of which the faults took
-       878 s and the routed check 49 s
+     - 120.0
+     - ``signoff run signoff/wilqa.toml``, whole
    * - total
      - 55
-     - 3361.3
+     - 460.3
      -
 
-The whole run took 56.0 minutes against the 55 of the budget, and the energy
-sweep is still to come. The pytest share is over by a factor of more than
-three, because of the pin-access test. It places 1120 instances, each of the
-five row cells at 7 offsets against the Metal2 tracks, 8 against the Metal1
-tracks and in 4 orientations, and every one is a unique instance to the router,
-whose ``pin_access`` spends about 2.3 s of one core on each (43 core-minutes in
-a run on all 8 cores on 2026-12-22 at 22:00 UTC). The fault
-``pin_strap_over_d`` runs the same test on ``tgdff_1`` alone, which is most of
-the 878 s that the faults took.
+The whole run took 7.7 minutes. The pin-access test reused the committed
+record of every cell (``tests/records/pinaccess/``), because no cell, platform
+file, router or checker had changed since the records were made. A cell whose
+record key does not match is run again, in batches of seven placements. The
+live run that made the records took 1135 core-seconds for the five cells
+(1120 placements) on 2026-12-23 (07:32 UTC), so a redrawn cell adds about 4
+minutes of one core, or 2 minutes on 2 cores, to the pytest share of its first
+CI run. The fault ``pin_strap_over_d`` runs live with one router at a time and
+stops after its first batch, which holds 3 of the refused pins, in 16.5
+core-seconds with the cell drawn (2026-12-23, 07:24 UTC).
 
-Characterisation took 12.6 of its 12 minutes. In a
-``wilqa char --corner tt --jobs 4`` run on 2026-12-22 (17:44 UTC, 8 cores), the
-delay, setup and hold decks of ``gdff_1`` took 122.5 s, 97.5 s and 99.9 s
-against 45.8 s, 33.9 s and 32.7 s for ``tgdff_1``, so ``gdff_1`` is the largest
-part.
-
-The routed block took 4.7 of its 6 minutes. In a run held to 2 cores on
-2026-12-23 (00:03 UTC) the flow's own log gives its stages 278 s, of which the
-global router took 86 s and the detailed router 173 s. Both start with the same
-pin access, which took 2 min 40 s of CPU in each in the 8-core run before it. The install figure holds only the
-project's own package, because the machine already had the other packages. A
-fresh CI machine also downloads gdstk and liberty-parser from PyPI, which this
-run did not time.
+The install figure holds only the project's own package, because the machine
+already had the others. Fetching every package of ``pyproject.toml`` from PyPI
+took 7.5 s (80 MB) on 2026-12-23 (07:53 UTC).
 
 3 Characterisation Cost
 =======================
@@ -100,35 +89,42 @@ run did not time.
 Each table of a cell and corner is one ngspice process on one core, so the cost
 of a cell is the sum of its tables' run times in core-seconds, which ``wilqa
 char`` prints for every cell and corner. The table below gives that sum at the
-typical corner for the run of ``wilqa char --corner tt --jobs 2`` held to two
-cores on 2026-12-23 (06:59 UTC), beside the goal of the CI capacity work. The
-run shared the machine with the comparison of section 3.1. Eight copies of one
-passive deck, run at once on the eight cores of this machine on 2026-12-23,
-took 7.0 to 9.6 s, so a figure near its goal is read with that spread.
+typical corner for two runs of ``wilqa char --corner tt --jobs 2`` held to two
+cores on 2026-12-23, beside the goal of the CI capacity work. The first (06:59
+UTC) shared the machine with the comparison of section 3.1, and the second was
+the typical step of the ``make bench`` run of section 2 (07:45 UTC), alone on
+the machine. Eight copies of one passive deck, run at once on the eight cores
+of this machine on 2026-12-23, took 7.0 to 9.6 s, so a figure near its goal is
+read with that spread.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20
+   :widths: 16 16 20 20 20
 
    * - cell
      - transients
-     - core-seconds
+     - core-seconds (06:59)
+     - core-seconds (07:45)
      - goal (core-seconds)
    * - ``gdff_1``
      - 141
      - 93.4
+     - 70.1
      - 120
    * - ``glatn_1``
      - 190
      - 52.2
+     - 41.5
      - 60
    * - ``glatp_1``
-     - 192
+     - 192 and 190
      - 54.5
+     - 39.4
      - 60
    * - ``tgdff_1``
      - 141
      - 44.9
+     - 33.7
      - 60
 
 The cost came down in three ways, and no table index, threshold or measured
@@ -243,3 +239,107 @@ moved figures past the limits above, so the settings of the old method stand.
      - enable to Q delay of ``glatn_1`` 5.5 %
    * - Q watched until three reference delays after the data edge ends
      - hold of ``tgdff_1`` at the slowest data slew 10.5 ps
+
+4 Projection for the Whole Library
+==================================
+
+The table below projects each share for the whole library of the WILQA
+Architecture (twelve cells, the register and incrementer slices and the
+``gcnt16`` and ``gcnt8`` counters) on 2 cores. Each row starts from a figure
+measured on 2026-12-23 and scales it by the count or kind of what is added. A
+new cell kind is costed as a multiple of the measured kind nearest to it, and
+parts that have no code yet are costed from a proxy run. Every row assumes an
+unchanged tree, as in most CI runs, and the redraw of cells is given after the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 10 10
+
+   * - item
+     - basis
+     - projected (min)
+     - share (min)
+   * - install
+     - 4.5 s for the project's package (section 2) and 7.5 s to fetch every
+       package from PyPI
+     - 0.5
+     - 3
+   * - build, LVS netlists, extraction
+     - 2.6 s for five cells (section 2), scaled to twelve cells and four slices
+       counted as two cells each
+     - 0.2
+     - 3
+   * - characterisation, 12 cells at 2 corners
+     - per corner, the measured 184.9 core-seconds of ``tgdff_1``,
+       ``glatp_1``, ``glatn_1`` and ``gdff_1`` (section 3, mean of both
+       corners), and ``gdffrn_1`` at 1.6, ``gdffe_1`` at 1.4 and ``gdff2_1``
+       at 4 times ``gdff_1`` (71.7), ``sckbuf_4`` at 0.3 and ``ha_1`` at 1
+       times ``tgdff_1`` (31.4), so 727.6 core-seconds a corner on 2 cores; the
+       fill and tap cells need none
+     - 12.1
+     - 12
+   * - routed block
+     - 109.7 s with five row cells (section 2), doubled for an RTL that holds
+       every row cell
+     - 3.7
+     - 6
+   * - pytest without the parts below
+     - 30.6 s (section 2), with every pin-access record reused
+     - 0.5
+     - 6
+   * - rule proofs
+     - one kit DRC run with ``--no_density`` on 256 unshared copies of
+       ``gdff_1``, 51.2 s on one core (07:35 UTC); the proof structures are
+       smaller
+     - 1.0
+     - in pytest
+   * - pitch cases and the latch-up runs of the pitch check
+     - about 25 small layouts drawn and checked at about 1 s each, and two kit
+       DRC runs at 11.6 s each, the time of a run on 256 placed copies of
+       ``gdff_1`` (07:34 UTC)
+     - 0.8
+     - in pytest
+   * - netlist checks of the library
+     - the kit's ``run_lvs.py --net_only --run_mode=deep`` took 3.3 s on
+       ``gdff_1`` (07:45 UTC), mostly start-up, once a cell
+     - 0.7
+     - in pytest
+   * - decks over the kit's ``sg13g2_stdcell``
+     - one deep extraction of about 80 kit cells in one layout, taken as 20
+       times one cell, and the three checks on its netlist
+     - 1.2
+     - in pytest
+   * - energy sweep at tt
+     - the plan's trial transient of 24 cycles (2 s at a 50 ps step) doubled
+       for extraction and again for 40 measured cycles and warm-up, for three
+       cells at seven activities and two crossover checks
+     - 1.5
+     - 5
+   * - ``gcnt16`` bench
+     - about 1100 devices at 0.5 ms a time point for the 46 of ``gdff_1``,
+       so 12 ms, over 24 cycles of 400 points, for the gated build and the
+       ``tgdff_1`` build side by side
+     - 2.0
+     - in ``signoff run``
+   * - ``signoff run``, with the fill cells, slices and about 10 more faults
+     - the checks of section 2 summed to 341 s against 120 s of wall time;
+       drc at 4, abutment at (12/5)^2, routed at 2, logic and arcs at 2.6
+       times, spec at 2.5 times with a hold bench of 180 s, faults with ten
+       more at 20 s each and the small checks at 3 times, summed to 1338 s and
+       taken at the same ratio of wall to summed time
+     - 7.9
+     - 20
+   * - total
+     -
+     - 32.1
+     - 55
+
+The projection fits 55 minutes with 22.9 minutes to spare, while the
+characterisation share is 0.1 minute over its own 12. A change that redraws
+cells costs more in its first CI run, because its searches start from their
+neighbours and its pin access runs live. Redrawing the four first logic cells
+at once, as the re-sizing of issue 12 does, would add about twice their
+characterisation for constraints (section 3: 189.1 against 92.7 core-seconds
+for ``gdff_1`` cold and warm) and 908 core-seconds of pin access, which is
+about 11 minutes on 2 cores, so such a run comes to about 43 minutes.

@@ -49,10 +49,11 @@ that covers it.
        every share measured as cells are added.
      - ``make bench``, recorded in ``doc/budget.rst``, for the install, build,
        LVS netlist, characterisation, routed block, pytest and ``signoff run``
-       shares with five cells (issues 4 and 5). The other shares are pending as
-       ``plan:figure:budget_energy_sweep`` and
-       ``plan:figure:budget_rule_proofs``, and the total over budget as
-       ``plan:weakness:ci_budget``.
+       shares with five cells, 7.7 minutes in all on 2026-12-23, and a
+       projection for the whole library of 32.1 minutes (``doc/budget.rst``
+       sections 2 and 4). The energy sweep and rule proofs are projected but
+       not measured, pending as ``plan:figure:budget_energy_sweep`` and
+       ``plan:figure:budget_rule_proofs``.
    * - R2
      - One ngspice run for every table point and every bisection step came to
        about 17,800 runs for two corners.
@@ -61,11 +62,12 @@ that covers it.
        in a ``.control`` loop seeded from the neighbouring point, and 3 x 3
        constraint tables.
      - ``wilqa char`` runs five processes a cell and corner (delay, setup,
-       hold, passive, leakage). Each search starts from a plane or line
-       through the neighbours already found. ``make bench`` times the
-       characterisation share with its transient count, recorded in
-       ``doc/budget.rst``, and ``tests/test_char.py`` holds the search to its
-       bracket.
+       hold, passive, leakage). Each search starts from the committed
+       Liberty figure, or else from a plane or line through the neighbours
+       already found. ``make bench`` times the characterisation share with its
+       transient count, recorded in ``doc/budget.rst``, and
+       ``tests/test_char.py`` holds the search to its bracket and its count on
+       synthetic push-out curves.
    * - R3
      - A full period of the 16-bit counter is 65,536 cycles, which is far too
        long for a transistor-level run.
@@ -431,8 +433,13 @@ each with the test or run that covers it.
        the kit's cell LEF, so a platform change would reuse stale records.
      - high
      - The key covers the generated script and DEF and every file they read.
-     - Not built yet. The record is issue 21, pending as
-       ``plan:weakness:ci_budget``.
+     - ``wilqa/pinaccess.py`` copies every file the router reads into the
+       cell's run folder and keys a record on the sha256 of those files, the
+       platform ``config.mk``, the router's version line and the checker
+       itself. ``tests/test_pin_access.py`` shows that a LEF moved by 5 nm, a
+       changed ``config.mk`` line and a new router version each run again,
+       that a matching record runs no router, and that a garbled record
+       fails.
    * - R23
      - On the kit's cells a crash of a check exited 1 like a violation, and
        one unreadable cell stopped the run for every cell.
@@ -446,8 +453,12 @@ each with the test or run that covers it.
        projected past 55.
      - medium
      - The work item is done only when the projection fits 55 minutes.
-     - Not built yet. The projection is issue 21, pending as
-       ``plan:weakness:ci_budget``.
+     - ``doc/budget.rst`` section 4 projects every share for the whole
+       library, with a row for each part that the work item names, to 32.1
+       minutes on 2 cores, and ``make bench`` measured 7.7 minutes with
+       today's cells (section 2). The characterisation share alone projects
+       0.1 minute over its 12, pending as
+       ``plan:weakness:char_share_projection``.
    * - R25
      - A characterisation that ends a transient when Q settles drops the
        gated-clock tail of ``gdff_1`` at light loads, about 3 % of its
