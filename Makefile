@@ -14,7 +14,7 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views flow flow-only report lvs signoff test bench clean
+.PHONY: all install build extract char views energy energy-ci flow flow-only report lvs signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -26,6 +26,7 @@ all:
 	$(MAKE) install
 	$(MAKE) build
 	$(MAKE) char
+	$(MAKE) energy
 	$(MAKE) flow-only
 	$(MAKE) report
 
@@ -35,13 +36,33 @@ install:
 build:
 	$(WILQA) build slices/ --out $(BUILD)
 
-# Netlists with parasitics, the very ones that signoff simulates
+# Netlists with parasitics, the very ones that signoff simulates, and the kit's cells
+# that the energy bench drives or compares, extracted by the same run into build/ only
+KIT_CELLS ?= sg13g2_dfrbpq_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_inv_1
+
 extract: build
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 char: extract
 	$(WILQA) char --corner tt
 	$(WILQA) char --corner ss
+
+# Energy per cycle against D activity: the whole sweep at both corners here, and in
+# CI the typical corner against tgdff_1 and sg13g2_dfrbpq_1 alone
+# A crossover between 0.2 and 0.5 interpolated 0.364 against tgdff_1, where a run at
+# 0.375 lay 2.15 % off, so the sweep holds 0.3 and 0.4 as well.
+ACTIVITIES ?= 0,0.05,0.1,0.2,0.3,0.4,0.5
+
+energy: extract
+	$(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner tt
+	$(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner ss
+
+ENERGY_CI = $(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner tt \
+            --reference tgdff_1 --reference sg13g2_dfrbpq_1
+
+energy-ci: extract
+	$(ENERGY_CI)
 
 views: char
 	mkdir -p lef lib verilog
@@ -75,9 +96,17 @@ lvs: extract
 signoff: flow
 	$(SIGNOFF) run $(CONFIG)
 
-# Both steps run even when pytest fails, so one CI run shows both verdicts.
+# Every step runs even when one before it fails, so one CI run shows every verdict. A
+# sweep that ran and missed a crossover check (exit 1) fails CI unless signoff/pending
+# lists the miss; one that could not run (exit 2) always fails it.
 test: flow
 	@status=0; \
+	$(ENERGY_CI); energy=$$?; \
+	if [ $$energy -ne 0 ]; then \
+	  if [ $$energy -eq 1 ] && grep -q '^plan:miss:energy_crossover_check ' signoff/pending; then \
+	    echo "energy: the missed crossover check is listed in signoff/pending"; \
+	  else status=1; fi; \
+	fi; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status

@@ -88,8 +88,9 @@ that covers it.
        rows ``gating_clock_hand_gdff_1`` and ``gating_clock_hand_tgdff_1`` of
        ``signoff/wilqa.toml`` hold the idle energy of each cell within 0.8 to
        1.25 times the Liberty hand figure at both corners (``doc/energy.rst``,
-       section 3, issue 6). ``wilqa sim energy`` is not built yet. Pending as
-       ``plan:check:sim_energy``.
+       section 3, issue 6). ``wilqa sim energy`` counts energy the same way,
+       and ``tests/cases/energy_hand_check.py`` holds its energy at activity 0
+       to the Liberty hand figure (``doc/energy.rst`` section 5.3).
    * - R5
      - Separate ``run_drc.py`` calls for the rule proofs took 20 to 25 minutes,
        and the density rules flagged every clean structure.
@@ -159,8 +160,10 @@ that covers it.
      - medium
      - Every sweep holds activities 0 and 1, and ``sim energy`` exits 1 with a
        message when the sign does not change.
-     - Not built yet. Pending as ``plan:check:sim_energy`` and
-       ``plan:figure:energy_vs_activity``.
+     - ``wilqa/sim/energy.py`` adds 0 and 1 to every list, and
+       ``tests/test_energy.py`` holds the crossover arithmetic to a change of
+       sign in each direction, energies in either order, no change of sign
+       and a change at a sweep point (issue 11).
    * - R12
      - The review table and the test inputs were planned in folders that the
        requirements do not name.
@@ -375,8 +378,11 @@ table gives each with the test or run that covers it.
      - high
      - The clock share is checked at activity 0, and the data share at
        activity 1 as transitions times C VDD^2 / 2.
-     - Not built yet. Pending as ``plan:figure:clock_share_by_hand`` and
-       ``plan:check:sim_energy``.
+     - ``tests/cases/energy_hand_check.py`` compares the energy at activity 0
+       with C(CK) VDD^2 plus the CK internal energy for ``gdff_1``,
+       ``tgdff_1`` and ``sg13g2_dfrbpq_1``, and E(1) - E(0) of ``gdff_1`` with
+       transitions times C VDD^2 / 2 over its nets (``doc/energy.rst``
+       section 5.3).
    * - R19
      - The ``tgdff_1`` area goal lay below its own 17 sites, and 60 um2 left
        too few sites for the 46 devices of ``gdff_1``.
@@ -390,16 +396,19 @@ table gives each with the test or run that covers it.
      - high
      - The sweep has 5 minutes and ``signoff run`` 20, and CI sweeps only
        ``gdff_1``, ``tgdff_1`` and ``sg13g2_dfrbpq_1`` at tt.
-     - ``tests/bench.py`` holds both shares. The sweep itself is pending as
-       ``plan:check:sim_energy``.
+     - ``tests/bench.py`` times the CI sweep at tt of ``gdff_1`` against
+       ``tgdff_1`` and ``sg13g2_dfrbpq_1`` as its own step, and ``make test``
+       runs it.
 
 
 The three lesser findings are covered as follows. The leakage states take Q
 from the drive sequence, never from the measured Q, and a state whose measured
 Q is off its rail fails the run with the state named (``tests/test_latch.py``,
-issue 4). The crossover bound of 2 % of the reference energy at a realisable
-activity and the rule-proof box margin belong to parts not built yet, pending
-as ``plan:check:sim_energy`` and ``plan:check:rule_proofs``.
+issue 4). ``wilqa sim energy`` checks each crossover at the nearest activity
+that its 40 cycles realise against 2 % of the reference's energy, and exits 1
+past it, as it does against ``tgdff_1`` (pending as
+``plan:miss:energy_crossover_check``). The rule-proof box margin belongs to a
+part not built yet, pending as ``plan:check:rule_proofs``.
 
 5 Review Before the CI Capacity Issues
 ======================================

@@ -1,10 +1,10 @@
 .. =============================================================================
-.. energy.rst : gating bench figures and the idle energy from Liberty
+.. energy.rst : gating bench, idle energy and energy against D activity
 .. =============================================================================
 
-=============================
- WILQA Gating and Idle Energy
-=============================
+===================================
+ WILQA Gating and Energy per Cycle
+===================================
 
 1 Bench
 =======
@@ -156,3 +156,279 @@ typ_1p20V_25C.
      - a plain master-slave flip-flop on CK & (D xor Q), the scheme that the
        letter warns against
      - ``off_edge_q_changes`` 6 and ``q_errors`` 2 against 0
+
+5 Energy Against D Activity
+===========================
+
+``wilqa sim energy CELL --activity LIST --corner CORNER`` measures the energy
+per cycle of a flip-flop against the activity of D, the mean number of D
+transitions per cycle, on the same set-up as the gating bench: CK at 50 MHz and
+D come from kit ``sg13g2_buf_1`` drivers on their own supplies, the same drivers
+unloaded are subtracted, and Q drives one ``sg13g2_inv_1``. D moves a quarter
+period after a cycle starts, while CK is low, in cycles spread evenly over 40
+measured cycles after 3 cycles of warm-up, so an activity is realised as a
+multiple of 0.025 and no random draw is made. Activities 0 and 1 are always
+run. Each point is one ngspice process with one thread, on the extracted
+netlists of ``build/extracted``. The kit's ``sg13g2_dfrbpq_1`` and
+``sg13g2_dfrbp_1`` are extracted from the kit's layout by the same
+``signoff extract`` run into ``build/`` only, and run on the bench with
+RESET_B tied to their supply. The command writes ``build/energy/CELL_CORNER.csv``
+and a plot beside it.
+
+A crossover is interpolated linearly where the energy difference to a
+reference changes sign, and one more run of both cells at the nearest
+activity that 40 cycles realise checks it. There the difference must stay
+within 2 % of the reference's energy. A sweep with no change of sign, or a
+check past 2 %, ends the command with exit status 1. ``make`` sweeps at both
+corners against all three references, and CI sweeps the typical corner against
+``tgdff_1`` and ``sg13g2_dfrbpq_1``.
+
+5.1 Time Step
+-------------
+
+The bench runs with ``reltol`` 1e-4. At the default 1e-3 the energies moved by
+up to 10 % as the largest step fell from 200 to 12.5 ps and did not settle. The
+following table gives the largest change of any energy per cycle of
+``gdff_1``, ``tgdff_1`` and ``sg13g2_dfrbpq_1`` at activities 0, 0.5 and 1 when
+the step is halved, from ``tests/cases/energy_step_study.py`` on 2026-12-23
+(08:05 UTC, ``doc/energy_step_study.yaml``). Every halving stays within 2 %, so
+the bench takes the coarsest step, 200 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - step (ps)
+     - halved (ps)
+     - largest change (%)
+   * - 200
+     - 100
+     - 0.42
+   * - 100
+     - 50
+     - 0.72
+   * - 50
+     - 25
+     - 0.87
+
+5.2 Results
+-----------
+
+The following table gives the energy per cycle in fJ from ``make energy`` on
+2026-12-23 (08:10 UTC) at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - activity
+     - ``gdff_1`` tt
+     - ``tgdff_1`` tt
+     - ``dfrbpq_1`` tt
+     - ``dfrbp_1`` tt
+     - ``gdff_1`` ss
+     - ``tgdff_1`` ss
+     - ``dfrbpq_1`` ss
+     - ``dfrbp_1`` ss
+   * - 0
+     - 8.88
+     - 49.10
+     - 27.02
+     - 27.05
+     - 7.06
+     - 39.62
+     - 21.63
+     - 21.64
+   * - 0.05
+     - 15.80
+     - 50.44
+     - 28.66
+     - 28.86
+     - 12.68
+     - 40.70
+     - 22.95
+     - 23.11
+   * - 0.1
+     - 22.70
+     - 51.82
+     - 30.26
+     - 30.63
+     - 18.26
+     - 41.82
+     - 24.25
+     - 24.54
+   * - 0.2
+     - 36.47
+     - 54.58
+     - 33.46
+     - 34.16
+     - 29.41
+     - 44.06
+     - 26.84
+     - 27.39
+   * - 0.3
+     - 50.23
+     - 57.32
+     - 36.66
+     - 37.69
+     - 40.55
+     - 46.29
+     - 29.44
+     - 30.24
+   * - 0.4
+     - 64.02
+     - 60.08
+     - 39.85
+     - 41.22
+     - 51.67
+     - 48.52
+     - 32.02
+     - 33.08
+   * - 0.5
+     - 77.79
+     - 62.81
+     - 43.05
+     - 44.75
+     - 62.80
+     - 50.74
+     - 34.61
+     - 35.93
+   * - 1
+     - 146.47
+     - 76.49
+     - 59.01
+     - 62.38
+     - 118.33
+     - 61.81
+     - 47.56
+     - 50.16
+
+The following table gives the crossovers and their checks from the same run,
+beside the letter's figures (0.8 um, 5 V, 50 MHz), which are given for
+comparison only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 34
+
+   * - against
+     - corner
+     - idle energy lower by
+     - crossover
+     - check at the nearest realisable activity
+   * - ``tgdff_1``
+     - tt
+     - 81.9 %
+     - 0.364
+     - 0.375: +1.281 fJ, 2.15 %, past 2 %
+   * - ``tgdff_1``
+     - ss
+     - 82.2 %
+     - 0.365
+     - 0.375: +1.026 fJ, 2.14 %, past 2 %
+   * - ``sg13g2_dfrbpq_1``
+     - tt
+     - 67.1 %
+     - 0.172
+     - 0.175: +0.479 fJ, 1.46 %
+   * - ``sg13g2_dfrbpq_1``
+     - ss
+     - 67.3 %
+     - 0.170
+     - 0.175: +0.512 fJ, 1.95 %
+   * - ``sg13g2_dfrbp_1``
+     - tt
+     - 67.2 %
+     - 0.177
+     - 0.175: -0.141 fJ, 0.42 %
+   * - ``sg13g2_dfrbp_1``
+     - ss
+     - 67.4 %
+     - 0.176
+     - 0.175: +0.036 fJ, 0.13 %
+   * - the letter's TG flip-flop
+     - 0.8 um, 5 V
+     - 36 %
+     - 0.16
+     -
+
+The check against ``tgdff_1`` misses its bound at both corners although the
+curves are straight there. The difference grows by about 110 fJ per unit of
+activity, and 0.375 lies 0.011 past the crossover, which alone accounts for
+about 1.2 fJ. The miss stands in ``signoff/pending``.
+
+5.3 Hand Checks
+---------------
+
+``tests/cases/energy_hand_check.py`` holds the bench to two figures from
+first principles on 2026-12-23 (08:11 UTC, ``doc/energy_hand_check.yaml``),
+each of which must come within a factor of 2. At activity 0 the energy per
+cycle is compared with the Liberty CK capacitance times VDD squared plus the
+CK rise and fall internal energy of the idle states, each table read at the CK
+transition times of the bench. The following table gives this check at
+typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - cell
+     - simulated (fJ)
+     - CK driver (fJ)
+     - Liberty (fJ)
+     - ratio
+   * - ``gdff_1``
+     - 8.88
+     - 8.79
+     - 8.60
+     - 1.033
+   * - ``tgdff_1``
+     - 49.10
+     - 6.94
+     - 46.84
+     - 1.048
+   * - ``sg13g2_dfrbpq_1``
+     - 27.02
+     - 5.06
+     - 30.79
+     - 0.878
+
+At activity 1 the energy that D adds to ``gdff_1``, E(1) less E(0), is
+137.59 fJ against 156.19 fJ, the sum over every net of the cell of its
+transitions per cycle times half its capacitance times VDD squared, a ratio of
+0.881. Each net's capacitance is its wiring capacitance from the extracted
+netlist, the gate capacitance W L Cox of the devices it drives and the zero-bias
+junction capacitance of the sources and drains on it, from the kit's PSP cards
+(Cox 15.41 and 17.53 fF/um2, bottom junction 0.976 and 0.863 fF/um2 for nmos and
+pmos). The gated clocks pulse once a cycle each, two transitions, and so does
+the master's feedback stack node ``fbmp``, which dips through half the supply at
+each pulse. The waveforms of the bench confirm every count. The four gated-clock nets alone
+make up 69 fJ of the hand figure.
+
+5.4 Goals
+---------
+
+The following table gives the goals of the energy sweep at tt against the
+figures of section 5.2. Each goal that is missed stands in ``signoff/pending``
+with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - goal
+     - bound
+     - measured
+     - result
+   * - crossover against ``tgdff_1``
+     - at least 0.40
+     - 0.364
+     - missed
+   * - crossover against ``sg13g2_dfrbpq_1``
+     - at least 0.30
+     - 0.172
+     - missed
+   * - energy of ``gdff_1`` at activity 0 over ``sg13g2_dfrbpq_1``
+     - at most 0.25
+     - 0.329
+     - missed

@@ -46,10 +46,15 @@ STEPS = [
      [sys.executable, "-m", "wilqa.cli", "build", "slices/", "--out", "build"]),
     ("lvs netlists", "build, LVS netlists, extraction",
      ["signoff", "extract", CONFIG]),
+    ("kit netlists", "build, LVS netlists, extraction",
+     ["signoff", "extract", CONFIG, "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1", "sg13g2_buf_1", "sg13g2_inv_1"]),
     ("char typical", "characterisation",
      [sys.executable, "-m", "wilqa.cli", "char", "--corner", "tt", "--jobs", str(CI_CORES)]),
     ("char slow", "characterisation",
      [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES)]),
+    ("energy sweep", "energy sweep",
+     [sys.executable, "-m", "wilqa.cli", "sim", "energy", "gdff_1", "--activity", "0,0.05,0.1,0.2,0.3,0.4,0.5",
+      "--corner", "tt", "--reference", "tgdff_1", "--reference", "sg13g2_dfrbpq_1", "--jobs", str(CI_CORES)]),
     ("routed block", "routed block",
      ["sh", "-c", f"rm -rf build/flow && make -f {os.path.join(os.environ.get('FLOW_HOME', '/opt/orfs/flow'), 'Makefile')}"
       f" DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'} WILQA_BUILD={ROOT / 'build'}"

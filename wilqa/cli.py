@@ -37,6 +37,24 @@ def command_char(arguments):
     return 0
 
 
+def command_energy(arguments):
+    from wilqa.sim.energy import parse_activities, sweep
+
+    activities = parse_activities(arguments.activity)
+    references = arguments.reference or None
+    options = {"references": references} if references else {}
+    # A run that gave no figures judged nothing, so it exits 2, apart from a missed crossover (1)
+    try:
+        status = sweep(arguments.cell, activities, arguments.corner, extracted=Path(arguments.netlists),
+                       out=Path(arguments.out), jobs=arguments.jobs, **options)
+    except SimulationError as error:
+        print(f"wilqa sim: {error}", file=sys.stderr)
+        print("verdict: ERROR (a simulation did not give its figures)")
+        return 2
+    print("verdict: PASS" if status == 0 else "verdict: FAIL (a crossover is missing or did not check)")
+    return status
+
+
 def command_report(arguments):
     from wilqa.report import report
 
@@ -68,6 +86,19 @@ def parser():
     char.add_argument("--cold", action="store_true",
                       help="start setup and hold searches from their neighbours, not the committed Liberty")
     char.set_defaults(run=command_char)
+
+    sim = commands.add_parser("sim", help="simulations on the extracted netlists")
+    simulations = sim.add_subparsers(dest="simulation", required=True)
+    energy = simulations.add_parser("energy", help="energy per cycle against D activity, and the crossover")
+    energy.add_argument("cell", help="the flip-flop to sweep")
+    energy.add_argument("--activity", required=True, help="comma-separated D activities; 0 and 1 are always run")
+    energy.add_argument("--corner", required=True, help="corner name, or its process (tt, ss)")
+    energy.add_argument("--reference", action="append",
+                        help="reference cell (repeatable; default tgdff_1, sg13g2_dfrbpq_1, sg13g2_dfrbp_1)")
+    energy.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    energy.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    energy.add_argument("--out", default="build", help="folder for energy/")
+    energy.set_defaults(run=command_energy)
 
     report = commands.add_parser("report", help="write the flip-flop datasheet from the Liberty files")
     report.add_argument("--out", default="doc/cells.rst", help="page to write")

@@ -30,8 +30,8 @@ A user needs two commands, both run from the repository root. The following tabl
 
 | command     | result                                                                        |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | installs the Python packages, draws and characterises every cell into `build/`, routes the block and reports |
-| `make test` | routes the block, runs the tests with pytest, then `signoff run signoff/wilqa.toml` |
+| `make`      | installs the Python packages, draws and characterises every cell into `build/`, sweeps the energy of `gdff_1` against D activity at both corners, routes the block and reports |
+| `make test` | routes the block, sweeps the energy of `gdff_1` at tt, runs the tests with pytest, then `signoff run signoff/wilqa.toml` |
 
 `make test` runs both steps even when the first fails, so one run shows both verdicts. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. `make flow`
 runs the routed block of `doc/routed_block.rst` alone, into `build/flow/`, with OpenROAD flow scripts
