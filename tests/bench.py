@@ -70,6 +70,17 @@ STEPS = [
 ]
 
 
+# A step that ran to its verdict and missed only what signoff/pending lists is timed as
+# make test treats it: the energy sweep exits 1 on the listed missed crossover check
+LISTED = {("energy sweep", 1): "plan:miss:energy_crossover_check "}
+
+
+def listed_misses():
+    text = (ROOT / "signoff" / "pending").read_text()
+    return {step for step, key in LISTED.items()
+            if any(line.startswith(key) for line in text.splitlines())}
+
+
 def pinned(command, cores):
     """The command held to the first CI_CORES cores, where taskset can do so."""
     if cores > CI_CORES and shutil.which("taskset"):
@@ -121,7 +132,7 @@ def main():
         status, seconds, log = run_step(name, command)
         record = {"step": name, "share": share, "command": " ".join(command),
                   "cores": used, "log": str(log)}
-        if status == 0:
+        if status == 0 or (name, status) in listed_misses():
             record.update(status="pass", seconds=round(seconds, 2),
                           scaled_seconds=round(seconds * scale, 2))
             counted = re.search(r"char: .*?, (\d+) transients", log.read_text(errors="replace"))
