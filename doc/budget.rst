@@ -18,11 +18,12 @@ the machine has more.
 =================
 
 The following table gives the shares measured by ``make bench`` in a fresh clone
-of the tree on 2026-12-23 (07:45 to 07:53 UTC), on an 8-core machine with every
-step held to 2 cores with ``taskset`` and no other run on the machine, with
-``tgdff_1``, ``tapend_1``, ``glatp_1``, ``glatn_1`` and ``gdff_1`` drawn, the
-four logic cells characterised at both corners and the routed block built on
-them.
+of the tree on 2026-12-23 (08:36 to 08:45 UTC), on an 8-core machine with every
+step held to 2 cores with ``taskset``, with ``tgdff_1``, ``tapend_1``,
+``glatp_1``, ``glatn_1`` and ``gdff_1`` drawn, the four logic cells
+characterised at both corners and the routed block built on them. Short pytest
+and simulation runs of up to 8 cores shared the machine for about a minute of
+it.
 
 .. list-table::
    :header-rows: 1
@@ -34,41 +35,45 @@ them.
      - command
    * - install
      - 3
-     - 4.5
+     - 4.3
      - ``pip install -e .``, packages already cached
    * - build, LVS netlists, extraction
      - 3
-     - 2.6
-     - ``wilqa build slices/`` (1.2 s) and ``signoff extract`` (1.4 s)
+     - 3.7
+     - ``wilqa build slices/`` (1.2 s), ``signoff extract`` (1.3 s) and the
+       kit's flip-flops, buffer and inverter (1.1 s)
    * - characterisation
      - 12
-     - 192.8
-     - ``wilqa char`` at the typical corner (96.6 s) and the slow corner
-       (96.2 s), 662 transients and 2 jobs each
+     - 190.5
+     - ``wilqa char`` at the typical corner (97.6 s) and the slow corner
+       (92.9 s), 662 transients and 2 jobs each
    * - routed block
      - 6
-     - 109.7
+     - 106.4
      - OpenROAD flow scripts on ``flow/config.mk`` with ``NUM_CORES=2``, from
        synthesis to the merged GDS
    * - pytest
      - 6
-     - 30.6
-     - ``pytest -q tests`` without the pin-access test (28.7 s), and the
-       pin-access test alone (2.0 s)
+     - 29.5
+     - ``pytest -q tests`` without the pin-access test (27.9 s), and the
+       pin-access test alone (1.6 s)
    * - energy sweep
      - 5
-     - not measured
-     - not built yet (issue 11)
+     - 76.4
+     - ``wilqa sim energy gdff_1`` at tt against ``tgdff_1`` and
+       ``sg13g2_dfrbpq_1``, eight activities and two crossover checks; it
+       ends on the listed missed check against ``tgdff_1``
    * - ``signoff run``
      - 20
-     - 120.0
+     - 122.6
      - ``signoff run signoff/wilqa.toml``, whole
    * - total
      - 55
-     - 460.3
+     - 533.3
      -
 
-The whole run took 7.7 minutes. The pin-access test reused the committed
+The whole run took 8.9 minutes, and one on 2026-12-23 (07:45 to 07:53 UTC)
+without the energy sweep took 7.7 minutes. The pin-access test reused the committed
 record of every cell (``tests/records/pinaccess/``), because no cell, platform
 file, router or checker had changed since the records were made. A cell whose
 record key does not match is run again, in batches of seven placements. The
@@ -311,10 +316,8 @@ table.
      - 1.2
      - in pytest
    * - energy sweep at tt
-     - the plan's trial transient of 24 cycles (2 s at a 50 ps step) doubled
-       for extraction and again for 40 measured cycles and warm-up, for three
-       cells at seven activities and two crossover checks
-     - 1.5
+     - 76.4 s measured (section 2), with no new cell in the CI sweep
+     - 1.3
      - 5
    * - ``gcnt16`` bench
      - about 1100 devices at 0.5 ms a time point for the 46 of ``gdff_1``,
@@ -332,10 +335,10 @@ table.
      - 20
    * - total
      -
-     - 32.1
+     - 31.9
      - 55
 
-The projection fits 55 minutes with 22.9 minutes to spare, while the
+The projection fits 55 minutes with 23.1 minutes to spare, while the
 characterisation share is 0.1 minute over its own 12. A change that redraws
 cells costs more in its first CI run, because its searches start from their
 neighbours and its pin access runs live. Redrawing the four first logic cells

@@ -22,11 +22,10 @@ import yaml
 
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import SimulationError, kit_root, parse, run
-from wilqa.char.verilog import array, plain
 from wilqa.errors import InputError
-from wilqa.report import Library, shown
+from wilqa.report import shown
 from wilqa.sim import energy
-from wilqa.sim.gating import crossings, read_waves, transition_time
+from wilqa.sim.gating import crossings, liberty_clock, read_waves, transition_time
 
 OUT = ROOT / "build" / "energy_hand_check"
 RECORD = ROOT / "doc" / "energy_hand_check.yaml"
@@ -230,45 +229,6 @@ def total(node):
 # Liberty
 # ------------------------------------------------------------------------------
 
-def liberty_clock(path, cell, pin_name, vdd, rise_slew, fall_slew, states):
-    """C(pin) VDD^2 and the mean pin rise plus fall internal energy over the states, in J."""
-    library = Library(path)
-    group = library.cell(cell)
-    where = f"{library.path}: {cell}"
-    pins = [pin for pin in group.get_groups("pin") if pin.args and plain(pin.args[0]) == pin_name]
-    if len(pins) != 1:
-        raise InputError(f"{where}: {len(pins)} {pin_name} pins, expected one")
-    pin = pins[0]
-    try:
-        capacitance = float(plain(pin["capacitance"])) * library.scale["load"] * 1e-15
-    except (KeyError, TypeError, ValueError):
-        raise InputError(f"{where}: {pin_name} has no capacitance") from None
-
-    # An energy table holds V^2 times the load unit, pJ for a library in pF
-    unit = library.scale["load"] * 1e-15
-    to_index = library.scale["time"] * 1e-12
-    internal = {}
-    for power in pin.get_groups("internal_power"):
-        when = plain(power.get("when", ""))
-        if when not in states:
-            continue
-        figure = 0.0
-        for key, slew in (("rise_power", rise_slew), ("fall_power", fall_slew)):
-            tables = power.get_groups(key)
-            if len(tables) != 1:
-                raise InputError(f"{where}: {pin_name} {key} when {when}: {len(tables)} tables")
-            index = array(tables[0], "index_1", f"{where}: {pin_name} {key}")[0]
-            values = array(tables[0], "values", f"{where}: {pin_name} {key}")[0]
-            if len(index) != len(values) or len(index) < 2:
-                raise InputError(f"{where}: {pin_name} {key} when {when}: index and values differ")
-            figure += float(np.interp(slew / to_index, index, values)) * unit
-        internal[when] = figure
-    missing = [state for state in states if state not in internal]
-    if missing:
-        raise InputError(f"{where}: {pin_name} has no internal_power when {', '.join(missing)}")
-    return capacitance, capacitance * vdd ** 2, sum(internal.values()) / len(internal)
-
-
 # ------------------------------------------------------------------------------
 # Bench runs
 # ------------------------------------------------------------------------------
@@ -314,8 +274,8 @@ def idle_check(cell, point, waves, corner):
         liberty = kit_root() / "libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner['name']}.lib"
     else:
         liberty = ROOT / "lib" / f"wilqa_{corner['name']}.lib"
-    capacitance, pin_energy, internal = liberty_clock(liberty, cell, setting["pin"], vdd, rise, fall,
-                                                      setting["states"])
+    capacitance, pin_energy, internal = liberty_clock(liberty, cell, vdd, rise, fall, setting["states"],
+                                                      pin_name=setting["pin"])
     hand = pin_energy + internal
     ratio = point.energy / hand
     return {

@@ -479,7 +479,7 @@ def search(label, probe, widenings):
         "if (side = 0) and (kept gt 0)", "let whi = mhi / 2 ^ kept", "end",
         "let r = lo + width * wlo / (wlo - whi)",
         f"let x = r + {aim}",
-        f"if hi - r lt r - lo", f"let x = r - {aim}", "end",
+        "if hi - r lt r - lo", f"let x = r - {aim}", "end",
         f"if x lt lo + {aim} / 4", f"let x = lo + {aim} / 4", "end",
         f"if x gt hi - {aim} / 4", f"let x = hi - {aim} / 4", "end",
         "end",

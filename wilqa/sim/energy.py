@@ -272,8 +272,6 @@ def sweep(name, activities, corner_name, references=REFERENCES, extracted=ROOT /
     corner = find_corner(corner_name)
     own = bench_of(name, extracted)
     benches = [own] + [bench_of(reference, extracted) for reference in references if reference != name]
-    for bench in benches:
-        subckt_ports(bench.netlist, bench.cell)
     jobs = jobs or len(os.sched_getaffinity(0))
     echo(f"energy: {name} at {corner['name']} ({corner['vdd']} V, 50 MHz), activities "
          f"{', '.join(f'{activity:g}' for activity in activities)}, {CYCLES} measured cycles")

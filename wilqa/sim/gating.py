@@ -195,25 +195,24 @@ def transition_time(time, values, vdd, rising):
     return sum(spans) / len(spans)
 
 
-def hand_clock_energy(liberty, cell, vdd, rise_slew, fall_slew, states=IDLE_STATES):
-    """Idle energy per cycle from Liberty in J: C(CK) VDD^2 plus CK rise and fall internal energy.
+def liberty_clock(liberty, cell, vdd, rise_slew, fall_slew, states=IDLE_STATES, pin_name="CK"):
+    """C(pin) in F, C(pin) VDD^2 and the mean pin rise plus fall internal energy over the states, in J.
 
-    The internal energy is the mean over the idle states, each table read at the
-    given 20 to 80 % transition times in seconds.
+    Each table is read at the given 20 to 80 % transition times in seconds.
     """
     from wilqa.report import Library
 
     library = Library(liberty)
     group = library.cell(cell)
     where = f"{library.path}: {cell}"
-    pins = [pin for pin in group.get_groups("pin") if pin.args and plain(pin.args[0]) == "CK"]
+    pins = [pin for pin in group.get_groups("pin") if pin.args and plain(pin.args[0]) == pin_name]
     if len(pins) != 1:
-        raise InputError(f"{where}: {len(pins)} CK pins, expected one")
+        raise InputError(f"{where}: {len(pins)} {pin_name} pins, expected one")
     pin = pins[0]
     try:
         capacitance = float(plain(pin["capacitance"])) * library.scale["load"] * 1e-15
     except (KeyError, TypeError, ValueError):
-        raise InputError(f"{where}: CK has no capacitance") from None
+        raise InputError(f"{where}: {pin_name} has no capacitance") from None
     # An energy table holds V^2 times the load unit, pJ for a library in pF
     unit = library.scale["load"] * 1e-15
     to_index = library.scale["time"] * 1e-12
@@ -226,17 +225,23 @@ def hand_clock_energy(liberty, cell, vdd, rise_slew, fall_slew, states=IDLE_STAT
         for key, slew in (("rise_power", rise_slew), ("fall_power", fall_slew)):
             tables = power.get_groups(key)
             if len(tables) != 1:
-                raise InputError(f"{where}: CK {key} when {when}: {len(tables)} tables")
-            index = array(tables[0], "index_1", f"{where}: CK {key}")[0]
-            values = array(tables[0], "values", f"{where}: CK {key}")[0]
+                raise InputError(f"{where}: {pin_name} {key} when {when}: {len(tables)} tables")
+            index = array(tables[0], "index_1", f"{where}: {pin_name} {key}")[0]
+            values = array(tables[0], "values", f"{where}: {pin_name} {key}")[0]
             if len(index) != len(values) or len(index) < 2:
-                raise InputError(f"{where}: CK {key} when {when}: index and values differ")
+                raise InputError(f"{where}: {pin_name} {key} when {when}: index and values differ")
             energy += float(np.interp(slew / to_index, index, values)) * unit
         internal[when] = energy
     missing = [state for state in states if state not in internal]
     if missing:
-        raise InputError(f"{where}: CK has no internal_power when {', '.join(missing)}")
-    return capacitance * vdd ** 2 + sum(internal.values()) / len(internal)
+        raise InputError(f"{where}: {pin_name} has no internal_power when {', '.join(missing)}")
+    return capacitance, capacitance * vdd ** 2, sum(internal.values()) / len(internal)
+
+
+def hand_clock_energy(liberty, cell, vdd, rise_slew, fall_slew, states=IDLE_STATES):
+    """Idle energy per cycle from Liberty in J: C(CK) VDD^2 plus CK rise and fall internal energy."""
+    _, pin_energy, internal = liberty_clock(liberty, cell, vdd, rise_slew, fall_slew, states)
+    return pin_energy + internal
 
 
 def needed_columns():
