@@ -83,7 +83,6 @@ def data_deck(cell, corner, netlist):
     """D to Q with the latch held open, D rising at LATCH_LEAD and falling h later."""
     clock, data, output, _ = pins = latch_pins(cell)
     vdd = corner["vdd"]
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines = header(f"wilqa char {cell.name} {corner['name']} data", cell, corner, netlist)
     lines += [f"VCK {clock} 0 {volts(clock_level(pins, True))}",
               f"VD {data} 0 {pwl(toggles([(LATCH_LEAD, 1e-11), (LATCH_LEAD + 1e-9, 1e-11)], 0.0, vdd))}",
@@ -98,15 +97,9 @@ def data_deck(cell, corner, netlist):
             lines += [alter_pwl("VD", toggles([(rising, ramp(slew) * NS), (falling, ramp(slew) * NS)], 0.0, vdd)),
                       f"alter cl = {num(load * PF)}"]
             lines += measured_step(j, load) if i else []
-            lines += sim(num(falling + h), step="$&step" if i else delay_step(load), reset=False, measures=[
-                f"meas tran dr trig v({data}) val={half} td={num(rising)} rise=1 targ v({output}) val={half} td={num(rising)} rise=1",
-                f"meas tran df trig v({data}) val={half} td={num(falling)} fall=1 targ v({output}) val={half} td={num(falling)} fall=1",
-                f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1 targ v({output}) val={high} td={num(rising)} rise=1",
-                f"meas tran sf trig v({output}) val={high} td={num(falling)} fall=1 targ v({output}) val={low} td={num(falling)} fall=1",
-                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(falling)}",
-                f"meas tran qf integ i(VVDD) from={num(falling)} to={num(falling + h)}",
-                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
-            ] + ([] if i else kept_slews(j)))
+            lines += sim(num(falling + h), step="$&step" if i else delay_step(load), reset=False,
+                         measures=tables.delay_measures(f"d{i}_{j}", data, ("rise", "fall"), output, rising,
+                                                        falling, h, vdd) + ([] if i else kept_slews(j)))
     return control_tail(lines)
 
 

@@ -166,23 +166,33 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
               instance(cell, ports_of(cell, {})),
               *extra,
               ".control", "set noaskquit", "setplot const", "let count = 0"]
-    half, low_level, high_level = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             h = half_period(slew, load) + settle
             clock_points, data_points, rising, falling_at = sources(h, ramp(slew) * NS)
             lines += [alter_pwl("VCK", clock_points), alter_pwl("VD", data_points), f"alter cl = {num(load * PF)}"]
             lines += measured_step(j, load) if i else []
-            lines += sim(num(falling_at + h), step="$&step" if i else delay_step(load), reset=False, measures=[
-                f"meas tran dr trig v({clock}) val={half} td={num(rising)} {edge}=1 targ v({output}) val={half} td={num(rising)} rise=1",
-                f"meas tran df trig v({clock}) val={half} td={num(falling_at)} {edge}=1 targ v({output}) val={half} td={num(falling_at)} fall=1",
-                f"meas tran sr trig v({output}) val={low_level} td={num(rising)} rise=1 targ v({output}) val={high_level} td={num(rising)} rise=1",
-                f"meas tran sf trig v({output}) val={high_level} td={num(falling_at)} fall=1 targ v({output}) val={low_level} td={num(falling_at)} fall=1",
-                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
-                f"meas tran qf integ i(VVDD) from={num(falling_at)} to={num(falling_at + h)}",
-                f'echo "{MARK} d{i}_{j} $&dr $&df $&sr $&sf $&qr $&qf"',
-            ] + ([] if i else kept_slews(j)))
+            lines += sim(num(falling_at + h), step="$&step" if i else delay_step(load), reset=False,
+                         measures=delay_measures(f"d{i}_{j}", clock, (edge, edge), output, rising, falling_at,
+                                                 h, vdd) + ([] if i else kept_slews(j)))
     return control_tail(lines)
+
+
+def delay_measures(label, trigger, edges, output, rising, falling, h, vdd):
+    """Delays to Q rising at rising and falling at falling, their slews, and the charge over h from each.
+
+    edges holds the trigger's edge ("rise" or "fall") before each Q edge.
+    """
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    return [
+        f"meas tran dr trig v({trigger}) val={half} td={num(rising)} {edges[0]}=1 targ v({output}) val={half} td={num(rising)} rise=1",
+        f"meas tran df trig v({trigger}) val={half} td={num(falling)} {edges[1]}=1 targ v({output}) val={half} td={num(falling)} fall=1",
+        f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1 targ v({output}) val={high} td={num(rising)} rise=1",
+        f"meas tran sf trig v({output}) val={high} td={num(falling)} fall=1 targ v({output}) val={low} td={num(falling)} fall=1",
+        f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
+        f"meas tran qf integ i(VVDD) from={num(falling)} to={num(falling + h)}",
+        f'echo "{MARK} {label} $&dr $&df $&sr $&sf $&qr $&qf"',
+    ]
 
 
 def delay_step(load_pf):
