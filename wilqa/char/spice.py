@@ -33,23 +33,27 @@ def kit_root():
     return kit
 
 
-def header(title, cell, corner, netlist):
-    """Title, models, netlist and supplies of a deck; the cell's ports are nets of the same name."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: extracted netlist not found (run make extract)")
+def header(title, cell, corner, netlist, others=(), supply=True):
+    """Title, models, netlists and supplies of a deck; the cell's ports are nets of the same name.
+
+    others are further netlists to include, and supply=False leaves VDD to the deck.
+    """
+    paths = [Path(path) for path in (netlist, *others)]
+    for path in paths:
+        if not path.is_file():
+            raise InputError(f"{path}: extracted netlist not found (run make extract)")
     models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
     return [
         f"* {title}",
         f".lib '{models}' {corner['section']}",
-        f".include '{netlist.resolve()}'",
+        *(f".include '{path.resolve()}'" for path in paths),
         f".temp {corner['temp']}",
         ".option noinit",
         # The extracted devices carry pre_layout=0, under which trapezoidal integration lets the
         # supply current drift by tens of nA over a few ns; gear stays put.
         ".option method=gear",
         f".param vdd={corner['vdd']}",
-        "VVDD VDD 0 {vdd}",
+        *(["VVDD VDD 0 {vdd}"] if supply else []),
         "VVSS VSS 0 0",
     ]
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from wilqa.cells import Cell
 from wilqa.char.corners import find_corner
-from wilqa.char.spice import MARK, SimulationError, expect, kit_root, parse, run
+from wilqa.char.spice import MARK, SimulationError, expect, header, parse, run
 from wilqa.char.tables import control_tail, num
 from wilqa.errors import InputError
 
@@ -131,17 +131,11 @@ def deck(bench, corner, activity, step=STEP, extracted=None):
     nets.update({pin: "vcell" for pin in bench.tied})
     ports = [nets.get(port, f"open_{port.lower()}") for port in bench.ports]
     start, end = WARM_UP * PERIOD, (WARM_UP + CYCLES) * PERIOD
-    models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    lines = [f"* wilqa sim energy {bench.cell} {corner['name']} activity {activity:g}",
-             f".lib '{models}' {corner['section']}"]
-    for name in sorted({bench.cell, DRIVER, LOAD}):
-        path = extracted / f"{name}.spice"
-        if not path.is_file():
-            raise InputError(f"{path}: extracted netlist not found (run signoff extract with the cell named)")
-        lines.append(f".include '{path.resolve()}'")
-    lines += [f".temp {corner['temp']}", ".option noinit", ".option method=gear", f".option reltol={RELTOL}",
-              f".param vdd={vdd}",
-              "VVSS VSS 0 0",
+    names = [bench.cell] + sorted({DRIVER, LOAD} - {bench.cell})
+    lines = header(f"wilqa sim energy {bench.cell} {corner['name']} activity {activity:g}", bench.cell,
+                   corner, extracted / f"{names[0]}.spice", [extracted / f"{name}.spice" for name in names[1:]],
+                   supply=False)
+    lines += [f".option reltol={RELTOL}",
               f"VCKIN ckin 0 pulse(0 {{vdd}} {num(PERIOD / 2)} {num(EDGE)} {num(EDGE)} "
               f"{num(PERIOD / 2 - EDGE)} {num(PERIOD)})",
               f"VDIN din 0 {stimulus(activity, vdd)}",
