@@ -61,8 +61,13 @@ energy: extract
 ENERGY_CI = $(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner tt \
             --reference tgdff_1 --reference sg13g2_dfrbpq_1
 
+# A sweep that ran and missed a crossover check (exit 1) passes here only while
+# signoff/pending lists the miss; one that could not run (exit 2) always fails.
 energy-ci: extract
-	$(ENERGY_CI)
+	@$(ENERGY_CI); energy=$$?; \
+	if [ $$energy -eq 1 ] && grep -q '^plan:miss:energy_crossover_check ' signoff/pending; then \
+	  echo "energy: the missed crossover check is listed in signoff/pending"; exit 0; fi; \
+	exit $$energy
 
 views: char
 	mkdir -p lef lib verilog
@@ -96,17 +101,10 @@ lvs: extract
 signoff: flow
 	$(SIGNOFF) run $(CONFIG)
 
-# Every step runs even when one before it fails, so one CI run shows every verdict. A
-# sweep that ran and missed a crossover check (exit 1) fails CI unless signoff/pending
-# lists the miss; one that could not run (exit 2) always fails it.
+# Every step runs even when one before it fails, so one CI run shows every verdict.
 test: flow
 	@status=0; \
-	$(ENERGY_CI); energy=$$?; \
-	if [ $$energy -ne 0 ]; then \
-	  if [ $$energy -eq 1 ] && grep -q '^plan:miss:energy_crossover_check ' signoff/pending; then \
-	    echo "energy: the missed crossover check is listed in signoff/pending"; \
-	  else status=1; fi; \
-	fi; \
+	$(MAKE) energy-ci || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status

@@ -53,8 +53,7 @@ STEPS = [
     ("char slow", "characterisation",
      [sys.executable, "-m", "wilqa.cli", "char", "--corner", "ss", "--jobs", str(CI_CORES)]),
     ("energy sweep", "energy sweep",
-     [sys.executable, "-m", "wilqa.cli", "sim", "energy", "gdff_1", "--activity", "0,0.05,0.1,0.2,0.3,0.4,0.5",
-      "--corner", "tt", "--reference", "tgdff_1", "--reference", "sg13g2_dfrbpq_1", "--jobs", str(CI_CORES)]),
+     ["make", "energy-ci", f"PYTHON={sys.executable}"]),
     ("routed block", "routed block",
      ["sh", "-c", f"rm -rf build/flow && make -f {os.path.join(os.environ.get('FLOW_HOME', '/opt/orfs/flow'), 'Makefile')}"
       f" DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'} WILQA_BUILD={ROOT / 'build'}"
@@ -68,17 +67,6 @@ STEPS = [
     ("signoff run", "signoff run",
      ["signoff", "run", CONFIG]),
 ]
-
-
-# A step that ran to its verdict and missed only what signoff/pending lists is timed as
-# make test treats it: the energy sweep exits 1 on the listed missed crossover check
-LISTED = {("energy sweep", 1): "plan:miss:energy_crossover_check "}
-
-
-def listed_misses():
-    text = (ROOT / "signoff" / "pending").read_text()
-    return {step for step, key in LISTED.items()
-            if any(line.startswith(key) for line in text.splitlines())}
 
 
 def pinned(command, cores):
@@ -132,7 +120,7 @@ def main():
         status, seconds, log = run_step(name, command)
         record = {"step": name, "share": share, "command": " ".join(command),
                   "cores": used, "log": str(log)}
-        if status == 0 or (name, status) in listed_misses():
+        if status == 0:
             record.update(status="pass", seconds=round(seconds, 2),
                           scaled_seconds=round(seconds * scale, 2))
             counted = re.search(r"char: .*?, (\d+) transients", log.read_text(errors="replace"))
