@@ -50,8 +50,8 @@ char: extract
 
 # Energy per cycle against D activity: the whole sweep at both corners here, and in
 # CI the typical corner against tgdff_1 and sg13g2_dfrbpq_1 alone
-# A crossover between 0.2 and 0.5 interpolated 0.364 against tgdff_1, where a run at
-# 0.375 lay 2.15 % off, so the sweep holds 0.3 and 0.4 as well.
+# A crossover between 0.2 and 0.5 interpolated 0.364 against tgdff_1 before the
+# re-sizing, where a run at 0.375 lay 2.15 % off, so the sweep holds 0.3 and 0.4 as well.
 ACTIVITIES ?= 0,0.05,0.1,0.2,0.3,0.4,0.5
 
 energy: extract

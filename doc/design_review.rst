@@ -360,15 +360,20 @@ table gives each with the test or run that covers it.
        gated-clock nets are.
      - ``tests/test_labels.py`` finds ``m`` and ``s`` in ``tgdff_1`` and
        ``gdff_1`` and ``s`` in both latches, on Metal1 and in the CDL
-       (issue 4). The hold bench is pending with the re-sizing (issue 12).
+       (issue 4). The hold bench (``benches/hold.sp``, a signoff
+       ``[[bench]]``) reads them in 200 us CK stops at both corners, and the
+       fault ``slave_no_feedback`` is caught by its row
+       ``hold_node_errors_gdff_1`` in signoff's faults check (issue 12).
    * - R17
      - Re-sizing changes every device line, so fault patches written before
        it no longer apply.
      - high
      - The re-sizing brings every fault patch of a re-sized cell up to date.
-     - Not built yet. The re-sizing is issue 12, and the gating patches are
-       pending as ``plan:fault:gating_bypass`` and
-       ``plan:fault:gating_plain_ff``.
+     - ``tests/cases/fault_patches.py`` writes ``gating_bypass``,
+       ``naive_edge_gating`` and ``slave_no_feedback`` again on the re-sized
+       ``gdff_1``, and ``pin_strap_over_d`` was rewritten on the re-sized
+       ``tgdff_1``. Each applies, its copy passes LVS, and signoff's faults
+       check shows it caught (issue 12).
    * - R18
      - An energy hand check on E(1) - E(0) cancels the clock share, so a bench
        that loses the CK load passes it, and nodes that switch once a cycle

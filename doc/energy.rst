@@ -215,7 +215,8 @@ the bench takes the coarsest step, 200 ps.
 -----------
 
 The following table gives the energy per cycle in fJ from ``make energy`` on
-2026-12-23 (08:10 UTC) at both corners.
+2026-12-23 (12:23 UTC at tt, 12:24 UTC at ss), on the cells re-sized by issue 12
+(``doc/sizing.rst``), at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -231,75 +232,75 @@ The following table gives the energy per cycle in fJ from ``make energy`` on
      - ``dfrbpq_1`` ss
      - ``dfrbp_1`` ss
    * - 0
-     - 8.88
-     - 49.10
+     - 6.46
+     - 33.73
      - 27.02
      - 27.05
-     - 7.06
-     - 39.62
+     - 5.16
+     - 27.27
      - 21.63
      - 21.64
    * - 0.05
-     - 15.80
-     - 50.44
+     - 11.61
+     - 34.67
      - 28.66
      - 28.86
-     - 12.68
-     - 40.70
+     - 9.34
+     - 28.02
      - 22.95
-     - 23.11
+     - 23.10
    * - 0.1
-     - 22.70
-     - 51.82
+     - 16.75
+     - 35.60
      - 30.26
      - 30.63
-     - 18.26
-     - 41.82
+     - 13.51
+     - 28.77
      - 24.25
      - 24.54
    * - 0.2
-     - 36.47
-     - 54.58
+     - 27.02
+     - 37.45
      - 33.46
      - 34.16
-     - 29.41
-     - 44.06
+     - 21.85
+     - 30.27
      - 26.84
      - 27.39
    * - 0.3
-     - 50.23
-     - 57.32
+     - 37.28
+     - 39.29
      - 36.66
      - 37.69
-     - 40.55
-     - 46.29
-     - 29.44
+     - 30.18
+     - 31.77
+     - 29.43
      - 30.24
    * - 0.4
-     - 64.02
-     - 60.08
+     - 47.53
+     - 41.13
      - 39.85
      - 41.22
-     - 51.67
-     - 48.52
+     - 38.49
+     - 33.27
      - 32.02
      - 33.08
    * - 0.5
-     - 77.79
-     - 62.81
+     - 57.79
+     - 42.98
      - 43.05
      - 44.75
-     - 62.80
-     - 50.74
+     - 46.81
+     - 34.77
      - 34.61
      - 35.93
    * - 1
-     - 146.47
-     - 76.49
+     - 109.00
+     - 52.20
      - 59.01
      - 62.38
-     - 118.33
-     - 61.81
+     - 88.35
+     - 42.24
      - 47.56
      - 50.16
 
@@ -318,51 +319,57 @@ comparison only.
      - check at the nearest realisable activity
    * - ``tgdff_1``
      - tt
-     - 81.9 %
-     - 0.364
-     - 0.375: +1.281 fJ, 2.15 %, past 2 %
+     - 80.8 %
+     - 0.324
+     - 0.325: +0.098 fJ, 0.25 %
    * - ``tgdff_1``
      - ss
-     - 82.2 %
-     - 0.365
-     - 0.375: +1.026 fJ, 2.14 %, past 2 %
+     - 81.1 %
+     - 0.323
+     - 0.325: +0.120 fJ, 0.37 %
    * - ``sg13g2_dfrbpq_1``
      - tt
-     - 67.1 %
-     - 0.172
-     - 0.175: +0.479 fJ, 1.46 %
+     - 76.1 %
+     - 0.291
+     - 0.3: +0.625 fJ, 1.71 %
    * - ``sg13g2_dfrbpq_1``
      - ss
-     - 67.3 %
-     - 0.170
-     - 0.175: +0.512 fJ, 1.95 %
+     - 76.1 %
+     - 0.287
+     - 0.275: -0.720 fJ, 2.49 %, past 2 %
    * - ``sg13g2_dfrbp_1``
      - tt
-     - 67.2 %
-     - 0.177
-     - 0.175: -0.141 fJ, 0.42 %
+     - 76.1 %
+     - 0.306
+     - 0.3: -0.410 fJ, 1.09 %
    * - ``sg13g2_dfrbp_1``
      - ss
-     - 67.4 %
-     - 0.176
-     - 0.175: +0.036 fJ, 0.13 %
+     - 76.2 %
+     - 0.301
+     - 0.3: -0.059 fJ, 0.20 %
    * - the letter's TG flip-flop
      - 0.8 um, 5 V
      - 36 %
      - 0.16
      -
 
-The check against ``tgdff_1`` misses its bound at both corners although the
-curves are straight there. The difference grows by about 110 fJ per unit of
-activity, and 0.375 lies 0.011 past the crossover, which alone accounts for
-about 1.2 fJ. The miss stands in ``signoff/pending``.
+Every check at tt holds its bound, so the sweep that CI runs passes. At ss the check
+against ``sg13g2_dfrbpq_1`` misses by 0.49 %: 0.275 lies 0.012 below the
+crossover, and the difference grows by about 60 fJ per unit of activity, which
+alone accounts for about 0.7 fJ. The miss stands in ``signoff/pending``. The
+figures of the cells before the re-sizing (``make energy`` at 08:10 UTC) were
+8.88 fJ idle for ``gdff_1`` and 49.10 fJ for ``tgdff_1`` at tt, with crossovers of
+0.364 and 0.172 against ``tgdff_1`` and ``sg13g2_dfrbpq_1``.
 
 5.3 Hand Checks
 ---------------
 
 ``tests/cases/energy_hand_check.py`` holds the bench to two figures from
 first principles on 2026-12-23 (08:11 UTC, ``doc/energy_hand_check.yaml``),
-each of which must come within a factor of 2. At activity 0 the energy per
+each of which must come within a factor of 2. It ran on the cells before the
+re-sizing and was not run again on the re-sized cells. The clock share of every
+``signoff run`` stays checked by the gating bench rows
+``gating_clock_hand_gdff_1`` and ``gating_clock_hand_tgdff_1`` (section 2). At activity 0 the energy per
 cycle is compared with the Liberty CK capacitance times VDD squared plus the
 CK rise and fall internal energy of the idle states, each table read at the CK
 transition times of the bench. The following table gives this check at
@@ -422,13 +429,13 @@ with its figure.
      - result
    * - crossover against ``tgdff_1``
      - at least 0.40
-     - 0.364
+     - 0.324
      - missed
    * - crossover against ``sg13g2_dfrbpq_1``
      - at least 0.30
-     - 0.172
+     - 0.291
      - missed
    * - energy of ``gdff_1`` at activity 0 over ``sg13g2_dfrbpq_1``
      - at most 0.25
-     - 0.329
-     - missed
+     - 0.239
+     - met

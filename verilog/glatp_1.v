@@ -22,10 +22,10 @@ module glatp_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (D => Q) = (0.382178, 0.416885);
-    (posedge CK => (Q +: D)) = (0.362422, 0.368686);
-    $setup(D, negedge CK, 0.590266, notifier);
-    $hold(negedge CK, D, 0, notifier);  // characterised -0.43843 ns, negative limit written as 0
+    (D => Q) = (0.46704, 0.530882);
+    (posedge CK => (Q +: D)) = (0.434036, 0.474433);
+    $setup(D, negedge CK, 0.675734, notifier);
+    $hold(negedge CK, D, 0, notifier);  // characterised -0.526817 ns, negative limit written as 0
   endspecify
 endmodule
 `endcelldefine

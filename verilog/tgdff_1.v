@@ -21,9 +21,9 @@ module tgdff_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (posedge CK => (Q +: D)) = (0.287897, 0.235069);
-    $setup(D, posedge CK, 0.0913672, notifier);
-    $hold(posedge CK, D, 0.164133, notifier);
+    (posedge CK => (Q +: D)) = (0.326402, 0.304295);
+    $setup(D, posedge CK, 0.0663333, notifier);
+    $hold(posedge CK, D, 0.131424, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -26,16 +26,16 @@ CAPACITANCE_CHECK = ROOT / "doc" / "capacitance_check.yaml"
 
 # Antenna figures by hand calculation from the CDL widths and lengths, in um2
 HAND_CHECKS = (
-    ("tgdff_1", "CK", "ANTENNAGATEAREA", 0.2418,
-     "CK drives the gates of MN_ckn (W 0.74 um) and MP_ckn (W 1.12 um), both of "
-     "L 0.13 um, so its gate area is (0.74 + 1.12) x 0.13 = 0.2418 um2."),
-    ("tgdff_1", "D", "ANTENNADIFFAREA", 0.837,
+    ("tgdff_1", "CK", "ANTENNAGATEAREA", 0.1378,
+     "CK drives the gates of MN_ckn (W 0.42 um) and MP_ckn (W 0.64 um), both of "
+     "L 0.13 um, so its gate area is (0.42 + 0.64) x 0.13 = 0.1378 um2."),
+    ("tgdff_1", "D", "ANTENNADIFFAREA", 0.378,
      "D reaches no gate. It lands on the source and drain of the master transmission "
-     "gate, MN_tgm (W 0.74 um) and MP_tgm (W 1.12 um), in the first slot of their "
-     "strip. That diffusion runs from the Activ edge to the contact centre (Cnt.a / 2 + "
-     "Cnt.c = 0.15 um), on to the gate centre (0.365 um), and back by half the gate "
-     "length (0.065 um), 0.45 um in all, so its area is (0.74 + 1.12) x 0.45 = "
-     "0.837 um2."),
+     "gate, MN_tgm and MP_tgm (W 0.42 um each), in the first slot of their strip, whose "
+     "active is as tall as they are. That diffusion runs from the Activ edge to the "
+     "contact centre (Cnt.a / 2 + Cnt.c = 0.15 um), on to the gate centre (0.365 um), and "
+     "back by half the gate length (0.065 um), 0.45 um in all, so its area is "
+     "(0.42 + 0.42) x 0.45 = 0.378 um2."),
 )
 
 # Reading points in ns and pF

@@ -11,39 +11,39 @@
 *.PININFO D:I CK:I Q:O VDD:B VSS:B
 
 * data inverter
-MN_dn   dn   D    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_dn   dn   D    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_dn   dn   D    VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MP_dn   dn   D    VDD  VDD  sg13_lv_pmos w=0.64u l=0.13u
 
 * compare and gating, ckg_n = !(CK | D & Q | dn & qb)
-MN_g1   ckg_n CK  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MN_g2   ckg_n D   gn1  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MN_g3   gn1  Q    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MN_g4   ckg_n dn  gn2  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MN_g5   gn2  qb   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_g1   gp1  CK   VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u
-MP_g2   gp2  D    gp1  VDD  sg13_lv_pmos w=1.12u l=0.13u
-MP_g3   gp2  Q    gp1  VDD  sg13_lv_pmos w=1.12u l=0.13u
-MP_g4   ckg_n dn  gp2  VDD  sg13_lv_pmos w=1.12u l=0.13u
-MP_g5   ckg_n qb  gp2  VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_g1   ckg_n CK  VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MN_g2   ckg_n D   gn1  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MN_g3   gn1  Q    VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MN_g4   ckg_n dn  gn2  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MN_g5   gn2  qb   VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
+MP_g1   gp1  CK   VDD  VDD  sg13_lv_pmos w=0.64u l=0.13u
+MP_g2   gp2  D    gp1  VDD  sg13_lv_pmos w=0.64u l=0.13u
+MP_g3   gp2  Q    gp1  VDD  sg13_lv_pmos w=0.64u l=0.13u
+MP_g4   ckg_n dn  gp2  VDD  sg13_lv_pmos w=0.64u l=0.13u
+MP_g5   ckg_n qb  gp2  VDD  sg13_lv_pmos w=0.64u l=0.13u
 
 * gated clock
-MN_ckg  ckg  ckg_n VSS VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_ckg  ckg  ckg_n VDD VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_ckg  ckg  ckg_n VSS VSS  sg13_lv_nmos w=0.42u l=0.13u
+MP_ckg  ckg  ckg_n VDD VDD  sg13_lv_pmos w=0.64u l=0.13u
 
 * transmission gate
-MN_tg   dn   ckg_n s   VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_tg   dn   ckg  s    VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_tg   dn   ckg_n s   VSS  sg13_lv_nmos w=0.42u l=0.13u
+MP_tg   dn   ckg  s    VDD  sg13_lv_pmos w=0.42u l=0.13u
 
 * feedback
-MN_fb2  s    ckg  fbn  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MN_fb1  fbn  Q    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_fb2  s    ckg_n fbp VDD  sg13_lv_pmos w=1.12u l=0.13u
-MP_fb1  fbp  Q    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_fb2  s    ckg  fbn  VSS  sg13_lv_nmos w=0.15u l=0.13u
+MN_fb1  fbn  Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+MP_fb2  s    ckg_n fbp VDD  sg13_lv_pmos w=0.15u l=0.13u
+MP_fb1  fbp  Q    VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 * output and its complement
 MN_q    Q    s    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
 MP_q    Q    s    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u
-MN_qb   qb   Q    VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u
-MP_qb   qb   Q    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u
+MN_qb   qb   Q    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+MP_qb   qb   Q    VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u
 
 .ENDS glatn_1

@@ -17,21 +17,39 @@ PINS = ("D", "CK", "Q")
 WINDOWS = {"D": ("top", 1), "CK": ("bottom", 0), "Q": ("bottom", 0)}
 LABELS = ("ckg", "ckg_n", "s")
 
+
+# NMOS and PMOS width of each device in um, from the sizing study
+SIZES = {
+    "q":   (0.74, 1.12),
+    "fb1": (0.15, 0.15),
+    "fb2": (0.15, 0.15),
+    "tg":  (0.42, 0.42),
+    "dn":  (0.42, 0.64),
+    "ckg": (0.42, 0.64),
+    "qb":  (0.30, 0.45),
+    "g3":  (0.42, 0.64),
+    "g5":  (0.42, 0.64),
+    "g4":  (0.42, 0.64),
+    "g2":  (0.42, 0.64),
+    "g1":  (0.42, 0.64),
+}
+
 # The compare network is a cycle in both NMOS and PMOS, so it is cut at gn2 (NMOS) and
 # ckg_n (PMOS), whose two ends are joined in metal; the CK device stands alone.
 STRIPS = [
-    [Slot("Q", "Q"), Gate("s", "s", "low"), Slot("VSS", "VDD"), Gate("Q", "Q"),
-     Gate("ckg_n", "ckg"), Slot("s", "s"), Gate("ckg", "ckg_n"), Slot("dn", "dn"),
-     Gate("D", "D", "low"), Slot("VSS", "VDD")],
-    [Slot("ckg", "ckg"), Gate("ckg_n", "ckg_n"), Slot("VSS", "VDD"), Gate("Q", "Q", "low"),
-     Slot("qb", "qb")],
-    [Slot("gn2", "ckg_n"), Gate("qb", "qb"), Slot("VSS", "gp1"), Gate("Q", "Q"),
-     Slot("gn3", "VDD"), Gate("dn", "dn"), Slot("gn1", "gp1"), Gate("D", "D"),
-     Slot("gn2", "ckg_n")],
-    [Slot("ckg_n", "ckg_n"), Gate("CK", "CK", "low"), Slot("gn1", "VDD")],
+    [Slot("Q", "Q"), Gate("s", "s", "low", device="q"), Slot("VSS", "VDD"),
+     Gate("Q", "Q", device="fb1"), Gate("ckg_n", "ckg", device="fb2"), Slot("s", "s"),
+     Gate("ckg", "ckg_n", device="tg"), Slot("dn", "dn"), Gate("D", "D", "low", device="dn"),
+     Slot("VSS", "VDD")],
+    [Slot("ckg", "ckg"), Gate("ckg_n", "ckg_n", device="ckg"), Slot("VSS", "VDD"),
+     Gate("Q", "Q", "low", device="qb"), Slot("qb", "qb")],
+    [Slot("gn2", "ckg_n"), Gate("qb", "qb", device="g3"), Slot("VSS", "gp1"),
+     Gate("Q", "Q", device="g5"), Slot("gn3", "VDD"), Gate("dn", "dn", device="g4"),
+     Slot("gn1", "gp1"), Gate("D", "D", device="g2"), Slot("gn2", "ckg_n")],
+    [Slot("ckg_n", "ckg_n"), Gate("CK", "CK", "low", device="g1"), Slot("gn1", "VDD")],
 ]
 
 
 def draw(rules, pitch):
     return draw_routed(NAME, SITES, STRIPS, rules, pitch, PINS, LABELS, windows=WINDOWS,
-                       long_pins=False)
+                       sizes=SIZES, long_pins=False)

@@ -103,7 +103,9 @@ def ff_pins(cell):
 # ------------------------------------------------------------------------------
 
 # A flip-flop first captures D = 0 on a clock pulse with fast edges (PREAMBLE), and D
-# rises at lead. Each test edge comes DATA_AHEAD h, at most AHEAD_MAX, after the D change
+# rises at lead. The pulse and lead grow with the load as a phase does (CAPTURE_SETTLE),
+# because a cell whose slave feedback is driven from Q keeps its old state when the clock
+# falls before a heavily loaded Q has crossed. Each test edge comes DATA_AHEAD h, at most AHEAD_MAX, after the D change
 # before it, and the clock returns h after it. D changes again a quarter h after the
 # return. Energies are taken over h from each test edge. A latch held by initial
 # conditions needs no pulse, and its D rises at LATCH_LEAD. AHEAD_MAX is more than twice
@@ -111,6 +113,7 @@ def ff_pins(cell):
 DATA_AHEAD = 0.75
 AHEAD_MAX = 2e-9
 LATCH_LEAD = 0.2e-9
+CAPTURE_SETTLE = 25 * NS    # s per pF, the load term of half_period
 
 
 def toggles(edges, low, high):
@@ -147,10 +150,11 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
     low, high = (vdd, 0.0) if falling else (0.0, vdd)
     edge = "fall" if falling else "rise"
     fast = ramp(SLEWS[0]) * NS
-    lead = PREAMBLE[2] if prime else LATCH_LEAD
-    pulse = [(PREAMBLE[0], fast), (PREAMBLE[1], fast)] if prime else []
 
-    def sources(h, clock_ramp):
+    def sources(h, clock_ramp, load=0.0):
+        settle_load = CAPTURE_SETTLE * load
+        lead = PREAMBLE[2] + settle_load if prime else LATCH_LEAD
+        pulse = [(PREAMBLE[0], fast), (PREAMBLE[1] + settle_load, fast)] if prime else []
         rise_data, first, fall_data, second = delay_times(h, lead)
         clock_points = toggles(pulse + [(first, clock_ramp), (first + h, clock_ramp), (second, clock_ramp)],
                                low, high)
@@ -169,7 +173,7 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             h = half_period(slew, load) + settle
-            clock_points, data_points, rising, falling_at = sources(h, ramp(slew) * NS)
+            clock_points, data_points, rising, falling_at = sources(h, ramp(slew) * NS, load)
             lines += [alter_pwl("VCK", clock_points), alter_pwl("VD", data_points), f"alter cl = {num(load * PF)}"]
             lines += measured_step(j, load) if i else []
             lines += sim(num(falling_at + h), step="$&step" if i else delay_step(load), reset=False,
@@ -300,7 +304,7 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
             tc = test_edge(slews[0])
             lines += [f"alterparam rck = {num(ramp(clock_slew) * NS)}",
                       f"alterparam rd = {num(fast)}", f"alterparam tc = {num(tc)}",
-                      f"alterparam off = {num(OFFSET_ROOM / 2 + ramp(clock_slew) * NS / 2)}"]
+                      f"alterparam off = {num(REFERENCE_LEAD * OFFSET_ROOM + ramp(clock_slew) * NS / 2)}"]
             lines += sim(num(tc + ramp(clock_slew) * NS + OFFSET_ROOM + 3e-9), [
                 f"meas tran dn trig v({clock}) val={half} td={num(tc)} rise=1"
                 f" targ v({output}) val={half} td={num(tc)} {q_edge}=1",
@@ -334,6 +338,10 @@ PREAMBLE = (0.1e-9, 1.0e-9, 1.2e-9)
 
 # Room before the test edge for the data ramp and the offset (s)
 OFFSET_ROOM = 1e-9
+
+# Share of the room by which D leads the clock in the reference CK to Q run. At half the
+# room the re-sized gdff_1 did not capture D in the reference run at the slow corner.
+REFERENCE_LEAD = 0.9
 
 # Earliest start of a setup trial's first edge, after the first capture has settled (s)
 EARLIEST = PREAMBLE[2] + 0.3e-9

@@ -2,30 +2,33 @@
 # cell.py : a routed row cell from its strips
 # ==============================================================================
 
+from dataclasses import replace
+
 from wilqa.draw.canvas import Canvas, DrawError
 from wilqa.draw.route import Board, draw as draw_routes, lengthen, overlaps, route
-from wilqa.draw.row import RowPlan, draw_frame, draw_strip
+from wilqa.draw.row import Gate, RowPlan, draw_frame, draw_strip
 
 SIDES = ("top", "bottom")
 
 
 def draw_routed(name, sites, strips, rules, pitch, pins, labels, long_pins=True,
-                windows=None, **options):
+                windows=None, sizes=None, **options):
     """Frame, strips side by side, routed nets, pins and inner net labels of one cell.
 
     Each pin first reserves a window for the block router's Via1 on one of its columns
     (windows may name the side and column per pin), and the cell's own routing keeps out
     of it. With long_pins, each pin then grows on that column to the rails' spacing; options
-    go to the router.
+    go to the router. sizes gives the NMOS and PMOS width of each gate's device.
     """
+    strips = [[sized(name, item, sizes or {}) for item in items] for items in strips]
     plan = RowPlan(rules, pitch_path=pitch)
     canvas = Canvas(name, rules)
     width = sites * plan.site
     draw_frame(canvas, plan, width)
     board = Board(plan)
     x = plan.edge
-    for items in strips:
-        _, right = draw_strip(canvas, plan, x, items, board)
+    for index, items in enumerate(strips):
+        _, right = draw_strip(canvas, plan, x, items, board, strip=index)
         x = right + rules["Act.b"]
     needed = x - rules["Act.b"] + plan.edge
     if needed > width + 1e-9:
@@ -55,6 +58,16 @@ def draw_routed(name, sites, strips, rules, pitch, pins, labels, long_pins=True,
         x, y0, y1 = widest(board, net)
         canvas.net_label("Metal1", net, x, round((y0 + y1) / 2 / rules.grid) * rules.grid)
     return canvas
+
+
+def sized(name, item, sizes):
+    """A gate with the widths of its device from the size table."""
+    if not isinstance(item, Gate) or item.device is None:
+        return item
+    if item.device not in sizes:
+        raise DrawError(f"{name}: device {item.device} has no size")
+    wn, wp = sizes[item.device]
+    return replace(item, wn=wn, wp=wp)
 
 
 # ------------------------------------------------------------------------------

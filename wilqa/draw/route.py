@@ -2,6 +2,7 @@
 # route.py : Metal1 columns and Metal2 tracks between row-cell devices
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 from itertools import product
 
@@ -369,7 +370,7 @@ def route(board, order=None, levels=None, nodes=20000, per_net=24, dynamic=False
 
     def solve(depth):
         if depth == len(order):
-            return True
+            return not short_metal(board)
         key = pick()
         if key is None:
             budget[0] -= 1
@@ -446,23 +447,50 @@ def merge_columns(terminals):
 
 def fill_area(board):
     """Lengthen each net's Metal1 on a column to meet M1.d, growing into free room."""
-    r = board.plan.rules
-    least = r["M1.d"] / r["M1.a"]
-    step = board.plan.rules.grid
     for index, column in enumerate(board.columns):
-        for net in {owner for _, _, owner in column.shapes if owner not in SUPPLY}:
-            low = min(y0 for y0, _, owner in column.shapes if owner == net)
-            high = max(y1 for _, y1, owner in column.shapes if owner == net)
-            while high - low < least - EPS:
-                if board.free(index, low, high + step, net):
-                    high += step
-                elif board.free(index, low - step, high, net):
-                    low -= step
-                else:
-                    break
-            if (low, high) != (min(y0 for y0, _, o in column.shapes if o == net),
-                               max(y1 for _, y1, o in column.shapes if o == net)):
-                column.shapes.append((round(low, 4), round(high, 4), net))
+        extents = column_fill(board, index)
+        if extents is None:
+            continue
+        for net, (low, high) in extents.items():
+            column.shapes.append((round(low, 4), round(high, 4), net))
+
+
+def column_fill(board, index):
+    """Extent of each short net's Metal1 on the column once grown to M1.d, or None when
+    the column has no room for all of them.
+
+    Nets are taken from the bottom up and each grows downwards first, as far as it
+    needs and the previous net and the rail allow, which leaves the most room above.
+    """
+    plan = board.plan
+    r = plan.rules
+    least = math.ceil(r["M1.d"] / r["M1.a"] / r.grid - EPS) * r.grid
+    floor = plan.rail_width / 2 + r["M1.b"]
+    ceiling = plan.height - floor
+    cores = {}
+    for y0, y1, net in board.columns[index].shapes:
+        low, high = cores.get(net, (y0, y1))
+        cores[net] = (min(low, y0), max(high, y1))
+    ordered = sorted(cores.items(), key=lambda item: item[1])
+    grown, previous = {}, None
+    for position, (net, (low, high)) in enumerate(ordered):
+        if net in SUPPLY or high - low >= least - EPS:
+            previous = high
+            continue
+        lowest = floor if previous is None else max(floor, previous + board.space)
+        bottom = max(lowest, min(low, round(high - least, 4)))
+        top = max(high, round(bottom + least, 4))
+        following = ordered[position + 1][1][0] if position + 1 < len(ordered) else None
+        if top > ceiling + EPS or (following is not None and top > following - board.space + EPS):
+            return None
+        grown[net] = (bottom, top)
+        previous = top
+    return grown
+
+
+def short_metal(board):
+    """Whether some column has no room left to grow each net's Metal1 to M1.d."""
+    return any(column_fill(board, index) is None for index in range(len(board.columns)))
 
 
 def lengthen(board, net, low, high, only=None):

@@ -24,10 +24,17 @@ class Slot:
 
 @dataclass
 class Gate:
-    """A gate column; n == p is one poly line, otherwise the poly is cut between them."""
+    """A gate column; n == p is one poly line, otherwise the poly is cut between them.
+
+    wn and wp are the NMOS and PMOS widths in um, the row plan's when None; device names
+    the pair in the CDL (MN_device, MP_device), whose widths a cell's size table gives.
+    """
     n: str
     p: str
     lane: str = "high"
+    wn: float | None = None
+    wp: float | None = None
+    device: str | None = None
 
 
 class RowPlan:
@@ -176,7 +183,7 @@ def contact_rows(low, high, rules):
     return [round(first + index * step, 4) for index in range(count)]
 
 
-def draw_strip(canvas, plan, x_active, items, board=None):
+def draw_strip(canvas, plan, x_active, items, board=None, strip=0):
     """Draw one diffusion strip of slots and gates; return the item x centres and the right edge."""
     r = plan.rules
     if not items or not isinstance(items[0], Slot) or not isinstance(items[-1], Slot):
@@ -194,20 +201,27 @@ def draw_strip(canvas, plan, x_active, items, board=None):
         xs.append(x)
     x_right = xs[-1] + plan.active_end
 
-    # Active
-    canvas.rect("Activ", x_active, plan.n_bottom, x_right, plan.n_top)
-    canvas.rect("Activ", x_active, plan.p_bottom, x_right, plan.p_top)
+    # Active, as tall under each gate as its device and under each slot as its
+    # widest neighbour or its contacts need; NMOS grows up from the VSS side and PMOS
+    # down from the VDD side
+    heights = device_heights(canvas.name, plan, items, strip)
+    spans = active_spans(plan, items, xs, x_active, x_right)
+    for side, (bottom, top) in (("n", (plan.n_bottom, None)), ("p", (None, plan.p_top))):
+        for x0, x1, height in merged(spans, [h[side] for h in heights]):
+            low = bottom if bottom is not None else top - height
+            canvas.rect("Activ", x0, low, x1, low + height)
 
-    n_rows = contact_rows(plan.n_bottom, plan.n_top, r)
-    p_rows = contact_rows(plan.p_bottom, plan.p_top, r)
     cap = r["M1.c1"]
     half_cont = r["Cnt.a"] / 2
-    n_span = (n_rows[0] - half_cont - cap, n_rows[-1] + half_cont + cap)
-    p_span = (p_rows[0] - half_cont - cap, p_rows[-1] + half_cont + cap)
     strap = r["Cnt.a"] + 2 * r["M1.c"]
-
-    for x, item in zip(xs, items):
+    for x, item, height in zip(xs, items, heights):
         if isinstance(item, Slot):
+            n_rows = contact_rows(plan.n_bottom, plan.n_bottom + height["n"], r) \
+                if item.n is not None else []
+            p_rows = contact_rows(plan.p_top - height["p"], plan.p_top, r) \
+                if item.p is not None else []
+            n_span = (n_rows[0] - half_cont - cap, n_rows[-1] + half_cont + cap) if n_rows else None
+            p_span = (p_rows[0] - half_cont - cap, p_rows[-1] + half_cont + cap) if p_rows else None
             shapes = draw_slot(canvas, plan, x, item, n_rows, p_rows, n_span, p_span, strap)
         else:
             shapes = draw_gate(canvas, plan, x, item)
@@ -216,6 +230,79 @@ def draw_strip(canvas, plan, x_active, items, board=None):
             for y0, y1, net in shapes:
                 board.shape(column, y0, y1, net)
     return xs, x_right
+
+
+def device_heights(name, plan, items, strip):
+    """NMOS and PMOS active height of each item: a gate's device width, a slot's tallest
+    neighbour or the least active that holds a contact."""
+    r = plan.rules
+    heights = []
+    for index, item in enumerate(items):
+        if isinstance(item, Gate):
+            heights.append({"n": device_width(name, plan, item.wn, plan.wn, "nmos", item, strip, index),
+                            "p": device_width(name, plan, item.wp, plan.wp, "pmos", item, strip, index)})
+        else:
+            heights.append(None)
+    contact = r["Cnt.a"] + 2 * r["Cnt.c"]
+    for index, item in enumerate(items):
+        if isinstance(item, Gate):
+            continue
+        near = [heights[k] for k in (index - 1, index + 1)
+                if 0 <= k < len(items) and isinstance(items[k], Gate)]
+        slot = {}
+        for side, net, widest in (("n", item.n, plan.wn), ("p", item.p, plan.wp)):
+            tallest = max([h[side] for h in near], default=widest)
+            slot[side] = max(tallest, contact) if net is not None else tallest
+        heights[index] = slot
+    return heights
+
+
+def device_width(name, plan, width, widest, kind, gate, strip, index):
+    """A gate's own width, held to Act.a below, the row plan above and the grid."""
+    r = plan.rules
+    if width is None:
+        return widest
+    if gate.device is not None:
+        where = f"{name}: {kind} of device {gate.device} (strip {strip}, item {index})"
+    else:
+        net = gate.n if kind == "nmos" else gate.p
+        where = f"{name}: {kind} of gate {net} (strip {strip}, item {index})"
+    if width < r["Act.a"] - 1e-9:
+        raise DrawError(f"{where} is {width} um wide, below Act.a {r['Act.a']} um")
+    if width > widest + 1e-9:
+        raise DrawError(f"{where} is {width} um wide, above the row plan's {widest} um")
+    if abs(round(width / r.grid) * r.grid - width) > 1e-6:
+        raise DrawError(f"{where} is {width} um wide, off the {r.grid} um grid")
+    return round(width, 4)
+
+
+def active_spans(plan, items, xs, x_active, x_right):
+    """The x interval of active that each item owns: a slot its contacts' enclosure, a gate
+    the rest up to the next slot or halfway to the next gate."""
+    bounds = []
+    for index, (item, x) in enumerate(zip(items, xs)):
+        if isinstance(item, Slot):
+            left = x_active if index == 0 else x - plan.active_end
+            right = x_right if index == len(items) - 1 else x + plan.active_end
+        else:
+            left = bounds[-1][1]
+            following = items[index + 1]
+            right = (x + xs[index + 1]) / 2 if isinstance(following, Gate) \
+                else xs[index + 1] - plan.active_end
+            right = round(right / plan.rules.grid) * plan.rules.grid
+        bounds.append((round(left, 4), round(right, 4)))
+    return bounds
+
+
+def merged(spans, heights):
+    """Neighbouring spans of equal height joined into one rectangle each."""
+    rects = []
+    for (x0, x1), height in zip(spans, heights):
+        if rects and abs(rects[-1][2] - height) < 1e-9 and abs(rects[-1][1] - x0) < 1e-9:
+            rects[-1] = (rects[-1][0], x1, height)
+        else:
+            rects.append((x0, x1, height))
+    return rects
 
 
 def draw_slot(canvas, plan, x, slot, n_rows, p_rows, n_span, p_span, strap):

@@ -87,10 +87,10 @@ The following table gives the layout as far as it exists or is being built now.
 | `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
 | `slices/pitch.yaml`          | the row and slice contract                                         |
 | `flow/`                      | the routed block: `config.mk`, RTL, SDC and tap script             |
-| `benches/`                   | ngspice decks that signoff runs (`gating.sp`)                      |
+| `benches/`                   | ngspice decks that signoff runs (`gating.sp`, `hold.sp`)           |
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst` |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths) |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
