@@ -491,7 +491,8 @@ of section 7).
    * - ``tgdff_1``
      - D and CK pin capacitance
      - D at most 2.5 fF, CK at most 2.8 fF
-     - D 4.89 fF (CK low), missed; CK 2.80 fF, met
+     - D 4.89 fF (CK low), missed; CK 2.80 fF on the bench's fast ramp, but
+       3.33 fF in the Liberty file at the middle slew, missed
    * - ``tgdff_1``
      - area
      - 17 sites
@@ -514,3 +515,63 @@ of section 7).
      - 44 sites (79.83 um2), the same; 60 um2 missed
 
 Each missed goal stands in ``signoff/pending``.
+
+7 Views and Checks
+==================
+
+Liberty, Verilog, LEF and ``doc/cells.rst`` were rebuilt from the re-sized cells
+(``wilqa char`` at both corners on 2026-12-23 at 12:48 UTC, then ``wilqa report``).
+The following table gives the figures of ``doc/cells.rst`` at tt (CK to Q at the
+table entry [1][1], constraints at [0][0]).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - cell
+     - C(CK) fF
+     - C(D) fF
+     - CK-Q rise ps
+     - CK-Q fall ps
+     - setup ps
+     - hold ps
+   * - ``tgdff_1``
+     - 3.33
+     - 6.50
+     - 326.4
+     - 304.3
+     - 8.2
+     - 68.1
+   * - ``gdff_1``
+     - 4.30
+     - 9.54
+     - 431.6
+     - 472.9
+     - 581.1
+     - -296.9
+   * - ``sg13g2_dfrbpq_1`` (kit Liberty)
+     - 2.77
+     - none
+     - 259.6
+     - 246.8
+     - 112.5
+     - -34.2
+
+Four characteriser changes were needed for the re-sized cells, and are listed in
+``signoff/pending`` as not compared against the previous method. The capture pulse
+of the delay deck grows with the load, because a slave whose feedback is driven from
+Q kept its old state when the clock fell before a heavily loaded Q had crossed. A
+flip-flop's D leads each delay test edge by 2 ns, because a shorter lead pushed CK
+to Q of ``gdff_1`` at ss out by 44 %. The reference run of the constraint decks puts
+D 0.9 ns ahead, where 0.5 ns missed the capture of ``gdff_1`` at ss. Pin capacitance
+is taken at the middle slew of the index, where the second slew lay 1.36 times below
+signoff's figure for CK of ``tgdff_1`` at ss.
+
+The hold bench (``benches/hold.sp``) stops CK at each level for 200.1 us with D
+against the stored value, at both stored values, and reads Q and the storage nodes
+four times in every stop. A read more than 10 % of VDD from its expected rail is an
+error. Every cell gave 0 errors at both corners, with its 0.15 um feedback devices
+(the spec rows of ``signoff run --only spec`` on the re-sized cells, 2026-12-23 at
+12:50 UTC). The fault ``slave_no_feedback``
+removes the slave's feedback gate of ``gdff_1`` from layout and CDL, and its row
+``hold_node_errors_gdff_1`` catches it in signoff's faults check.

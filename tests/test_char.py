@@ -406,6 +406,20 @@ def test_data_leads_each_test_edge_by_three_quarters_of_a_short_phase():
                                                              pytest.approx(0.75 * h))
 
 
+def test_flip_flop_data_leads_by_ahead_max_even_in_a_short_phase():
+    deck = tables.delay_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST)
+    h = tables.half_period(tables.SLEWS[0], tables.LOADS[0]) + tables.SETTLE
+    assert tables.DATA_AHEAD * h < tables.AHEAD_MAX
+    lines = {source: next(line for line in deck if line.startswith(f"alter @{source}[pwl]"))
+             for source in ("vck", "vd")}
+    clock = [float(token) for token in lines["vck"].split("[", 2)[2].strip(" ]").split()[0::2]]
+    data = [float(token) for token in lines["vd"].split("[", 2)[2].strip(" ]").split()[0::2]]
+    first, back, second = clock[5], clock[7], clock[9]
+    assert first - data[1] == pytest.approx(tables.AHEAD_MAX)
+    assert second - data[3] == pytest.approx(tables.AHEAD_MAX)
+    assert back - first == pytest.approx(h) and data[3] - back == pytest.approx((1 - tables.DATA_AHEAD) * h)
+
+
 def test_rows_below_the_first_take_their_step_from_its_output_slews():
     deck = tables.delay_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST)
     runs = [line for line in deck if line.startswith("tran ")]
@@ -435,7 +449,9 @@ def test_each_delay_test_edge_follows_its_data_edge_and_owns_a_window():
     data = [float(token) for token in lines["vd"].split("[", 2)[2].strip(" ]").split()[0::2]]
     pulse_end, first, back, second = clock[4], clock[5], clock[7], clock[9]
     assert tables.DATA_AHEAD * h > tables.AHEAD_MAX
-    assert pulse_end < data[1] == pytest.approx(tables.PREAMBLE[2])
+    settle = tables.CAPTURE_SETTLE * tables.LOADS[-1]
+    assert clock[3] == pytest.approx(tables.PREAMBLE[1] + settle)
+    assert pulse_end < data[1] == pytest.approx(tables.PREAMBLE[2] + settle)
     assert first - data[1] == pytest.approx(tables.AHEAD_MAX)
     assert second - data[3] == pytest.approx(tables.AHEAD_MAX)
     assert back - first == pytest.approx(h) and data[3] - back == pytest.approx((1 - tables.DATA_AHEAD) * h)
@@ -493,3 +509,18 @@ def test_missing_leakage_values_fail():
 def test_garbled_leakage_result_fails():
     with pytest.raises(SimulationError):
         parse("WILQA leak -4e-10 0 -4e-10 1.2x\nWILQA-END 1\n", source="test")
+
+
+@pytest.mark.parametrize("rise, fall, index", [([2.0, 3.0, 3.4], [2.2, 3.1, 3.3], 1),
+                                                ([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0], [7.0, 6.0, 5.0, 4.5, 3.0, 2.0, 1.0], 3),
+                                                ([9.0], [8.0], 0)])
+def test_pin_capacitance_takes_the_middle_slew(rise, fall, index):
+    figures = tables.pin_capacitance(rise, fall)
+    assert figures["rise_capacitance"] == rise[index] and figures["fall_capacitance"] == fall[index]
+    assert figures["capacitance"] == pytest.approx((rise[index] + fall[index]) / 2)
+
+
+@pytest.mark.parametrize("rise, fall", [([], []), ([1.0, 2.0], [1.0])])
+def test_pin_capacitance_refuses_missing_figures(rise, fall):
+    with pytest.raises(SimulationError):
+        tables.pin_capacitance(rise, fall)

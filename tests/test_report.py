@@ -171,17 +171,17 @@ def test_real_files_give_the_table(columns):
     own = columns[1]
     assert own.clock == "CK" and columns[2].clock == "CLK"
     assert own.values["area"] == pytest.approx(30.8448)
-    assert own.values["capacitance"] == pytest.approx(3.91845)
-    assert own.values["rise"] == pytest.approx(287.897)
-    assert own.values["fall"] == pytest.approx(235.069)
-    assert own.values["setup"] == pytest.approx(12.8984)
-    assert own.values["hold"] == pytest.approx(58.5391)
-    assert own.values["leakage"] == pytest.approx(370.92)
+    assert own.values["capacitance"] == pytest.approx(3.32638)
+    assert own.values["rise"] == pytest.approx(326.4)
+    assert own.values["fall"] == pytest.approx(304.296)
+    assert own.values["setup"] == pytest.approx(8.16308)
+    assert own.values["hold"] == pytest.approx(68.1491)
+    assert own.values["leakage"] == pytest.approx(194.156)
     assert set(own.delay.values()) == {"entry [1][1]"}
     assert {entry for entry, _, _ in own.checks.values()} == {"entry [0][0]"}
 
     text = page(columns)
-    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 374.4\n     - 287.9\n     - 286.6\n",
+    for expected in ("   * - clock to Q delay, rise\n     - ps\n     - 431.6\n     - 326.4\n     - 286.6\n",
                      "``wilqa report``", "$PDK_ROOT/" + KIT_LIBERTY, "RESET_B", "Q_N",
                      "no figure is interpolated", "entry [0][0]"):
         assert expected in text
@@ -580,9 +580,9 @@ def copy_lefs(tmp_path):
 def test_antenna_hand_check_guards_the_lef(columns, tmp_path):
     lefs = copy_lefs(tmp_path)
     path = lefs / "tgdff_1.lef"
-    path.write_text(path.read_text().replace("ANTENNAGATEAREA 0.2418", "ANTENNAGATEAREA 0.2419"))
-    with pytest.raises(InputError, match="tgdff_1 CK: ANTENNAGATEAREA is 0.2419 in its LEF, "
-                                         "but the hand check gives 0.2418"):
+    path.write_text(path.read_text().replace("ANTENNAGATEAREA 0.1378", "ANTENNAGATEAREA 0.1379"))
+    with pytest.raises(InputError, match="tgdff_1 CK: ANTENNAGATEAREA is 0.1379 in its LEF, "
+                                         "but the hand check gives 0.1378"):
         antenna(columns, lefs)
 
 

@@ -317,21 +317,14 @@ def parts(cell, corner, rows):
     hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
     energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak,
                                            windows=PASSIVE_WINDOWS)
-    report = 1
-
     # D moves with the latch closed at either level of Q, and the larger figure of each
     # edge is written, because the when of the D table leaves Q open
     data_charge = {edge: larger_each(charge[f"d_{edge}_q0"], charge[f"d_{edge}_q1"]) for edge in ("rise", "fall")}
     data_energy = {edge: larger_each(energy[f"d_{edge}_q0"], energy[f"d_{edge}_q1"]) for edge in ("rise", "fall")}
     found = {
-        data: {"direction": "input",
-               "capacitance": tables.mean_edge(data_charge["rise"][report], data_charge["fall"][report]),
-               "rise_capacitance": data_charge["rise"][report],
-               "fall_capacitance": data_charge["fall"][report]},
+        data: {"direction": "input", **tables.pin_capacitance(data_charge["rise"], data_charge["fall"])},
         clock: {"direction": "input", "clock": True,
-                "capacitance": tables.mean_edge(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
-                "rise_capacitance": charge["ck_rise_q0"][report],
-                "fall_capacitance": charge["ck_fall_q0"][report]},
+                **tables.pin_capacitance(charge["ck_rise_q0"], charge["ck_fall_q0"])},
         output: {"direction": "output", "max_capacitance": LOADS[-1]},
     }
 

@@ -199,19 +199,13 @@ def ff_parts(cell, corner, rows):
     setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup")
     hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
     energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak)
-    report = 1
-
     # Data capacitance is taken with the master open, where it is largest, and each
     # capacitance is the mean of its rise and fall figures, as in the kit's Liberty
     pins = {
         data: {"direction": "input",
-               "capacitance": tables.mean_edge(charge["d_rise_ckl"][report], charge["d_fall_ckl"][report]),
-               "rise_capacitance": charge["d_rise_ckl"][report],
-               "fall_capacitance": charge["d_fall_ckl"][report]},
+               **tables.pin_capacitance(charge["d_rise_ckl"], charge["d_fall_ckl"])},
         clock: {"direction": "input", "clock": True,
-                "capacitance": tables.mean_edge(charge["ck_rise_q0"][report], charge["ck_fall_q0"][report]),
-                "rise_capacitance": charge["ck_rise_q0"][report],
-                "fall_capacitance": charge["ck_fall_q0"][report]},
+                **tables.pin_capacitance(charge["ck_rise_q0"], charge["ck_fall_q0"])},
         output: {"direction": "output", "max_capacitance": tables.LOADS[-1]},
     }
 

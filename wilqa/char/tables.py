@@ -105,11 +105,13 @@ def ff_pins(cell):
 # A flip-flop first captures D = 0 on a clock pulse with fast edges (PREAMBLE), and D
 # rises at lead. The pulse and lead grow with the load as a phase does (CAPTURE_SETTLE),
 # because a cell whose slave feedback is driven from Q keeps its old state when the clock
-# falls before a heavily loaded Q has crossed. Each test edge comes DATA_AHEAD h, at most AHEAD_MAX, after the D change
-# before it, and the clock returns h after it. D changes again a quarter h after the
-# return. Energies are taken over h from each test edge. A latch held by initial
-# conditions needs no pulse, and its D rises at LATCH_LEAD. AHEAD_MAX is more than twice
-# the slowest setup of gdff_1 at the slow corner (0.82 ns with a 2.5 ns clock slew).
+# falls before a heavily loaded Q has crossed. Each test edge of a flip-flop comes
+# AHEAD_MAX after the D change before it, more than twice the setup of gdff_1 at the slow
+# corner with a fast data ramp (0.99 ns at most), because a shorter lead pushed its CK to
+# Q out by 44 % at the lightest load. A latch, held by initial conditions with no pulse,
+# has its D rise at LATCH_LEAD and each test edge DATA_AHEAD h, at most AHEAD_MAX, after
+# it. The clock returns h after each test edge, D changes again a quarter h after the
+# return, and energies are taken over h from each test edge.
 DATA_AHEAD = 0.75
 AHEAD_MAX = 2e-9
 LATCH_LEAD = 0.2e-9
@@ -126,9 +128,10 @@ def toggles(edges, low, high):
     return points
 
 
-def delay_times(h, lead):
-    """D rise, first test edge, D fall and second test edge (s) of a point with phase h."""
-    ahead = min(DATA_AHEAD * h, AHEAD_MAX)
+def delay_times(h, lead, ahead=None):
+    """D rise, first test edge, D fall and second test edge (s) of a point with phase h;
+    each test edge comes ahead after its D change, or DATA_AHEAD h up to AHEAD_MAX."""
+    ahead = min(DATA_AHEAD * h, AHEAD_MAX) if ahead is None else ahead
     first = lead + ahead
     fall = first + (2 - DATA_AHEAD) * h
     return lead, first, fall, fall + ahead
@@ -155,7 +158,7 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
         settle_load = CAPTURE_SETTLE * load
         lead = PREAMBLE[2] + settle_load if prime else LATCH_LEAD
         pulse = [(PREAMBLE[0], fast), (PREAMBLE[1] + settle_load, fast)] if prime else []
-        rise_data, first, fall_data, second = delay_times(h, lead)
+        rise_data, first, fall_data, second = delay_times(h, lead, AHEAD_MAX if prime else None)
         clock_points = toggles(pulse + [(first, clock_ramp), (first + h, clock_ramp), (second, clock_ramp)],
                                low, high)
         return clock_points, toggles([(rise_data, fast), (fall_data, fast)], 0.0, vdd), first, second
@@ -613,6 +616,23 @@ def edges_pwl(edges):
 def mean_edge(rise, fall):
     """Pin capacitance written beside its rise and fall figures."""
     return (rise + fall) / 2
+
+
+def pin_capacitance(rise, fall):
+    """Capacitance, rise and fall capacitance of a pin from its charge at each input slew.
+
+    The middle slew of the index is written. A slow ramp on CK lets the clock inverter
+    swing within it and its coupling to CK count twice, so CK of tgdff_1 at the slow corner
+    went from 2.2 fF at the fastest slew to 3.4 fF at the slowest (wilqa char on
+    2026-12-23), and the second slew, written before, lay 1.36 times below signoff's
+    figure. The largest over the slews put D of gdff_1 at 14.8 fF, where the master opens
+    within the slowest ramps.
+    """
+    if not rise or len(rise) != len(fall):
+        raise SimulationError(f"pin charge: {len(rise)} rise and {len(fall)} fall figures")
+    index = len(rise) // 2
+    return {"capacitance": mean_edge(rise[index], fall[index]),
+            "rise_capacitance": rise[index], "fall_capacitance": fall[index]}
 
 
 def passive_tables(rows, corner, source, leak, windows=PASSIVE_WINDOWS, settle=SETTLE):
