@@ -53,9 +53,9 @@ flip-flop, with the rows of the specification that hold them.
 2 Results
 =========
 
-The figures below come from a whole ``signoff run`` on a copy of
-``signoff/wilqa.toml`` under another name, started on 2026-12-23 at 02:30 UTC,
-with pin capacitances measured over the input ramp.
+The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh
+clone of commit 361d1a9 with the re-sized cells, started on 2026-12-23 at 12:50 UTC.
+Before the re-sizing the idle energy ratio was 0.190 at tt and 0.189 at ss.
 The following table gives the four rows for ``gdff_1`` at both corners.
 
 .. list-table::
@@ -75,8 +75,8 @@ The following table gives the four rows for ``gdff_1`` at both corners.
      - 0
      - 0
    * - ``idle_energy_ratio``
-     - 0.190
-     - 0.189
+     - 0.203
+     - 0.199
 
 3 Idle Energy from Liberty
 ==========================

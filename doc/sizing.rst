@@ -96,7 +96,7 @@ The study ran on the CDL netlists with the kit's models at tt (1.2 V, 25 C), on 
 bench of ``wilqa sim energy``: kit ``sg13g2_buf_1`` drivers on their own supplies, Q
 loaded by ``sg13g2_inv_1``, 50 MHz, 40 measured cycles. Each cell has a base point,
 its present widths, and one device group moved at a time through four widths, with
-combined points added by hand after a first run. The kit's ``sg13g2_dfrbpq_1`` ran from
+combined points added to the script after a first run. The kit's ``sg13g2_dfrbpq_1`` ran from
 its own CDL as the pre-layout bar. Clock-to-Q is taken at 50 %, setup is the least D
 lead at which Q holds D 1 and 2 ns after the edge (the closing edge of a latch), and
 pin capacitance is charge over VDD on one ramp. ``doc/sizing_study.yaml`` holds every
