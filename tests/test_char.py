@@ -449,7 +449,7 @@ def test_each_delay_test_edge_follows_its_data_edge_and_owns_a_window():
     data = [float(token) for token in lines["vd"].split("[", 2)[2].strip(" ]").split()[0::2]]
     pulse_end, first, back, second = clock[4], clock[5], clock[7], clock[9]
     assert tables.DATA_AHEAD * h > tables.AHEAD_MAX
-    settle = tables.CAPTURE_SETTLE * tables.LOADS[-1]
+    settle = tables.LOAD_SETTLE * tables.LOADS[-1]
     assert clock[3] == pytest.approx(tables.PREAMBLE[1] + settle)
     assert pulse_end < data[1] == pytest.approx(tables.PREAMBLE[2] + settle)
     assert first - data[1] == pytest.approx(tables.AHEAD_MAX)

@@ -22,7 +22,6 @@ sys.path.insert(0, str(ROOT))
 
 import yaml
 
-from wilqa.cells import Cell
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import MARK, header, parse, run
 from wilqa.char.tables import control_tail, num

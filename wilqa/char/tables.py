@@ -44,9 +44,13 @@ def num(value):
     return f"{value:.12g}"
 
 
+# Settling into the load, s per pF of load
+LOAD_SETTLE = 25 * NS
+
+
 def half_period(slew_ns, load_pf=0.0):
     """Time per clock phase in s: the input ramp twice over, plus settling into the load."""
-    return 0.4 * NS + 2 * ramp(slew_ns) * NS + 25 * NS * load_pf
+    return 0.4 * NS + 2 * ramp(slew_ns) * NS + LOAD_SETTLE * load_pf
 
 
 def instance(cell, ports):
@@ -103,7 +107,7 @@ def ff_pins(cell):
 # ------------------------------------------------------------------------------
 
 # A flip-flop first captures D = 0 on a clock pulse with fast edges (PREAMBLE), and D
-# rises at lead. The pulse and lead grow with the load as a phase does (CAPTURE_SETTLE),
+# rises at lead. The pulse and lead grow with the load as a phase does (LOAD_SETTLE),
 # because a cell whose slave feedback is driven from Q keeps its old state when the clock
 # falls before a heavily loaded Q has crossed. Each test edge of a flip-flop comes
 # AHEAD_MAX after the D change before it, more than twice the setup of gdff_1 at the slow
@@ -115,7 +119,6 @@ def ff_pins(cell):
 DATA_AHEAD = 0.75
 AHEAD_MAX = 2e-9
 LATCH_LEAD = 0.2e-9
-CAPTURE_SETTLE = 25 * NS    # s per pF, the load term of half_period
 
 
 def toggles(edges, low, high):
@@ -155,7 +158,7 @@ def delay_deck(cell, corner, netlist, pins=None, falling=False, settle=SETTLE, e
     fast = ramp(SLEWS[0]) * NS
 
     def sources(h, clock_ramp, load=0.0):
-        settle_load = CAPTURE_SETTLE * load
+        settle_load = LOAD_SETTLE * load
         lead = PREAMBLE[2] + settle_load if prime else LATCH_LEAD
         pulse = [(PREAMBLE[0], fast), (PREAMBLE[1] + settle_load, fast)] if prime else []
         rise_data, first, fall_data, second = delay_times(h, lead, AHEAD_MAX if prime else None)

@@ -295,13 +295,21 @@ def figures(waves, vdd, liberty):
     return lines
 
 
-def main(argv=None):
+def post_inputs(name, argv):
+    """Run folder and supply voltage of a bench post script, or None after saying why."""
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return folder, float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
-        print("gating: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        print(f"{name}: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return None
+
+
+def main(argv=None):
+    inputs = post_inputs("gating", argv)
+    if inputs is None:
         return 2
+    folder, vdd = inputs
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
         print("gating: SIGNOFF_CORNER is not set", file=sys.stderr)

@@ -2,15 +2,13 @@
 # hold.py : figures of the hold bench from its waveforms
 # ==============================================================================
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from wilqa.errors import InputError
-from wilqa.sim.gating import crossings, level_at, read_waves
+from wilqa.sim.gating import crossings, level_at, post_inputs, read_waves
 
 WAVES = "hold_waves.txt"
 CLOCK = "v(ckin)"
@@ -139,12 +137,10 @@ def figures(waves, vdd):
 
 
 def main(argv=None):
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("hold: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+    inputs = post_inputs("hold", argv)
+    if inputs is None:
         return 2
+    folder, vdd = inputs
     try:
         waves = read_waves(folder / WAVES, needed_columns())
         for line in figures(waves, vdd):
