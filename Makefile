@@ -14,7 +14,7 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views energy energy-ci flow flow-only report lvs signoff test bench clean
+.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -89,6 +89,11 @@ report:
 	@echo
 	@echo "Not met yet (signoff/pending)"
 	@cat signoff/pending
+
+# Every rule of the table at and one grid step past its limit, in one run of the kit
+# deck; the tests run the same proofs without rewriting the page
+proofs:
+	$(WILQA) proofs --out $(BUILD)/proofs --report doc/rule_proofs.rst
 
 # ------------------------------------------------------------------------------
 # Sign-off

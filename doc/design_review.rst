@@ -95,9 +95,15 @@ that covers it.
      - high
      - All structures in one GDS, one run with ``--no_density`` and the extra
        rules on, and every marker assigned to the structure that holds it.
-     - Not built yet. Pending as ``plan:check:rule_proofs``. The values of the
-       rule table itself are held to the kit deck by ``tests/test_rule_table.py``
-       (issue 2).
+     - Covered by ``tests/test_rule_proofs.py::test_rule_proofs_through_kit_deck``,
+       which draws 180 structures of the 46 rules into one GDS and runs the
+       kit's ``run_drc.py`` on it once, with ``--no_density`` and the extra
+       rules on. No clean structure carries a marker, and every marker falls
+       in one structure's box, which is its bounding box grown by 1 um with
+       boxes at least 41 um apart (``doc/rule_proofs.rst``, issue 13). The
+       marker assignment is tested on its own in the same file. The values of
+       the rule table itself are held to the kit deck by
+       ``tests/test_rule_table.py`` (issue 2).
    * - R6
      - ``check pitch`` was pointed at a GDS that the build never wrote, and a
        mirrored upper row could not meet a contract written for one row.

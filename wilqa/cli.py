@@ -66,6 +66,14 @@ def command_report(arguments):
     return 0
 
 
+def command_proofs(arguments):
+    from wilqa.proofs.run import proofs
+
+    status = proofs(arguments.out, arguments.rules, arguments.report)
+    print("verdict: PASS" if status == 0 else "verdict: FAIL (a proof structure is not flagged as drawn)")
+    return status
+
+
 def parser():
     top = argparse.ArgumentParser(prog="wilqa", description="WILQA cell library tools")
     commands = top.add_subparsers(dest="command", required=True)
@@ -99,6 +107,12 @@ def parser():
     energy.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     energy.add_argument("--out", default="build", help="folder for energy/")
     energy.set_defaults(run=command_energy)
+
+    proofs = commands.add_parser("proofs", help="rule proofs: every rule at and past its limit through the kit deck")
+    proofs.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))
+    proofs.add_argument("--out", default="build/proofs", help="folder for the GDS and the DRC run")
+    proofs.add_argument("--report", help="write the proof table to this page")
+    proofs.set_defaults(run=command_proofs)
 
     report = commands.add_parser("report", help="write the flip-flop datasheet from the Liberty files")
     report.add_argument("--out", default="doc/cells.rst", help="page to write")

@@ -35,7 +35,9 @@ A user needs two commands, both run from the repository root. The following tabl
 
 `make test` runs both steps even when the first fails, so one run shows both verdicts. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. `make flow`
 runs the routed block of `doc/routed_block.rst` alone, into `build/flow/`, with OpenROAD flow scripts
-from `$FLOW_HOME` (default `/opt/orfs/flow`).
+from `$FLOW_HOME` (default `/opt/orfs/flow`). `make proofs` draws every rule of the rule table at its
+limit and one grid step past it, runs the kit's DRC deck once over them and rewrites
+`doc/rule_proofs.rst`; the tests run the same proofs.
 
 ## 3 Sign-off
 
@@ -83,7 +85,7 @@ The following table gives the layout as far as it exists or is being built now.
 | path                         | contents                                                           |
 |------------------------------|--------------------------------------------------------------------|
 | `rules/sg13g2.yaml`          | the rule table, each value with the kit deck file it comes from    |
-| `wilqa/`                     | the package: `draw/`, `char/`, `sim/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
+| `wilqa/`                     | the package: `draw/`, `char/`, `sim/`, `proofs/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
 | `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
 | `slices/pitch.yaml`          | the row and slice contract                                         |
 | `flow/`                      | the routed block: `config.mk`, RTL, SDC and tap script             |
@@ -91,6 +93,6 @@ The following table gives the layout as far as it exists or is being built now.
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths) |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst` |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
