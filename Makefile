@@ -14,7 +14,7 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs signoff test bench clean
+.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -99,9 +99,28 @@ proofs:
 # Sign-off
 # ------------------------------------------------------------------------------
 
-# The kit flow's own lvs target is broken as installed, so the netlists come
-# from signoff extract alone.
-lvs: extract
+# Netlists of the netlist checks, from the kit's LVS deck in deep mode with no
+# comparison, one run folder a cell. The flow's own lvs target fails as installed.
+RUN_LVS   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+LIBERTY   ?= lib/wilqa_typ_1p20V_25C.lib
+LVS_CELLS ?= $(basename $(notdir $(wildcard $(BUILD)/gds/*.gds)))
+
+lvs: build
+	@rm -rf $(BUILD)/lvs && mkdir -p $(BUILD)/lvs
+	@for cell in $(LVS_CELLS); do \
+	  $(PYTHON) $(RUN_LVS) --layout=$(BUILD)/gds/$$cell.gds --topcell=$$cell --net_only \
+	    --run_mode=deep --run_dir=$(BUILD)/lvs/$$cell > $(BUILD)/lvs/$$cell.log 2>&1 \
+	    || { echo "lvs: run_lvs.py failed on $$cell, see $(BUILD)/lvs/$$cell.log"; exit 1; }; \
+	  cp $(BUILD)/lvs/$$cell/$${cell}_extracted.cir $(BUILD)/lvs/$$cell.cir || exit 1; \
+	  echo "lvs: wrote $(BUILD)/lvs/$$cell.cir"; \
+	done
+
+# Both netlist checks run whole, each over every netlist, even when the first fails
+checks: lvs
+	@status=0; \
+	$(WILQA) check clockload $(addprefix $(BUILD)/lvs/,$(addsuffix .cir,$(LVS_CELLS))) --liberty $(LIBERTY) || status=1; \
+	$(WILQA) check storage $(addprefix $(BUILD)/lvs/,$(addsuffix .cir,$(LVS_CELLS))) --liberty $(LIBERTY) || status=1; \
+	exit $$status
 
 signoff: flow
 	$(SIGNOFF) run $(CONFIG)
@@ -110,6 +129,7 @@ signoff: flow
 test: flow
 	@status=0; \
 	$(MAKE) energy-ci || status=1; \
+	$(MAKE) checks || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status

@@ -66,6 +66,60 @@ def command_report(arguments):
     return 0
 
 
+def command_check(arguments):
+    from wilqa.checks.cells import open_liberty
+
+    library = open_liberty(arguments.liberty)
+    judge = {"clockload": check_clockload, "storage": check_storage}[arguments.check]
+    failed = errors = 0
+    for path in arguments.netlists:
+        try:
+            passed = judge(path, library)
+        except InputError as error:
+            print(f"ERROR {Path(path).stem}: {error}")
+            errors += 1
+            continue
+        failed += 0 if passed else 1
+    cells = len(arguments.netlists)
+    if errors:
+        print(f"verdict: ERROR ({errors} of {cells} netlists could not be judged)")
+        return 2
+    print("verdict: PASS" if not failed else f"verdict: FAIL ({failed} of {cells} cells)")
+    return 1 if failed else 0
+
+
+def check_clockload(path, library):
+    from wilqa.checks.clockload import BAND, clock_load
+
+    load = clock_load(path, library)
+    if not load.judged:
+        print(f"{load.cell}: {load.reason}")
+        return True
+    areas = ", ".join(f"{net} ({' '.join(load.kinds[net])}) {area:.4f}" for net, area in load.areas.items())
+    ratio = "-" if load.ratio is None else f"{load.ratio:.4f}"
+    print(f"{load.cell}: {load.clock} gates {load.gate_cap:.2f} fF, Liberty {load.liberty:.2f} fF, "
+          f"ratio {ratio} (band {BAND[0]:g} to {BAND[1]:g}), {'gated' if load.gated else 'not gated'}; "
+          f"W x L in um2: {areas}")
+    for fault in load.faults:
+        print(f"FAIL {load.cell}: {fault}")
+    return load.passed
+
+
+def check_storage(path, library):
+    from wilqa.checks.storage import phases, storage_nodes
+
+    result = storage_nodes(path, library)
+    if not result.judged:
+        print(f"{result.cell}: {result.reason}")
+        return True
+    held = [node for node in result.nodes if node not in result.floating]
+    print(f"{result.cell}: storage nodes {', '.join(result.nodes) or 'none'}; "
+          f"held in every phase: {', '.join(held) or 'none'}")
+    for node in result.floating:
+        print(f"FAIL {result.cell}: storage node {node} floats with {phases(result, node)}")
+    return result.passed
+
+
 def command_proofs(arguments):
     from wilqa.proofs.run import proofs
 
@@ -107,6 +161,15 @@ def parser():
     energy.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     energy.add_argument("--out", default="build", help="folder for energy/")
     energy.set_defaults(run=command_energy)
+
+    check = commands.add_parser("check", help="QA decks over extracted netlists")
+    checks = check.add_subparsers(dest="check", required=True)
+    for name, about in (("clockload", "gate load on each clock net against the Liberty"),
+                        ("storage", "storage nodes that float while their latch is closed")):
+        deck = checks.add_parser(name, help=about)
+        deck.add_argument("netlists", nargs="+", help="KLayout LVS netlists, one CELL.cir a cell")
+        deck.add_argument("--liberty", default=None, help="Liberty file (default: the typical corner in lib/)")
+        deck.set_defaults(run=command_check)
 
     proofs = commands.add_parser("proofs", help="rule proofs: every rule at and past its limit through the kit deck")
     proofs.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))

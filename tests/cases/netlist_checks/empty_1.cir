@@ -1,0 +1,1 @@
+* empty_1: written by tests/cases/netlist_checks.py, no subcircuit
