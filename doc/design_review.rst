@@ -120,7 +120,15 @@ that covers it.
      - The clock pin is read from the Liberty, no-logic cells are on a written
        list, unknown cells exit 2, and one clock buffer is allowed if its
        output obeys the same rule.
-     - Not built yet. Pending as ``plan:check:clockload``.
+     - ``wilqa check clockload`` reads the clock pin from the Liberty, reports
+       ``tapend_1`` and the fills as not judged and exits 2 on a cell in
+       neither list, and allows one clock buffer (one inverter or two in
+       series) whose output reaches only gating gates (``doc/checks.rst``
+       section 2, issue 14). ``tests/test_netlist_checks.py`` covers the
+       gated latch with and without raw CK on its transmission gate, the
+       missing cell and the no-logic cell, and the fault
+       ``clockload_slave_raw_ck`` ties the slave of ``gdff_1`` to raw CK.
+       ``gdff2_1`` itself is not drawn yet (``plan:cell:gdff2_1``).
    * - R8
      - The gating-bypass patch passed the bench, because Q still moved only at
        edges and the probed inner net was unlabelled or gone.
@@ -209,11 +217,15 @@ fix that this project takes into its rules.
        whose slave has lost its feedback passes ``check storage``.
      - high
      - Yes
-     - ``tests/cases/review_s2_hold.py`` shows the loss (section 3.2). The
-       check is not built yet. Pending as ``plan:check:storage``,
-       ``plan:check:storage_definition``,
-       ``plan:fault:storage_master_no_feedback`` and
-       ``plan:fault:storage_slave_no_feedback``.
+     - ``tests/cases/review_s2_hold.py`` shows the loss (section 3.2).
+       ``wilqa check storage`` takes every net driven only through
+       switchable channels as a storage node, the slave node included
+       (``doc/checks.rst`` section 4, issue 14). The faults
+       ``storage_master_no_feedback`` and ``storage_slave_no_feedback``
+       remove each feedback gate of ``tgdff_1`` in turn, and
+       ``storage_latch_no_feedback`` that of ``glatp_1``;
+       ``tests/test_netlist_checks.py`` holds a latch with and without its
+       feedback.
    * - S3
      - The latch-up limit was applied to the spacing between taps, which leaves
        no room for ``gdff2_1`` or for a slice between two taps.

@@ -73,10 +73,15 @@ def command_check(arguments):
     judge = {"clockload": check_clockload, "storage": check_storage}[arguments.check]
     failed = errors = 0
     for path in arguments.netlists:
+        # A crash inside a check is an error of that netlist, never a fault it found
         try:
             passed = judge(path, library)
         except InputError as error:
             print(f"ERROR {Path(path).stem}: {error}")
+            errors += 1
+            continue
+        except Exception as error:
+            print(f"ERROR {Path(path).stem}: {type(error).__name__} inside check {arguments.check}: {error}")
             errors += 1
             continue
         failed += 0 if passed else 1

@@ -31,13 +31,15 @@ A user needs two commands, both run from the repository root. The following tabl
 | command     | result                                                                        |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | installs the Python packages, draws and characterises every cell into `build/`, sweeps the energy of `gdff_1` against D activity at both corners, routes the block and reports |
-| `make test` | routes the block, sweeps the energy of `gdff_1` at tt, runs the tests with pytest, then `signoff run signoff/wilqa.toml` |
+| `make test` | routes the block, sweeps the energy of `gdff_1` at tt, runs the netlist checks and the tests with pytest, then `signoff run signoff/wilqa.toml` |
 
 `make test` runs both steps even when the first fails, so one run shows both verdicts. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. `make flow`
 runs the routed block of `doc/routed_block.rst` alone, into `build/flow/`, with OpenROAD flow scripts
 from `$FLOW_HOME` (default `/opt/orfs/flow`). `make proofs` draws every rule of the rule table at its
 limit and one grid step past it, runs the kit's DRC deck once over them and rewrites
-`doc/rule_proofs.rst`; the tests run the same proofs.
+`doc/rule_proofs.rst`; the tests run the same proofs. `make checks` extracts every cell with the kit's
+`run_lvs.py` into `build/lvs/` and runs `wilqa check clockload` and `wilqa check storage` on the
+netlists (`doc/checks.rst`); `make test` runs it too.
 
 ## 3 Sign-off
 
@@ -93,6 +95,6 @@ The following table gives the layout as far as it exists or is being built now.
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst` |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst` |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
