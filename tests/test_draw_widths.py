@@ -153,3 +153,11 @@ def test_device_without_a_size_fails():
     strips = [[Slot("VSS", "VDD"), Gate("A", "A", device="inv"), Slot("Y", "Y")]]
     with pytest.raises(DrawError, match="device inv has no size"):
         draw_routed("narrow_1", 3, strips, RULES, PITCH, ("A", "Y"), (), sizes={"buf": (0.3, 0.3)})
+
+
+def test_slots_side_by_side_stop_the_draw():
+    plan = RowPlan(RULES, pitch_path=PITCH)
+    items = [Slot("a", "a"), Gate("g", "g"), Slot("VSS", "VDD"), Slot("s", "s"), Gate("h", "h"),
+             Slot("b", "b")]
+    with pytest.raises(DrawError, match="slots VSS/VDD and s/s stand side by side"):
+        draw_strip(Canvas("joined", RULES), plan, 1.0, items)

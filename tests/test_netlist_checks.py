@@ -144,3 +144,17 @@ def test_storage_command_fails_on_listed_node():
     result = wilqa_check("storage", "lat_fb", "lat_nofb")
     assert result.returncode == 1
     assert "FAIL lat_nofb: storage node s floats with CK=0 (4 of 8 states)" in result.stdout
+
+
+def test_crash_inside_a_check_is_an_error(monkeypatch, capsys):
+    from wilqa import cli
+    from wilqa.checks import storage
+
+    def crash(path, library):
+        raise RuntimeError("planted")
+
+    monkeypatch.setattr(storage, "storage_nodes", crash)
+    status = cli.main(["check", "storage", "--liberty", str(LIBERTY), str(CASES / "lat_fb.cir")])
+    printed = capsys.readouterr().out
+    assert status == 2
+    assert "ERROR lat_fb: RuntimeError inside check storage: planted" in printed

@@ -188,6 +188,10 @@ def draw_strip(canvas, plan, x_active, items, board=None, strip=0):
     r = plan.rules
     if not items or not isinstance(items[0], Slot) or not isinstance(items[-1], Slot):
         raise DrawError(f"{canvas.name}: a strip must start and end with a slot")
+    for left, right in zip(items, items[1:]):
+        if isinstance(left, Slot) and isinstance(right, Slot):
+            raise DrawError(f"{canvas.name}: slots {left.n}/{left.p} and {right.n}/{right.p} stand "
+                            "side by side, which joins them on one diffusion")
 
     # Placement
     xs, x = [], x_active + plan.active_end
