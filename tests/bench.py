@@ -62,6 +62,8 @@ STEPS = [
      [sys.executable, "-m", "pytest", "-q", "tests",
       "--deselect", "tests/test_pin_access.py::test_every_row_cell_has_access",
       "--deselect", "tests/test_rule_proofs.py::test_rule_proofs_through_kit_deck"]),
+    ("netlist checks", "pytest",
+     ["make", "checks", f"PYTHON={sys.executable}", f"WILQA={sys.executable} -m wilqa.cli"]),
     ("rule proofs", "pytest",
      [sys.executable, "-m", "pytest", "-q",
       "tests/test_rule_proofs.py::test_rule_proofs_through_kit_deck"]),
