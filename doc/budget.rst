@@ -18,12 +18,13 @@ the machine has more.
 =================
 
 The following table gives the shares measured by ``make bench`` in a fresh clone
-of the tree on 2026-12-23 (08:36 to 08:45 UTC), on an 8-core machine with every
-step held to 2 cores with ``taskset``, with ``tgdff_1``, ``tapend_1``,
+of commit 76b6430 on 2026-12-23 (13:31 to 13:41 UTC), on an 8-core machine with
+every step held to 2 cores with ``taskset``, with ``tgdff_1``, ``tapend_1``,
 ``glatp_1``, ``glatn_1`` and ``gdff_1`` drawn, the four logic cells
-characterised at both corners and the routed block built on them. Short pytest
-and simulation runs of up to 8 cores shared the machine for about a minute of
-it.
+characterised at both corners and the routed block built on them. Builds and
+sign-off runs of up to 6 other cores shared the machine for most of it. The
+netlist checks were added to the bench after that run, and their row was timed
+alone with ``make checks`` on 2 cores held with ``taskset`` (13:44 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -35,45 +36,48 @@ it.
      - command
    * - install
      - 3
-     - 4.3
+     - 4.5
      - ``pip install -e .``, packages already cached
    * - build, LVS netlists, extraction
      - 3
-     - 3.7
-     - ``wilqa build slices/`` (1.2 s), ``signoff extract`` (1.3 s) and the
-       kit's flip-flops, buffer and inverter (1.1 s)
+     - 4.2
+     - ``wilqa build slices/`` (1.5 s), ``signoff extract`` (1.5 s) and the
+       kit's flip-flops, buffer and inverter (1.2 s)
    * - characterisation
      - 12
-     - 190.5
-     - ``wilqa char`` at the typical corner (97.6 s) and the slow corner
-       (92.9 s), 662 transients and 2 jobs each
+     - 195.0
+     - ``wilqa char`` at the typical corner (98.8 s) and the slow corner
+       (96.2 s), 662 transients and 2 jobs each
    * - routed block
      - 6
-     - 106.4
+     - 115.8
      - OpenROAD flow scripts on ``flow/config.mk`` with ``NUM_CORES=2``, from
        synthesis to the merged GDS
    * - pytest
      - 6
-     - 29.5
-     - ``pytest -q tests`` without the pin-access test (27.9 s), and the
-       pin-access test alone (1.6 s)
+     - 62.1
+     - ``pytest -q tests`` without the pin-access and rule-proof tests
+       (29.3 s), the rule proofs alone (9.7 s, one ``run_drc.py`` run over
+       180 structures), the pin-access test alone (1.9 s), and ``make
+       checks`` (21.2 s: the kit's ``run_lvs.py`` on five cells and both
+       netlist checks)
    * - energy sweep
      - 5
-     - 76.4
+     - 78.4
      - ``wilqa sim energy gdff_1`` at tt against ``tgdff_1`` and
        ``sg13g2_dfrbpq_1``, eight activities and two crossover checks; it
        ends on the listed missed check against ``tgdff_1``
    * - ``signoff run``
      - 20
-     - 122.6
+     - 143.3
      - ``signoff run signoff/wilqa.toml``, whole
    * - total
      - 55
-     - 533.3
+     - 603.3
      -
 
-The whole run took 8.9 minutes, and one on 2026-12-23 (07:45 to 07:53 UTC)
-without the energy sweep took 7.7 minutes. The pin-access test reused the committed
+The whole run took 9.7 minutes, and one on 2026-12-23 (08:36 to 08:45 UTC)
+before the rule proofs took 8.9 minutes. The pin-access test reused the committed
 record of every cell (``tests/records/pinaccess/``), because no cell, platform
 file, router or checker had changed since the records were made. A cell whose
 record key does not match is run again, in batches of seven placements. The
@@ -294,10 +298,10 @@ table.
      - 0.5
      - 6
    * - rule proofs
-     - one kit DRC run with ``--no_density`` on 256 unshared copies of
-       ``gdff_1``, 51.2 s on one core (07:35 UTC); the proof structures are
-       smaller
-     - 1.0
+     - one kit DRC run with ``--no_density`` over the 180 proof structures of
+       the 46 rules, 9.7 s on 2 cores (section 2); a rule added to the table
+       adds about 4 structures
+     - 0.2
      - in pytest
    * - pitch cases and the latch-up runs of the pitch check
      - about 25 small layouts drawn and checked at about 1 s each, and two kit
@@ -306,8 +310,9 @@ table.
      - 0.8
      - in pytest
    * - netlist checks of the library
-     - the kit's ``run_lvs.py --net_only --run_mode=deep`` took 3.3 s on
-       ``gdff_1`` (07:45 UTC), mostly start-up, once a cell
+     - ``make checks`` took 21.2 s for five cells (section 2), mostly the
+       start-up of one ``run_lvs.py`` a cell, scaled to twelve cells and
+       four slices counted as two cells each
      - 0.7
      - in pytest
    * - decks over the kit's ``sg13g2_stdcell``
@@ -335,10 +340,10 @@ table.
      - 20
    * - total
      -
-     - 31.9
+     - 31.1
      - 55
 
-The projection fits 55 minutes with 23.1 minutes to spare, while the
+The projection fits 55 minutes with 23.9 minutes to spare, while the
 characterisation share is 0.1 minute over its own 12. A change that redraws
 cells costs more in its first CI run, because its searches start from their
 neighbours and its pin access runs live. Redrawing the four first logic cells

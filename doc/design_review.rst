@@ -48,10 +48,9 @@ that covers it.
      - 55 minutes on 2 cores, split by step (Architecture, section 9), with
        every share measured as cells are added.
      - ``make bench``, recorded in ``doc/budget.rst``, for every share with
-       five cells, 8.9 minutes in all on 2026-12-23, and a projection for the
-       whole library of 31.9 minutes (``doc/budget.rst`` sections 2 and 4).
-       The rule proofs are projected but not measured, pending as
-       ``plan:figure:budget_rule_proofs``.
+       five cells, 9.7 minutes in all on 2026-12-23 with the one rule-proof
+       DRC run (9.7 s), and a projection for the whole library of 31.1
+       minutes (``doc/budget.rst`` sections 2 and 4).
    * - R2
      - One ngspice run for every table point and every bisection step came to
        about 17,800 runs for two corners.
@@ -484,8 +483,8 @@ each with the test or run that covers it.
      - medium
      - The work item is done only when the projection fits 55 minutes.
      - ``doc/budget.rst`` section 4 projects every share for the whole
-       library, with a row for each part that the work item names, to 31.9
-       minutes on 2 cores, and ``make bench`` measured 8.9 minutes with
+       library, with a row for each part that the work item names, to 31.1
+       minutes on 2 cores, and ``make bench`` measured 9.7 minutes with
        today's cells (section 2). The characterisation share alone projects
        0.1 minute over its 12, pending as
        ``plan:weakness:char_share_projection``.
