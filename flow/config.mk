@@ -16,7 +16,7 @@ export SDC_FILE      = $(WILQA_ROOT)/flow/wilqa_block.sdc
 # Library views from the build
 # ------------------------------------------------------------------------------
 
-WILQA_CELLS := tgdff_1 gdff_1 glatn_1 glatp_1 tapend_1
+WILQA_CELLS := tgdff_1 gdff_1 glatn_1 glatp_1 tapend_1 fill_1 fill_2
 
 export ADDITIONAL_LEFS      = $(foreach cell,$(WILQA_CELLS),$(WILQA_BUILD)/lef/$(cell).lef)
 export ADDITIONAL_GDS       = $(foreach cell,$(WILQA_CELLS),$(WILQA_BUILD)/gds/$(cell).gds)
@@ -39,8 +39,8 @@ export TAPCELL_TCL      = $(WILQA_ROOT)/flow/tap.tcl
 export WILQA_TAP_CELL   = tapend_1
 export WILQA_TAP_GAP_UM := $(shell python3 -c "import yaml; print(yaml.safe_load(open('$(WILQA_ROOT)/slices/pitch.yaml'))['tap_span']['gap'])")
 
-# Fill cells only, never the kit's decaps
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+# The library's own one- and two-site fill, the kit's wider fill, never the kit's decaps
+export FILL_CELLS = fill_1 fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # ------------------------------------------------------------------------------
 # Pins

@@ -56,7 +56,8 @@ def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, 
         except DrawError as error:
             raise InputError(f"cells/{name}/layout.py: {error}") from None
         write_lef(gds, lef_dir / f"{name}.lef", rules, pitch_path,
-                  schematic=Path(cells_dir) / name / f"{name}.cdl")
+                  schematic=Path(cells_dir) / name / f"{name}.cdl",
+                  lef_class=getattr(layout, "LEF_CLASS", "CORE"))
         echo(f"[{index}/{len(names)}] {name}: {gds}")
         written.append(gds)
     return written

@@ -290,7 +290,7 @@ def antenna_lines(abstract, name, direction):
     return lines
 
 
-def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None):
+def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None, lef_class="CORE"):
     """Write the LEF MACRO of the one cell in gds_path; return lef_path."""
     abstract = Abstract(gds_path, rules, pitch_path)
     name = abstract.name
@@ -319,7 +319,7 @@ def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {lef_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {abstract.size[0]} BY {abstract.size[1]} ;",

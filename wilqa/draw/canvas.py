@@ -22,6 +22,7 @@ class Canvas:
         self.rules = rules
         self.cell = gdstk.Cell(name)
         self.metal = {}
+        self.windows = {}
 
     # --------------------------------------------------------------------------
     # Grid

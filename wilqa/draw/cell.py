@@ -53,6 +53,10 @@ def draw_routed(name, sites, strips, rules, pitch, pins, labels, long_pins=True,
         x, y0, y1 = places[net]
         canvas.label("Metal1", net, x - half, y0, x + half, y1)
 
+    # Via1 windows of the pins, for the slices that reach them on Metal2
+    canvas.windows = {window.net: (board.columns[window.column].x, window.w0, window.w1)
+                      for window in board.windows if window.net in pins}
+
     # Inner nets named for probes
     for net in labels:
         x, y0, y1 = widest(board, net)
