@@ -103,9 +103,11 @@ proofs:
 # comparison, one run folder a cell. The flow's own lvs target fails as installed.
 RUN_LVS   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 LIBERTY   ?= lib/wilqa_typ_1p20V_25C.lib
-LVS_CELLS ?= $(basename $(notdir $(wildcard $(BUILD)/gds/*.gds)))
+LVS_CELLS ?= $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py)))
 
-lvs: build
+# Only the cells named are drawn again, so a cell patched on its own need not fit the slices
+lvs:
+	$(WILQA) build slices/ --out $(BUILD) $(addprefix --cell ,$(LVS_CELLS))
 	@rm -rf $(BUILD)/lvs && mkdir -p $(BUILD)/lvs
 	@for cell in $(LVS_CELLS); do \
 	  $(PYTHON) $(RUN_LVS) --layout=$(BUILD)/gds/$$cell.gds --topcell=$$cell --net_only \

@@ -48,6 +48,7 @@ def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, 
     lef_dir.mkdir(parents=True, exist_ok=True)
 
     written = []
+    canvases, sites = {}, {}
     for index, name in enumerate(names, 1):
         layout = load_layout(Path(cells_dir) / name / "layout.py")
         try:
@@ -59,5 +60,38 @@ def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, 
                   schematic=Path(cells_dir) / name / f"{name}.cdl",
                   lef_class=getattr(layout, "LEF_CLASS", "CORE"))
         echo(f"[{index}/{len(names)}] {name}: {gds}")
+        written.append(gds)
+        canvases[name], sites[name] = canvas, layout.SITES
+
+    # Slices, drawn only with every cell, so that a slice never holds an old cell
+    if not only:
+        written += build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo)
+    return written
+
+
+def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo=print):
+    """Each slice of slices_dir as GDS, CDL and a BLOCK LEF."""
+    import gdstk
+
+    from wilqa.lef import write_lef
+    from wilqa.slices import check_drawn, draw_slice, load_slice, slice_names, write_slice
+
+    gds_dir, lef_dir, cdl_dir = (Path(out_dir) / folder for folder in ("gds", "lef", "slices"))
+    cdl_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in slice_names(slices_dir):
+        description = load_slice(Path(slices_dir) / f"{name}.yaml")
+        try:
+            top, placed = draw_slice(description, rules, pitch_path, canvases, sites)
+            check_drawn(top)
+        except DrawError as error:
+            raise InputError(f"slices/{name}.yaml: {error}") from None
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top.cell, *top.cell.dependencies(True))
+        gds = gds_dir / f"{name}.gds"
+        library.write_gds(str(gds))
+        cdl = write_slice(description, placed, cells_dir, cdl_dir / f"{name}.cdl")
+        write_lef(gds, lef_dir / f"{name}.lef", rules, pitch_path, schematic=cdl, lef_class="BLOCK")
+        echo(f"slice {name}: {gds}, {cdl}")
         written.append(gds)
     return written

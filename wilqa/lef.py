@@ -56,7 +56,7 @@ def read_pininfo(path, cell):
 class Abstract:
     """Boundary, pin metal and obstruction of one cell, read from its GDS."""
 
-    def __init__(self, gds_path, rules, pitch_path):
+    def __init__(self, gds_path, rules, pitch_path, block=False):
         gds_path = Path(gds_path)
         if not gds_path.is_file():
             raise InputError(f"{gds_path}: GDS not found")
@@ -73,6 +73,7 @@ class Abstract:
         self.dbu = self.layout.dbu
         self.rules = rules
         self.gds_name = gds_path.name
+        self.block = block
 
         pitch = load_pitch(pitch_path)
         self.site = pitch["site"]["name"]
@@ -131,10 +132,18 @@ class Abstract:
         return kdb.Region(self.top.begin_shapes_rec(index))
 
     def texts(self, layer):
+        """Labels of the cell; a block's pins are labelled in its top cell alone."""
         index = self.layout.find_layer(*self.rules.layer(layer))
         if index is None:
             return []
-        return list(kdb.Texts(self.top.begin_shapes_rec(index)).each())
+        shapes = self.top.shapes(index) if self.block else self.top.begin_shapes_rec(index)
+        return list(kdb.Texts(shapes).each())
+
+    def pin_region(self, layer):
+        index = self.layout.find_layer(*self.rules.layer(layer))
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.shapes(index) if self.block else self.top.begin_shapes_rec(index))
 
     def where(self, point):
         return f"({self.um(point.x)}, {self.um(point.y)})"
@@ -176,7 +185,7 @@ class Abstract:
 
     def read_metal(self, layer):
         shapes = list(self.region(layer).merged().each())
-        pin_rects = list(self.region(f"{layer}.pin").each())
+        pin_rects = list(self.pin_region(f"{layer}.pin").each())
         owners = [set() for _ in shapes]
         claimed = set()
 
@@ -247,7 +256,7 @@ def pin_lines(abstract, name, direction):
         lines.append(f"    DIRECTION {direction} ;")
     if name in SUPPLIES:
         lines += [f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
-    elif name in CLOCKS and direction == "INPUT":
+    elif name.rstrip("0123456789") in CLOCKS and direction == "INPUT":
         lines.append("    USE CLOCK ;")
     else:
         lines.append("    USE SIGNAL ;")
@@ -291,8 +300,10 @@ def antenna_lines(abstract, name, direction):
 
 
 def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None, lef_class="CORE"):
-    """Write the LEF MACRO of the one cell in gds_path; return lef_path."""
-    abstract = Abstract(gds_path, rules, pitch_path)
+    """Write the LEF MACRO of the one cell in gds_path; return lef_path. A BLOCK takes
+    its pins from labels in its top cell, and stands on no site."""
+    block = lef_class == "BLOCK"
+    abstract = Abstract(gds_path, rules, pitch_path, block=block)
     name = abstract.name
 
     # Pin directions
@@ -324,8 +335,7 @@ def write_lef(gds_path, lef_path, rules, pitch_path, schematic=None, lef_class="
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {abstract.size[0]} BY {abstract.size[1]} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {abstract.site} ;",
-    ]
+    ] + ([] if block else [f"  SITE {abstract.site} ;"])
     for pin in order:
         lines += pin_lines(abstract, pin, directions.get(pin))
 

@@ -98,7 +98,7 @@ def write_layout(rules, out):
 # Deck
 # ------------------------------------------------------------------------------
 
-def run_deck(gds, out, pdk_root=None):
+def run_deck(gds, out, pdk_root=None, top=TOP):
     """The kit's run_drc.py once, density off and extra rules on; the merged report."""
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
     script = pdk_root / RUN_DRC
@@ -109,7 +109,7 @@ def run_deck(gds, out, pdk_root=None):
         for stale in run_dir.iterdir():
             stale.unlink()
     run_dir.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(script), f"--path={gds}", f"--topcell={TOP}",
+    command = [sys.executable, str(script), f"--path={gds}", f"--topcell={top}",
                f"--run_dir={run_dir}", "--no_density", "--run_mode=flat", "--mp=1",
                # run_drc.py takes every deck's thread count from --density_thr
                "--density_thr=1"]

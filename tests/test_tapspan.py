@@ -1,0 +1,41 @@
+# ==============================================================================
+# test_tapspan.py : the tap span against the kit's latch-up rules
+# ==============================================================================
+
+import pytest
+
+from wilqa.errors import InputError
+from wilqa.tapspan import compose, judge, tap_span_runs
+
+
+def test_rows_at_and_past_the_span(tmp_path):
+    runs = tap_span_runs(tmp_path)
+    assert judge(runs) == []
+    clean, wide = runs
+    assert clean["gap"] == pytest.approx(39.84) and wide["gap"] == pytest.approx(40.32)
+    assert clean["middle"] == pytest.approx(19.92) and wide["middle"] == pytest.approx(20.16)
+    assert clean["end_reach"] < 20.0
+
+
+def run(name, markers):
+    return {"name": name, "markers": markers}
+
+
+def test_judge_fails_marker_on_the_clean_row():
+    assert judge([run("tap_span", ["LU.b"]), run("tap_span_wide", ["LU.a"])]) == \
+        ["tap_span: markers LU.b on a row with taps tap_span apart"]
+
+
+def test_judge_fails_wide_row_without_lu_a():
+    assert judge([run("tap_span", []), run("tap_span_wide", ["LU.b"])]) == \
+        ["tap_span_wide: no LU.a marker with taps one site past tap_span"]
+
+
+def test_judge_fails_other_rule_on_the_wide_row():
+    assert judge([run("tap_span", []), run("tap_span_wide", ["M1.b", "LU.a"])]) == \
+        ["tap_span_wide: markers other than LU.a and LU.b: M1.b"]
+
+
+def test_gap_too_short_for_the_probe_cell():
+    with pytest.raises(InputError, match="no place for gdff_1"):
+        compose(40, 41, {}, {"tapend_1": 3, "gdff_1": 44}, None, 0.48)
