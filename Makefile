@@ -14,7 +14,7 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks signoff test bench clean
+.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks pitch signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -117,6 +117,16 @@ lvs:
 	  echo "lvs: wrote $(BUILD)/lvs/$$cell.cir"; \
 	done
 
+# Every slice against the slice contract, drawn with every cell
+SLICES ?= $(filter-out pitch,$(basename $(notdir $(wildcard slices/*.yaml))))
+
+pitch: build
+	@status=0; \
+	for slice in $(SLICES); do \
+	  $(WILQA) check pitch $(BUILD)/gds/$$slice.gds --pitch slices/pitch.yaml || status=1; \
+	done; \
+	exit $$status
+
 # Both netlist checks run whole, each over every netlist, even when the first fails
 checks: lvs
 	@status=0; \
@@ -132,6 +142,7 @@ test: flow
 	@status=0; \
 	$(MAKE) energy-ci || status=1; \
 	$(MAKE) checks || status=1; \
+	$(MAKE) pitch || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status

@@ -139,7 +139,11 @@ def test_build_stops_on_a_device_below_act_a(tmp_path, wn, fails):
         ".SUBCKT narrow_1 A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
         f"MN_inv Y A VSS VSS sg13_lv_nmos w={wn}u l=0.13u\n"
         "MP_inv Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ENDS narrow_1\n")
-    arguments = (ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", tmp_path / "out")
+    # The contract alone, because the project's slices name cells that this folder lacks
+    slices = tmp_path / "slices"
+    slices.mkdir()
+    (slices / "pitch.yaml").write_text(PITCH.read_text())
+    arguments = (slices, ROOT / "rules" / "sg13g2.yaml", tmp_path / "out")
     if fails:
         with pytest.raises(InputError, match=r"cells/narrow_1/layout.py: narrow_1: nmos of device inv .*below Act.a"):
             build(*arguments, cells_dir=tmp_path / "cells", echo=lambda line: None)

@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 import klayout.db as kdb
 import pytest
+import yaml
 
 from wilqa.errors import InputError
 from wilqa.lef import write_lef
@@ -334,11 +335,15 @@ def schematic_gate_area(cdl, cell, net):
 @pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda path: path.stem)
 def test_library_antenna_matches_schematic(lef):
     cell = lef.stem
-    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    # A slice pin reaches one bit cell's pin, D0 that of D
+    description = ROOT / "slices" / f"{cell}.yaml"
+    bit = yaml.safe_load(description.read_text())["bit"] if description.is_file() else cell
+    cdl = ROOT / "cells" / bit / f"{bit}.cdl"
     sections = parse(lef.read_text())
-    for pin, section in sections.items():
-        if pin in ("OBS", "VDD", "VSS"):
+    for name, section in sections.items():
+        if name in ("OBS", "VDD", "VSS"):
             continue
+        pin = name.rstrip("0123456789") if description.is_file() else name
         lines = section["lines"]
         gate = [line for line in lines if line.startswith("ANTENNAGATEAREA")]
         diffusion = [line for line in lines if line.startswith("ANTENNADIFFAREA")]
@@ -346,6 +351,6 @@ def test_library_antenna_matches_schematic(lef):
             assert diffusion and not gate, f"{cell} {pin}"
             continue
         assert gate or diffusion, f"{cell} {pin} has no antenna figure"
-        expected = schematic_gate_area(cdl, cell, pin)
+        expected = schematic_gate_area(cdl, bit, pin)
         written = float(gate[0].split()[1]) if gate else 0.0
         assert written == pytest.approx(expected, abs=1e-4), f"{cell} {pin}"

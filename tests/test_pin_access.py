@@ -34,7 +34,9 @@ def tracks():
 def test_every_row_cell_has_access(tmp_path):
     build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", tmp_path / "cells",
           echo=lambda line: None)
-    lefs = sorted((tmp_path / "cells" / "lef").glob("*.lef"))
+    # Slices are blocks, which the block router reaches in their own way
+    lefs = sorted(lef for lef in (tmp_path / "cells" / "lef").glob("*.lef")
+                  if "CLASS BLOCK" not in lef.read_text())
     placed, found = check(lefs, tmp_path / "run", home=FLOW_HOME, echo=print)
     assert not found, "\n".join(found)
     names = {placement.macro.name for placement in placed}

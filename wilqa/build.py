@@ -61,7 +61,7 @@ def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, 
                   lef_class=getattr(layout, "LEF_CLASS", "CORE"))
         echo(f"[{index}/{len(names)}] {name}: {gds}")
         written.append(gds)
-        canvases[name], sites[name] = canvas, layout.SITES
+        canvases[name], sites[name] = canvas, getattr(layout, "SITES", None)
 
     # Slices, drawn only with every cell, so that a slice never holds an old cell
     if not only:

@@ -125,6 +125,32 @@ def check_storage(path, library):
     return result.passed
 
 
+def command_pitch(arguments):
+    from wilqa.checks.pitch import check_pitch
+
+    name = Path(arguments.gds).stem
+    # A crash inside the check is an error of the slice, never a pass
+    try:
+        result = check_pitch(arguments.gds, arguments.pitch, arguments.rules)
+    except InputError:
+        raise
+    except Exception as error:
+        print(f"ERROR {name}: {type(error).__name__} inside check pitch: {error}")
+        print("verdict: ERROR (the slice could not be judged)")
+        return 2
+    print(f"{name}: {result.rows} rows of {result.columns} columns, {result.pins} pins, "
+          f"{result.taps} tap pairs")
+    for violation in result.violations:
+        print(violation.line())
+    if result.passed:
+        print("verdict: PASS")
+        return 0
+    rows = len({violation.row for violation in result.violations})
+    count = len(result.violations)
+    print(f"verdict: FAIL ({count} violation{'' if count == 1 else 's'} in {rows} of {result.rows} rows)")
+    return 1
+
+
 def command_proofs(arguments):
     from wilqa.proofs.run import proofs
 
@@ -167,7 +193,7 @@ def parser():
     energy.add_argument("--out", default="build", help="folder for energy/")
     energy.set_defaults(run=command_energy)
 
-    check = commands.add_parser("check", help="QA decks over extracted netlists")
+    check = commands.add_parser("check", help="QA decks over extracted netlists and slices")
     checks = check.add_subparsers(dest="check", required=True)
     for name, about in (("clockload", "gate load on each clock net against the Liberty"),
                         ("storage", "storage nodes that float while their latch is closed")):
@@ -175,6 +201,11 @@ def parser():
         deck.add_argument("netlists", nargs="+", help="KLayout LVS netlists, one CELL.cir a cell")
         deck.add_argument("--liberty", default=None, help="Liberty file (default: the typical corner in lib/)")
         deck.set_defaults(run=command_check)
+    pitch = checks.add_parser("pitch", help="slice rows against the pitch contract")
+    pitch.add_argument("gds", help="slice GDS with one top cell")
+    pitch.add_argument("--pitch", default=str(ROOT / "slices" / "pitch.yaml"), help="slice contract")
+    pitch.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))
+    pitch.set_defaults(run=command_pitch)
 
     proofs = commands.add_parser("proofs", help="rule proofs: every rule at and past its limit through the kit deck")
     proofs.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))

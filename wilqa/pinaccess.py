@@ -522,7 +522,9 @@ def main(argv=None):
             shutil.rmtree(drawn, ignore_errors=True)
             build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", drawn, only=arguments.cell,
                   echo=lambda line: None)
-            lefs = sorted((drawn / "lef").glob("*.lef"))
+            # Slices are blocks, which are not placed in rows
+            lefs = sorted(lef for lef in (drawn / "lef").glob("*.lef")
+                          if "CLASS BLOCK" not in lef.read_text())
         placed, found = check(lefs, arguments.out, arguments.jobs, update=arguments.update_records,
                               echo=print)
     except InputError as error:

@@ -80,9 +80,9 @@ def placements(description, pitch, widths):
                   [(name, None) for name in fill_run(column_sites - offset - widths[bit])]
         else:
             # Taps stand at the edges that face bit columns, so every active lies within
-            # one bit column of a tie
-            left_tap = index > 0 and kinds[index - 1] == "bit"
-            right_tap = index + 1 < len(kinds) and kinds[index + 1] == "bit"
+            # one bit column of a tie, and at the slice's ends, so each row ends on a tap
+            left_tap = index == 0 or kinds[index - 1] == "bit"
+            right_tap = index + 1 == len(kinds) or kinds[index + 1] == "bit"
             inner = column_sites - widths[TAP] * (left_tap + right_tap)
             run = ([(TAP, None)] if left_tap else []) + [(name, None) for name in fill_run(inner)] + \
                   ([(TAP, None)] if right_tap else [])
