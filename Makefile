@@ -123,7 +123,7 @@ SLICES ?= $(filter-out pitch,$(basename $(notdir $(wildcard slices/*.yaml))))
 pitch: build
 	@status=0; \
 	for slice in $(SLICES); do \
-	  $(WILQA) check pitch $(BUILD)/gds/$$slice.gds --pitch slices/pitch.yaml || status=1; \
+	  $(WILQA) check pitch $(BUILD)/$$slice.gds --pitch slices/pitch.yaml || status=1; \
 	done; \
 	exit $$status
 

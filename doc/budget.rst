@@ -304,10 +304,11 @@ table.
      - 0.2
      - in pytest
    * - pitch cases and the latch-up runs of the pitch check
-     - about 25 small layouts drawn and checked at about 1 s each, and two kit
-       DRC runs at 11.6 s each, the time of a run on 256 placed copies of
-       ``gdff_1`` (07:34 UTC)
-     - 0.8
+     - the 58 tests of ``tests/test_pitch.py`` in about 3 s, and the two kit DRC
+       runs of ``tests/test_tapspan.py``, 24.2 s in all on 2026-12-23 (15:38
+       UTC, 2 cores free); ``make pitch`` on each slice draws the library
+       again, 2 s
+     - 0.5
      - in pytest
    * - netlist checks of the library
      - ``make checks`` took 21.2 s for five cells (section 2), mostly the
@@ -340,10 +341,10 @@ table.
      - 20
    * - total
      -
-     - 31.1
+     - 30.8
      - 55
 
-The projection fits 55 minutes with 23.9 minutes to spare, while the
+The projection fits 55 minutes with 24.2 minutes to spare, while the
 characterisation share is 0.1 minute over its own 12. A change that redraws
 cells costs more in its first CI run, because its searches start from their
 neighbours and its pin access runs live. Redrawing the four first logic cells

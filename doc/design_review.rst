@@ -49,7 +49,7 @@ that covers it.
        every share measured as cells are added.
      - ``make bench``, recorded in ``doc/budget.rst``, for every share with
        five cells, 9.7 minutes in all on 2026-12-23 with the one rule-proof
-       DRC run (9.7 s), and a projection for the whole library of 31.1
+       DRC run (9.7 s), and a projection for the whole library of 30.8
        minutes (``doc/budget.rst`` sections 2 and 4).
    * - R2
      - One ngspice run for every table point and every bisection step came to
@@ -110,7 +110,10 @@ that covers it.
      - Slices are written to ``build/SLICE.gds``. The stacking rule is in
        ``slices/pitch.yaml``, and each row is checked in its own orientation,
        with a damaged upper row among the cases.
-     - Not built yet. Pending as ``plan:check:pitch``.
+     - ``wilqa build slices/`` writes ``build/sreg4.gds``, which ``make pitch``
+       checks. ``tests/test_pitch.py`` runs a two-row stack with its odd row
+       mirrored, and a damaged upper row among its cases (``doc/pitch.rst``
+       section 4, issue 22).
    * - R7
      - ``check clockload`` failed the clean ``gdff2_1``, whose raw CK drives a
        shared buffer, and had no outcome for cells without a clock or a
@@ -455,8 +458,15 @@ each with the test or run that covers it.
      - high
      - The bit pitch is a multiple of 7 sites, bit and service columns
        alternate above 41 sites, and the fills come with the first slice.
-     - Not built yet. The slice is issue 22, pending as
-       ``plan:slice:register``, ``plan:cell:fill_1`` and ``plan:cell:fill_2``.
+     - ``slices/pitch.yaml`` sets the bit pitch to 49 sites, and ``sreg4``
+       puts each of its four ``gdff_1`` bits between two service columns whose
+       taps face it, filled with ``fill_2`` and ``fill_1``, which signoff's
+       drc, abutment, lef and routed checks hold (issue 22). ``make pitch``
+       holds ``sreg4`` to the contract, and ``tests/test_tapspan.py`` runs the
+       kit's deck on taps 39.84 um apart (clean) and one site farther (LU.a),
+       ``doc/pitch.rst`` section 3. The pins lie 0.05 to 0.365 um off the
+       platform's tracks, the same in every column (section 2 there). The
+       pitch stays provisional, pending as ``plan:slice:bit_pitch``.
    * - R22
      - The pin-access record key left out the platform's ``config.mk`` and
        the kit's cell LEF, so a platform change would reuse stale records.
@@ -483,7 +493,7 @@ each with the test or run that covers it.
      - medium
      - The work item is done only when the projection fits 55 minutes.
      - ``doc/budget.rst`` section 4 projects every share for the whole
-       library, with a row for each part that the work item names, to 31.1
+       library, with a row for each part that the work item names, to 30.8
        minutes on 2 cores, and ``make bench`` measured 9.7 minutes with
        today's cells (section 2). The characterisation share alone projects
        0.1 minute over its 12, pending as
@@ -503,4 +513,8 @@ each with the test or run that covers it.
        edge.
 
 The lesser finding, that the pitch rail rule held only the outer edges of a
-slice, belongs to the pitch check of issue 22, pending as ``plan:check:pitch``.
+slice, is covered by ``wilqa check pitch``, which cuts the rails at every column
+boundary: the cases of ``tests/test_pitch.py`` move and widen each rail in an
+inner column, and the fault ``pitch_rail_moved`` moves the VDD rail of an inner
+bit of ``sreg4``. A step inside a column is not cut
+(``plan:weakness:pitch_inside_columns``).

@@ -15,6 +15,8 @@ def test_rows_at_and_past_the_span(tmp_path):
     assert clean["gap"] == pytest.approx(39.84) and wide["gap"] == pytest.approx(40.32)
     assert clean["middle"] == pytest.approx(19.92) and wide["middle"] == pytest.approx(20.16)
     assert clean["end_reach"] < 20.0
+    assert wide["cells"].count("fill_1") + 2 * wide["cells"].count("fill_2") == \
+        clean["cells"].count("fill_1") + 2 * clean["cells"].count("fill_2") + 1
 
 
 def run(name, markers):

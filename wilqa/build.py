@@ -76,7 +76,7 @@ def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, si
     from wilqa.lef import write_lef
     from wilqa.slices import check_drawn, draw_slice, load_slice, slice_names, write_slice
 
-    gds_dir, lef_dir, cdl_dir = (Path(out_dir) / folder for folder in ("gds", "lef", "slices"))
+    lef_dir, cdl_dir = (Path(out_dir) / folder for folder in ("lef", "slices"))
     cdl_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name in slice_names(slices_dir):
@@ -88,7 +88,7 @@ def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, si
             raise InputError(f"slices/{name}.yaml: {error}") from None
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top.cell, *top.cell.dependencies(True))
-        gds = gds_dir / f"{name}.gds"
+        gds = Path(out_dir) / f"{name}.gds"
         library.write_gds(str(gds))
         cdl = write_slice(description, placed, cells_dir, cdl_dir / f"{name}.cdl")
         write_lef(gds, lef_dir / f"{name}.lef", rules, pitch_path, schematic=cdl, lef_class="BLOCK")

@@ -40,9 +40,11 @@ def active_spans(canvas, rules, kind):
     return sorted((box.left / 1000, box.right / 1000) for box in (piece.bbox() for piece in found.merged().each()))
 
 
-def compose(gap_sites, end_sites, canvases, sites, rules, site):
-    """A row: a tap, the gap with PROBE's widest P+ active over its middle, a tap, and
-    END flush with the row end. Returns (cells with their x, middle x, end active x)."""
+def compose(gap_sites, end_sites, canvases, sites, rules, site, offset=None):
+    """A row: a tap, the gap with PROBE's widest P+ active over its middle (or PROBE
+    offset sites into the gap), a tap, and END flush with the row end. Returns the cells
+    with their x, the middle's distance from each tie, END's reach past the last tie,
+    and the offset."""
     tap = sites[TAP]
     middle = (tap + gap_sites / 2) * site
     if gap_sites < sites[PROBE]:
@@ -56,7 +58,10 @@ def compose(gap_sites, end_sites, canvases, sites, rules, site):
             choices.append((max(inside), -offset, offset))
     if not choices:
         raise InputError(f"no place for {PROBE} puts a P+ active over the middle of a {gap_sites}-site gap")
-    offset = max(choices)[2]
+    if offset is None:
+        offset = max(choices)[2]
+    elif offset not in [choice[2] for choice in choices]:
+        raise InputError(f"{PROBE} {offset} sites into a {gap_sites}-site gap has no P+ active over its middle")
 
     run = [TAP] + fill_run(offset) + [PROBE] + fill_run(gap_sites - offset - sites[PROBE]) + [TAP]
     if end_sites < sites[END]:
@@ -69,7 +74,7 @@ def compose(gap_sites, end_sites, canvases, sites, rules, site):
     end_spans = active_spans(canvases[END], rules, "p")
     tie_edge = (2 * tap + gap_sites) * site
     reach = round(placed[-1][1] + max(b for _, b in end_spans) - tie_edge, 4)
-    return placed, round(middle - tap * site, 4), reach
+    return placed, round(middle - tap * site, 4), reach, offset
 
 
 def write_row(name, placed, canvases, out):
@@ -100,9 +105,10 @@ def tap_span_runs(out, rules_path=DEFAULT, pitch_path=PITCH, cells_dir=ROOT / "c
         layout = load_layout(Path(cells_dir) / name / "layout.py")
         canvases[name], sites[name] = layout.draw(rules, pitch_path), layout.SITES
 
-    runs = []
+    # The wider row is the same row with one more fill site after the probe cell
+    runs, offset = [], None
     for name, gap in (("tap_span", gap_sites), ("tap_span_wide", gap_sites + 1)):
-        placed, middle, reach = compose(gap, end_sites, canvases, sites, rules, site)
+        placed, middle, reach, offset = compose(gap, end_sites, canvases, sites, rules, site, offset)
         gds = write_row(name, placed, canvases, Path(out))
         report, seconds = run_deck(gds, Path(out) / name, pdk_root, top=name)
         _, markers = read_report(report)

@@ -23,6 +23,11 @@ nearest cells, are in `doc/cells.rst`, which `wilqa report` writes from the Libe
 | `glatp_1`  | gated latch, transparent while CK is high, XOR compare and AND gating        | 22    |
 | `glatn_1`  | gated latch, transparent while CK is low, XNOR compare and OR gating         | 22    |
 | `gdff_1`   | gated master-slave flip-flop, rising CK, one compare and gating gate a latch | 44    |
+| `fill_1`   | one-site fill, rails and well bands only                                     | 1     |
+| `fill_2`   | two-site fill, rails and well bands only                                     | 2     |
+
+The slice `sreg4` (`slices/sreg4.yaml`) holds four `gdff_1` bits between service columns of
+`tapend_1` and fill, at the provisional bit pitch of 49 sites; `doc/pitch.rst` gives the contract.
 
 ## 2 Set-up
 
@@ -39,7 +44,8 @@ from `$FLOW_HOME` (default `/opt/orfs/flow`). `make proofs` draws every rule of 
 limit and one grid step past it, runs the kit's DRC deck once over them and rewrites
 `doc/rule_proofs.rst`; the tests run the same proofs. `make checks` extracts every cell with the kit's
 `run_lvs.py` into `build/lvs/` and runs `wilqa check clockload` and `wilqa check storage` on the
-netlists (`doc/checks.rst`); `make test` runs it too.
+netlists (`doc/checks.rst`), and `make pitch` runs `wilqa check pitch` on every slice
+(`doc/pitch.rst`); `make test` runs both.
 
 ## 3 Sign-off
 
@@ -89,12 +95,12 @@ The following table gives the layout as far as it exists or is being built now.
 | `rules/sg13g2.yaml`          | the rule table, each value with the kit deck file it comes from    |
 | `wilqa/`                     | the package: `draw/`, `char/`, `sim/`, `proofs/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
 | `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
-| `slices/pitch.yaml`          | the row and slice contract                                         |
+| `slices/pitch.yaml`          | the row and slice contract; `slices/SLICE.yaml` each slice         |
 | `flow/`                      | the routed block: `config.mk`, RTL, SDC and tap script             |
 | `benches/`                   | ngspice decks that signoff runs (`gating.sp`, `hold.sp`)           |
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst` |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst`, `pitch.rst` |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
