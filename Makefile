@@ -14,7 +14,7 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks pitch signoff test bench clean
+.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks pitch kitqa kitqa-report signoff test bench clean
 
 # ------------------------------------------------------------------------------
 # Default flow
@@ -117,6 +117,15 @@ lvs:
 	  echo "lvs: wrote $(BUILD)/lvs/$$cell.cir"; \
 	done
 
+# The decks over the kit's sg13g2_stdcell: findings are printed and never fail, while
+# an outcome that is neither a finding nor a clean verdict does
+kitqa:
+	$(WILQA) kitqa --out $(BUILD)/kitqa --report $(BUILD)/kitqa/kit_findings.rst
+
+# The same run, rewriting the committed page
+kitqa-report:
+	$(WILQA) kitqa --out $(BUILD)/kitqa --report doc/kit_findings.rst
+
 # Every slice against the slice contract, drawn with every cell
 SLICES ?= $(filter-out pitch,$(basename $(notdir $(wildcard slices/*.yaml))))
 
@@ -143,6 +152,7 @@ test: flow
 	$(MAKE) energy-ci || status=1; \
 	$(MAKE) checks || status=1; \
 	$(MAKE) pitch || status=1; \
+	$(MAKE) kitqa || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status

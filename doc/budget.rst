@@ -317,9 +317,10 @@ table.
      - 0.7
      - in pytest
    * - decks over the kit's ``sg13g2_stdcell``
-     - one deep extraction of about 80 kit cells in one layout, taken as 20
-       times one cell, and the three checks on its netlist
-     - 1.2
+     - ``make kitqa`` took 12.6 s on 4 cores held with ``taskset`` on
+       2026-12-23 (15:54 UTC): one deep extraction of the 84 kit cells in
+       7.9 s and the three checks on each, taken as 0.3 minute on 2 cores
+     - 0.3
      - in pytest
    * - energy sweep at tt
      - 76.4 s measured (section 2), with no new cell in the CI sweep
@@ -341,10 +342,10 @@ table.
      - 20
    * - total
      -
-     - 30.8
+     - 29.9
      - 55
 
-The projection fits 55 minutes with 24.2 minutes to spare, while the
+The projection fits 55 minutes with 25.1 minutes to spare, while the
 characterisation share is 0.1 minute over its own 12. A change that redraws
 cells costs more in its first CI run, because its searches start from their
 neighbours and its pin access runs live. Redrawing the four first logic cells

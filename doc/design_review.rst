@@ -49,7 +49,7 @@ that covers it.
        every share measured as cells are added.
      - ``make bench``, recorded in ``doc/budget.rst``, for every share with
        five cells, 9.7 minutes in all on 2026-12-23 with the one rule-proof
-       DRC run (9.7 s), and a projection for the whole library of 30.8
+       DRC run (9.7 s), and a projection for the whole library of 29.9
        minutes (``doc/budget.rst`` sections 2 and 4).
    * - R2
      - One ngspice run for every table point and every bisection step came to
@@ -485,15 +485,21 @@ each with the test or run that covers it.
      - high
      - A finding is a per-cell line that names a rule, any other outcome
        fails, and each kit cell is judged on its own.
-     - Not built yet. The kit report is issue 23, pending as
-       ``plan:check:kit_stdcell_report``.
+     - ``make kitqa`` (``wilqa/kitqa.py``) judges each kit cell and check on
+       its own: a finding is a line naming the rule, and any other outcome is
+       an error that fails the run unless listed with a pending row
+       (``doc/kit_findings.rst``, issue 23). ``tests/test_kitqa.py`` covers a
+       finding that does not fail, a garbled cell in a shared netlist that
+       stops no other, and a crash inside a check, and the fault
+       ``kitqa_check_crash`` raises inside ``check storage`` on the kit's
+       flip-flops, which ``make kitqa`` must fail.
    * - R24
      - The CI work item could close at 35 minutes while the whole library
        projected past 55.
      - medium
      - The work item is done only when the projection fits 55 minutes.
      - ``doc/budget.rst`` section 4 projects every share for the whole
-       library, with a row for each part that the work item names, to 30.8
+       library, with a row for each part that the work item names, to 29.9
        minutes on 2 cores, and ``make bench`` measured 9.7 minutes with
        today's cells (section 2). The characterisation share alone projects
        0.1 minute over its 12, pending as

@@ -151,6 +151,15 @@ def command_pitch(arguments):
     return 1
 
 
+def command_kitqa(arguments):
+    from wilqa.kitqa import kitqa
+
+    failures = kitqa(arguments.out, arguments.report)
+    print("verdict: PASS (findings reported, none fails)" if not failures else
+          f"verdict: FAIL ({len(failures)} outcomes are neither a finding nor a clean verdict)")
+    return 1 if failures else 0
+
+
 def command_proofs(arguments):
     from wilqa.proofs.run import proofs
 
@@ -206,6 +215,11 @@ def parser():
     pitch.add_argument("--pitch", default=str(ROOT / "slices" / "pitch.yaml"), help="slice contract")
     pitch.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))
     pitch.set_defaults(run=command_pitch)
+
+    kit = commands.add_parser("kitqa", help="the decks over the kit's sg13g2_stdcell, findings reported")
+    kit.add_argument("--out", default="build/kitqa", help="folder for the layout, the extraction and cells")
+    kit.add_argument("--report", help="write the findings page here")
+    kit.set_defaults(run=command_kitqa)
 
     proofs = commands.add_parser("proofs", help="rule proofs: every rule at and past its limit through the kit deck")
     proofs.add_argument("--rules", default=str(ROOT / "rules" / "sg13g2.yaml"))

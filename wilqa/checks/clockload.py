@@ -58,19 +58,19 @@ def gate_capacitance(circuit, net):
     return sum(device.area * GATE_CAP[device.kind] for device in circuit.on_gate.get(net, ()))
 
 
-def clock_load(path, library):
+def clock_load(path, library, cell=None, no_logic=NO_LOGIC):
     """Judge one cell's netlist; a file or Liberty that cannot be read is an InputError."""
-    cell = Path(path).stem
+    cell = cell or Path(path).stem
     if not Path(path).is_file():
         raise InputError(f"{path}: netlist not found")
-    if cell in NO_LOGIC:
-        return Load(cell, False, f"not judged: {NO_LOGIC[cell]}")
+    if cell in no_logic:
+        return Load(cell, False, f"not judged: {no_logic[cell]}")
     pins = cell_pins(library, cell)
     if pins.clock is None:
-        read_netlist(path)
+        read_netlist(path, cell)
         return Load(cell, False, "not judged: no clock pin in the Liberty")
 
-    circuit = Circuit(read_netlist(path), pins.inputs, pins.outputs)
+    circuit = Circuit(read_netlist(path, cell), pins.inputs, pins.outputs)
     load = Load(cell, True, clock=pins.clock, liberty=pins.clock_capacitance)
 
     # Clock nets and their gate areas

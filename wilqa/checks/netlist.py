@@ -98,10 +98,12 @@ def read_netlist(path, cell=None):
             continue
         if current is None:
             raise InputError(f"{where}: line outside a subcircuit ({line[:40]!r})")
+        # Other subcircuits are read by their own cell's check, so one garbled cell
+        # in a shared netlist stops no other
+        if current != cell:
+            continue
         if keyword.startswith("M"):
-            device = read_device(words, where)
-            if current == cell:
-                devices.append(device)
+            devices.append(read_device(words, where))
             continue
         raise InputError(f"{where}: unparsed line ({line[:40]!r})")
 

@@ -30,6 +30,7 @@ class Band:
 @dataclass
 class Contract:
     height:     float
+    site:       float
     bit_pitch:  float
     rail_layer: str
     rail_width: float
@@ -114,7 +115,8 @@ def read_contract(path):
     bands = [Band("NWell",         "NWell", span("nwell", "y"),    number("nwell", "beyond")),
              Band("pSD",           "pSD",   span("psd", "y"),      number("psd", "beyond")),
              Band("pSD rail band", "pSD",   span("psd", "rail_y"), number("psd", "beyond"))]
-    contract = Contract(height=number("slice_height", "value"), bit_pitch=number("bit_pitch", "value"),
+    contract = Contract(height=number("slice_height", "value"), site=number("site", "width"),
+                        bit_pitch=number("bit_pitch", "value"),
                         rail_layer=layer, rail_width=number("rail", "width"), rails=rails,
                         bands=bands, offsets=table("pin_tracks", "offsets"),
                         pin_width=number("pin_tracks", "width"), tap_gap=number("tap_span", "gap"),
@@ -231,8 +233,10 @@ def joined(spans):
 
 class PitchCheck:
 
-    def __init__(self, gds, pitch, rules=RULES):
+    def __init__(self, gds, pitch, rules=RULES, row_cell=False):
         self.contract = read_contract(pitch)
+        # A row cell is one column of whole sites, with no slice pins or taps of its own
+        self.row_cell = row_cell
         rules = Rules(rules)
         self.slice = Slice(gds, rules)
         self.step = self.slice.units(rules.grid)
@@ -253,7 +257,7 @@ class PitchCheck:
         # Rows from the bottom of the merged prBoundary
         box = self.boundary.bbox()
         self.left, self.right = box.left, box.right
-        self.pitch = self.slice.units(self.contract.bit_pitch)
+        self.pitch = self.slice.units(self.contract.site if row_cell else self.contract.bit_pitch)
         self.height = self.slice.units(self.contract.height)
         self.rows = []
         count = max(1, round(box.height() / self.height))
@@ -292,6 +296,8 @@ class PitchCheck:
         return self.cuts[key]
 
     def inner(self, row):
+        if self.row_cell:
+            return []
         boundaries, x = [], self.left + self.pitch
         while x < row.right - self.step:
             boundaries.append(x)
@@ -307,8 +313,9 @@ class PitchCheck:
         columns = max(1, round(width / self.pitch))
         excess = width - columns * self.pitch
         if abs(excess) > self.tolerance:
+            unit = self.contract.site if self.row_cell else self.contract.bit_pitch
             self.report("width", row.index, row.right, excess,
-                        f"width {self.um(width):.3f} against {columns} x {self.contract.bit_pitch:g}")
+                        f"width {self.um(width):.3f} against {columns} x {unit:g}")
 
     # --------------------------------------------------------------------------
     # Rails
@@ -477,13 +484,16 @@ class PitchCheck:
         for row in self.rows:
             self.check_width(row)
             self.check_wells(row)
-            result.taps += self.check_taps(row)
-        result.pins = self.check_pins()
+            if not self.row_cell:
+                result.taps += self.check_taps(row)
+        if not self.row_cell:
+            result.pins = self.check_pins()
         self.violations.sort(key=lambda item: (-item.deviation, item.row, item.x, item.rule, item.text))
         result.violations = self.violations
         return result
 
 
-def check_pitch(gds, pitch, rules=RULES):
-    """Judge a slice GDS; an input that cannot be read is an InputError."""
-    return PitchCheck(gds, pitch, rules).run()
+def check_pitch(gds, pitch, rules=RULES, row_cell=False):
+    """Judge a slice GDS, or one row cell on its own; an input that cannot be read is
+    an InputError."""
+    return PitchCheck(gds, pitch, rules, row_cell).run()

@@ -27,16 +27,16 @@ class Storage:
         return not self.floating
 
 
-def storage_nodes(path, library):
+def storage_nodes(path, library, cell=None, no_logic=NO_LOGIC):
     """Judge one cell: every state of its inputs and storage nodes is settled, and a
     storage node tied to no supply or input through conducting channels floats."""
-    cell = Path(path).stem
+    cell = cell or Path(path).stem
     if not Path(path).is_file():
         raise InputError(f"{path}: netlist not found")
-    if cell in NO_LOGIC:
-        return Storage(cell, False, f"not judged: {NO_LOGIC[cell]}")
+    if cell in no_logic:
+        return Storage(cell, False, f"not judged: {no_logic[cell]}")
     pins = cell_pins(library, cell)
-    circuit = Circuit(read_netlist(path), pins.inputs, pins.outputs)
+    circuit = Circuit(read_netlist(path, cell), pins.inputs, pins.outputs)
     result = Storage(cell, True, clock=pins.clock, nodes=list(circuit.storage))
 
     count = 1 << (len(pins.inputs) + len(circuit.storage))

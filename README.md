@@ -45,7 +45,9 @@ limit and one grid step past it, runs the kit's DRC deck once over them and rewr
 `doc/rule_proofs.rst`; the tests run the same proofs. `make checks` extracts every cell with the kit's
 `run_lvs.py` into `build/lvs/` and runs `wilqa check clockload` and `wilqa check storage` on the
 netlists (`doc/checks.rst`), and `make pitch` runs `wilqa check pitch` on every slice
-(`doc/pitch.rst`); `make test` runs both.
+(`doc/pitch.rst`). `make kitqa` runs the three decks over every cell of the kit's
+`sg13g2_stdcell` and prints the findings, which never fail it (`doc/kit_findings.rst`,
+rewritten by `make kitqa-report`); `make test` runs all three.
 
 ## 3 Sign-off
 
@@ -93,7 +95,7 @@ The following table gives the layout as far as it exists or is being built now.
 | path                         | contents                                                           |
 |------------------------------|--------------------------------------------------------------------|
 | `rules/sg13g2.yaml`          | the rule table, each value with the kit deck file it comes from    |
-| `wilqa/`                     | the package: `draw/`, `char/`, `sim/`, `proofs/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
+| `wilqa/`                     | the package: `draw/`, `char/`, `sim/`, `proofs/`, `checks/`, `rules.py`, `build.py`, `lef.py`, `report.py`, `cli.py` |
 | `cells/CELL/`                | `CELL.cdl` (schematic, written apart from the layout), `layout.py`, `cell.yaml` (logic) |
 | `slices/pitch.yaml`          | the row and slice contract; `slices/SLICE.yaml` each slice         |
 | `flow/`                      | the routed block: `config.mk`, RTL, SDC and tap script             |
@@ -101,6 +103,6 @@ The following table gives the layout as far as it exists or is being built now.
 | `lef/`, `lib/`, `verilog/`   | generated LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
-| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst`, `pitch.rst` |
+| `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst`, `pitch.rst`, `kit_findings.rst` |
 | `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
