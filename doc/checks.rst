@@ -107,8 +107,9 @@ on those edges.
 -----------------------
 
 In ``cells/tgdff_1/tgdff_1.cdl`` CK drives the clock inverter alone:
-``MN_ckn`` (0.42 x 0.13 um) and ``MP_ckn`` (0.64 x 0.13 um). Read by hand,
-that is 0.0546 um2 of NFET gate and 0.0832 um2 of PFET gate. With
+``MN_ckn`` (0.42 x 0.13 um) and ``MP_ckn`` (0.64 x 0.13 um). Multiplied out
+from those two lines, that is 0.0546 um2 of NFET gate and 0.0832 um2 of PFET
+gate. With
 3.9 x 8.854e-12 F/m divided by the oxide thickness, the NFET gives
 0.0546 x 15.41 = 0.842 fF and the PFET 0.0832 x 17.53 = 1.458 fF, so
 2.300 fF in all. The check gave 0.1378 um2 and 2.30 fF in the run of
