@@ -51,10 +51,10 @@ def test_crash_inside_a_check_is_an_error():
 def test_listed_cell_needs_its_pending_row():
     error = Outcome("sg13g2_x_1", "storage", "error", ["cannot settle"])
     listed = {("sg13g2_x_1", "storage"): "reason"}
-    assert verdict([error], listed, {"plan:kit:sg13g2_x_1:storage"}) == []
+    assert verdict([error], listed, {"sg13g2_x_1:storage"}) == []
     assert verdict([error], listed, set()) == ["sg13g2_x_1 storage: cannot settle"]
     clean = Outcome("sg13g2_x_1", "storage", "clean")
-    assert verdict([clean], listed, {"plan:kit:sg13g2_x_1:storage"}) == \
+    assert verdict([clean], listed, {"sg13g2_x_1:storage"}) == \
         ["sg13g2_x_1 storage: listed as not judgeable, but it was judged"]
 
 

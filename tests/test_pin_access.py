@@ -14,7 +14,7 @@ from wilqa.build import build
 from wilqa.errors import InputError
 from wilqa.pinaccess import (Macro, PinAccessError, Placement, check, cores, misses, parse_log, periods,
                              placements, platform_files, prepare, read_macro, read_record, read_tracks,
-                             record_key, reusable, routing_layers, write_record)
+                             record_key, reusable, routing_layers, row_cell_lefs, write_record)
 
 ROOT = Path(__file__).resolve().parent.parent
 # Without FLOW_HOME every test that needs the platform fails on its missing files
@@ -34,9 +34,7 @@ def tracks():
 def test_every_row_cell_has_access(tmp_path):
     build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", tmp_path / "cells",
           echo=lambda line: None)
-    # Slices are blocks, which the block router reaches in their own way
-    lefs = sorted(lef for lef in (tmp_path / "cells" / "lef").glob("*.lef")
-                  if "CLASS BLOCK" not in lef.read_text())
+    lefs = row_cell_lefs(tmp_path / "cells" / "lef")
     placed, found = check(lefs, tmp_path / "run", home=FLOW_HOME, echo=print)
     assert not found, "\n".join(found)
     names = {placement.macro.name for placement in placed}

@@ -74,7 +74,7 @@ def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, si
     import gdstk
 
     from wilqa.lef import write_lef
-    from wilqa.slices import check_drawn, draw_slice, load_slice, slice_names, write_slice
+    from wilqa.slices import draw_slice, load_slice, slice_names, write_slice
 
     lef_dir, cdl_dir = (Path(out_dir) / folder for folder in ("lef", "slices"))
     cdl_dir.mkdir(parents=True, exist_ok=True)
@@ -83,7 +83,7 @@ def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, si
         description = load_slice(Path(slices_dir) / f"{name}.yaml")
         try:
             top, placed = draw_slice(description, rules, pitch_path, canvases, sites)
-            check_drawn(top)
+            top.check_shorts()
         except DrawError as error:
             raise InputError(f"slices/{name}.yaml: {error}") from None
         library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -152,20 +152,16 @@ def command_pitch(arguments):
 
 
 def command_kitqa(arguments):
-    from wilqa.kitqa import kitqa
+    from wilqa.kitqa import main
 
-    failures = kitqa(arguments.out, arguments.report)
-    print("verdict: PASS (findings reported, none fails)" if not failures else
-          f"verdict: FAIL ({len(failures)} outcomes are neither a finding nor a clean verdict)")
-    return 1 if failures else 0
+    return main(["--out", arguments.out] + (["--report", arguments.report] if arguments.report else []))
 
 
 def command_proofs(arguments):
-    from wilqa.proofs.run import proofs
+    from wilqa.proofs.run import main
 
-    status = proofs(arguments.out, arguments.rules, arguments.report)
-    print("verdict: PASS" if status == 0 else "verdict: FAIL (a proof structure is not flagged as drawn)")
-    return status
+    return main(["--out", arguments.out, "--rules", arguments.rules] +
+                (["--report", arguments.report] if arguments.report else []))
 
 
 def parser():

@@ -19,10 +19,10 @@ from wilqa.checks.clockload import BAND, clock_load
 from wilqa.checks.pitch import check_pitch
 from wilqa.checks.storage import phases, storage_nodes
 from wilqa.errors import InputError
+from wilqa.pending import pending_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PITCH = ROOT / "slices" / "pitch.yaml"
-PENDING = ROOT / "signoff" / "pending"
 KIT = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 GDS = KIT / "gds" / "sg13g2_stdcell.gds"
 LIBERTY = KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -183,22 +183,15 @@ def spread(outcomes, library):
     return found
 
 
-def pending_rows(path=PENDING):
-    if not Path(path).is_file():
-        raise InputError(f"{path}: pending list not found")
-    return {line.split()[0] for line in Path(path).read_text().splitlines()
-            if line.startswith("plan:kit:")}
-
-
 def verdict(outcomes, cannot_judge=CANNOT_JUDGE, pending=None):
     """Failures: every error that is not listed with a pending row, and every listing
     that has gone stale."""
-    pending = pending_rows() if pending is None else pending
+    pending = pending_rows("plan:kit:") if pending is None else pending
     failures = []
     errors = {(outcome.cell, outcome.check): outcome for outcome in outcomes if outcome.state == "error"}
     for (cell, check), outcome in sorted(errors.items()):
         listed = (cell, check) in cannot_judge
-        if not listed or f"plan:kit:{cell}:{check}" not in pending:
+        if not listed or f"{cell}:{check}" not in pending:
             failures.append(f"{cell} {check}: {'; '.join(outcome.lines)}")
     for cell, check in sorted(cannot_judge):
         if (cell, check) not in errors:

@@ -131,19 +131,20 @@ class Abstract:
             return kdb.Region()
         return kdb.Region(self.top.begin_shapes_rec(index))
 
-    def texts(self, layer):
-        """Labels of the cell; a block's pins are labelled in its top cell alone."""
+    def pin_shapes(self, layer):
+        """Shapes that may name pins: a block's pins are labelled in its top cell alone."""
         index = self.layout.find_layer(*self.rules.layer(layer))
         if index is None:
-            return []
-        shapes = self.top.shapes(index) if self.block else self.top.begin_shapes_rec(index)
-        return list(kdb.Texts(shapes).each())
+            return None
+        return self.top.shapes(index) if self.block else self.top.begin_shapes_rec(index)
+
+    def texts(self, layer):
+        shapes = self.pin_shapes(layer)
+        return [] if shapes is None else list(kdb.Texts(shapes).each())
 
     def pin_region(self, layer):
-        index = self.layout.find_layer(*self.rules.layer(layer))
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.top.shapes(index) if self.block else self.top.begin_shapes_rec(index))
+        shapes = self.pin_shapes(layer)
+        return kdb.Region() if shapes is None else kdb.Region(shapes)
 
     def where(self, point):
         return f"({self.um(point.x)}, {self.um(point.y)})"

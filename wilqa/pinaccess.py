@@ -502,6 +502,11 @@ def check(lefs, out, jobs=None, home=None, openroad="openroad", records=RECORDS,
 # Command
 # ------------------------------------------------------------------------------
 
+def row_cell_lefs(folder):
+    """LEF files of row cells; slices are blocks, which are not placed in rows."""
+    return sorted(lef for lef in Path(folder).glob("*.lef") if "CLASS BLOCK" not in lef.read_text())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wilqa.pinaccess",
                                      description="pin access of row cells at every row position")
@@ -522,9 +527,7 @@ def main(argv=None):
             shutil.rmtree(drawn, ignore_errors=True)
             build(ROOT / "slices", ROOT / "rules" / "sg13g2.yaml", drawn, only=arguments.cell,
                   echo=lambda line: None)
-            # Slices are blocks, which are not placed in rows
-            lefs = sorted(lef for lef in (drawn / "lef").glob("*.lef")
-                          if "CLASS BLOCK" not in lef.read_text())
+            lefs = row_cell_lefs(drawn / "lef")
         placed, found = check(lefs, arguments.out, arguments.jobs, update=arguments.update_records,
                               echo=print)
     except InputError as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 import yaml
 
-from wilqa.draw.canvas import Canvas, DrawError
+from wilqa.draw.canvas import Canvas
 from wilqa.draw.row import RowPlan, load_pitch
 from wilqa.errors import InputError
 from wilqa.lef import read_pininfo
@@ -64,7 +64,7 @@ def fill_run(sites):
 
 
 def placements(description, pitch, widths):
-    """(cell, x) of every instance, column by column."""
+    """(cell, x, column kind, column index) of every instance, column by column."""
     site = pitch["site"]["width"]
     column_sites = pitch["bit_pitch"]["sites"]
     bit = description["bit"]
@@ -76,18 +76,16 @@ def placements(description, pitch, widths):
             offset = round(pitch["bit_offset"]["value"] / site)
             if offset + widths[bit] > column_sites:
                 raise InputError(f"{bit} ({widths[bit]} sites) does not fit a {column_sites}-site column")
-            run = [(name, None) for name in fill_run(offset)] + [(bit, None)] + \
-                  [(name, None) for name in fill_run(column_sites - offset - widths[bit])]
+            run = fill_run(offset) + [bit] + fill_run(column_sites - offset - widths[bit])
         else:
             # Taps stand at the edges that face bit columns, so every active lies within
             # one bit column of a tie, and at the slice's ends, so each row ends on a tap
             left_tap = index == 0 or kinds[index - 1] == "bit"
             right_tap = index + 1 == len(kinds) or kinds[index + 1] == "bit"
             inner = column_sites - widths[TAP] * (left_tap + right_tap)
-            run = ([(TAP, None)] if left_tap else []) + [(name, None) for name in fill_run(inner)] + \
-                  ([(TAP, None)] if right_tap else [])
+            run = [TAP] * left_tap + fill_run(inner) + [TAP] * right_tap
         x = left
-        for name, _ in run:
+        for name in run:
             placed.append((name, round(x * site, 4), kind, index))
             x += widths[name]
         if x != left + column_sites:
@@ -166,19 +164,18 @@ def write_slice(description, placed, cells_dir, path):
              f"* {name}.cdl : slice of {bits} {bit} bits, written by wilqa build from "
              f"slices/{name}.yaml",
              "* " + "=" * 78, ""]
-    used = []
+    orders = {}
     for cell, _, _, _ in placed:
-        if cell not in used:
-            used.append(cell)
-    for cell in used:
-        text = (Path(cells_dir) / cell / f"{cell}.cdl").read_text()
-        lines += [line for line in text.splitlines() if line and not line.startswith("* ===")]
-        lines.append("")
+        if cell not in orders:
+            schematic = Path(cells_dir) / cell / f"{cell}.cdl"
+            orders[cell] = list(read_pininfo(schematic, cell))
+            lines += [line for line in schematic.read_text().splitlines()
+                      if line and not line.startswith("* ===")]
+            lines.append("")
     lines += [f".SUBCKT {name} {' '.join(ports)}", f"*.PININFO {info} VDD:B VSS:B"]
     number = 0
     for index, (cell, _, _, _) in enumerate(placed):
-        order = read_pininfo(Path(cells_dir) / cell / f"{cell}.cdl", cell)
-        nets = [pin if pin in SUPPLIES else f"{pin}{number}" for pin in order]
+        nets = [pin if pin in SUPPLIES else f"{pin}{number}" for pin in orders[cell]]
         if cell == bit:
             number += 1
         lines.append(f"X{index} {' '.join(nets)} {cell}")
@@ -189,10 +186,3 @@ def write_slice(description, placed, cells_dir, path):
 
 def slice_names(slices_dir):
     return sorted(path.stem for path in Path(slices_dir).glob("*.yaml") if path.stem != "pitch")
-
-
-def check_drawn(top):
-    try:
-        top.check_shorts()
-    except DrawError as error:
-        raise InputError(str(error)) from None

@@ -62,3 +62,12 @@ def cell_pins(library, cell):
 
 def open_liberty(path):
     return Library(path or LIBERTY)
+
+
+def not_judged(path, cell, no_logic):
+    """The reason a cell is not judged, or None; a missing netlist is an InputError."""
+    if not Path(path).is_file():
+        raise InputError(f"{path}: netlist not found")
+    if cell in no_logic:
+        return f"not judged: {no_logic[cell]}"
+    return None

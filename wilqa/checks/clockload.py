@@ -5,10 +5,9 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wilqa.checks.cells import NO_LOGIC, cell_pins
+from wilqa.checks.cells import NO_LOGIC, cell_pins, not_judged
 from wilqa.checks.netlist import read_netlist
 from wilqa.checks.switch import Circuit
-from wilqa.errors import InputError
 
 # ------------------------------------------------------------------------------
 # Gate capacitance per area
@@ -61,10 +60,9 @@ def gate_capacitance(circuit, net):
 def clock_load(path, library, cell=None, no_logic=NO_LOGIC):
     """Judge one cell's netlist; a file or Liberty that cannot be read is an InputError."""
     cell = cell or Path(path).stem
-    if not Path(path).is_file():
-        raise InputError(f"{path}: netlist not found")
-    if cell in no_logic:
-        return Load(cell, False, f"not judged: {no_logic[cell]}")
+    reason = not_judged(path, cell, no_logic)
+    if reason:
+        return Load(cell, False, reason)
     pins = cell_pins(library, cell)
     if pins.clock is None:
         read_netlist(path, cell)

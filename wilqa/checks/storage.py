@@ -6,7 +6,7 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wilqa.checks.cells import NO_LOGIC, cell_pins
+from wilqa.checks.cells import NO_LOGIC, cell_pins, not_judged
 from wilqa.checks.netlist import read_netlist
 from wilqa.checks.switch import MAX_STATES, Circuit
 from wilqa.errors import InputError
@@ -31,10 +31,9 @@ def storage_nodes(path, library, cell=None, no_logic=NO_LOGIC):
     """Judge one cell: every state of its inputs and storage nodes is settled, and a
     storage node tied to no supply or input through conducting channels floats."""
     cell = cell or Path(path).stem
-    if not Path(path).is_file():
-        raise InputError(f"{path}: netlist not found")
-    if cell in no_logic:
-        return Storage(cell, False, f"not judged: {no_logic[cell]}")
+    reason = not_judged(path, cell, no_logic)
+    if reason:
+        return Storage(cell, False, reason)
     pins = cell_pins(library, cell)
     circuit = Circuit(read_netlist(path, cell), pins.inputs, pins.outputs)
     result = Storage(cell, True, clock=pins.clock, nodes=list(circuit.storage))

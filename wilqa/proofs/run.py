@@ -15,6 +15,7 @@ import gdstk
 
 from wilqa.draw.canvas import Canvas, DrawError
 from wilqa.errors import InputError
+from wilqa.pending import PENDING, pending_rows
 from wilqa.proofs.markers import assign, read_report
 from wilqa.proofs.structures import structures
 from wilqa.rules import DEFAULT, Rules
@@ -22,8 +23,7 @@ from wilqa.rules import DEFAULT, Rules
 ROOT = Path(__file__).resolve().parent.parent.parent
 TOP = "rule_proofs"
 RUN_DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
-PENDING = ROOT / "signoff" / "pending"
-PENDING_PREFIX = "plan:proof:"
+PREFIX = "plan:proof:"
 DECK_TIMEOUT = 1800
 
 # Boxes stand at least SPACING apart, and a marker counts for a box grown by
@@ -134,18 +134,6 @@ def run_deck(gds, out, pdk_root=None, top=TOP):
 # Judgement
 # ------------------------------------------------------------------------------
 
-def pending_rows(path=PENDING):
-    """Proof rows of the pending list, by structure key."""
-    rows = {}
-    if not Path(path).is_file():
-        raise InputError(f"{path}: pending list not found")
-    for line in Path(path).read_text().splitlines():
-        if line.startswith(PENDING_PREFIX):
-            key, _, reason = line.partition(" ")
-            rows[key[len(PENDING_PREFIX):]] = reason.strip()
-    return rows
-
-
 def key(entry):
     return f"{entry['rule']}/{entry['side']}_{entry['axis']}" if entry["axis"] else \
         f"{entry['rule']}/{entry['side']}"
@@ -158,7 +146,7 @@ def judge(manifest, report, rules_path=DEFAULT, pending_path=PENDING):
     deck_rules, markers = read_report(report)
     found = assign(markers, boxes, manifest["margin"], manifest["top"])
     table = Rules(rules_path)
-    pending = pending_rows(pending_path)
+    pending = pending_rows(PREFIX, pending_path)
 
     failures, misses, rows = [], [], []
     for rule in table.entries:
@@ -320,7 +308,7 @@ def proofs(out, rules_path=DEFAULT, report=None, pdk_root=None, pending_path=PEN
         print(f"FAIL: {line}")
     if report:
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d, %H:%M UTC")
-        write_report(report, rows, seconds, stamp, pending_rows(pending_path))
+        write_report(report, rows, seconds, stamp, pending_rows(PREFIX, pending_path))
     return 1 if failures else 0
 
 
