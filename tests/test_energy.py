@@ -13,8 +13,9 @@ import pytest
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import SimulationError
 from wilqa.errors import InputError
-from wilqa.sim.energy import (CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, bench_of, crossover,
-                              deck, parse_activities, point_of, realised, stimulus, transitions)
+from wilqa.sim.energy import (CHECK, CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, Crossing, bench_of,
+                              check_activity, check_crossovers, crossings, crossover, deck, judge_check,
+                              parse_activities, point_of, read_sweep, realised, stimulus, transitions)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -82,6 +83,201 @@ def test_mismatched_lengths_raise():
         crossover(ACTIVITIES[:3], GATED, REFERENCE)
     with pytest.raises(ValueError):
         crossover([0.0], [1.0], [2.0])
+
+
+def test_crossing_keeps_its_bracket_and_line():
+    found = crossings(ACTIVITIES, GATED, REFERENCE)
+    assert len(found) == 1
+    crossing = found[0]
+    assert (crossing.low, crossing.high) == (0.25, 0.5)
+    assert crossing.before == pytest.approx(-3.0) and crossing.after == pytest.approx(2.0)
+    assert crossing.line(crossing.at) == pytest.approx(0.0, abs=1e-12)
+    assert crossing.line(0.25) == pytest.approx(-3.0) and crossing.line(0.5) == pytest.approx(2.0)
+    assert crossing.line(0.375) == pytest.approx(-0.5)
+
+
+def test_zero_at_the_last_sweep_point_is_bracketed_below():
+    crossing = crossings(ACTIVITIES, [7.0, 8.0, 9.0, 10.0], [10.0] * 4)[0]
+    assert (crossing.at, crossing.low, crossing.high) == (1.0, 0.5, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Crossover check
+# ------------------------------------------------------------------------------
+
+SWEEP = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 1.0]
+
+
+def crossing_at(at, low, high):
+    """A crossing of a line of slope 60 fJ per unit of activity through zero at at."""
+    return Crossing(at, low, high, 60e-15 * (low - at), 60e-15 * (high - at))
+
+
+def test_check_runs_at_the_nearest_realisable_activity():
+    # ss against sg13g2_dfrbpq_1 at 1685c67: crossover 0.287, checked at 0.275
+    assert check_activity(crossing_at(0.287, 0.2, 0.3), SWEEP) == pytest.approx(0.275)
+    assert check_activity(crossing_at(0.224, 0.2, 0.3), SWEEP) == pytest.approx(0.225)
+
+
+@pytest.mark.parametrize("at, low, high, expected", [
+    (0.291, 0.2, 0.3, 0.275),     # tt against sg13g2_dfrbpq_1: 0.3 is a sweep point
+    (0.3 - 1 / 80 + 1e-6, 0.2, 0.3, 0.275),
+    (0.3 + 1 / 80 - 1e-6, 0.3, 0.4, 0.325),
+    (0.301, 0.3, 0.4, 0.325),     # tt against sg13g2_dfrbp_1
+    (0.3, 0.3, 0.4, 0.325),       # a zero difference at a sweep point
+    (0.205, 0.2, 0.3, 0.225),
+])
+def test_check_never_runs_at_a_sweep_point(at, low, high, expected):
+    activity = check_activity(crossing_at(at, low, high), SWEEP)
+    assert activity == pytest.approx(expected)
+    assert all(not math.isclose(activity, point) for point in SWEEP)
+    assert low < activity < high
+
+
+def test_check_tie_goes_to_the_lower_activity():
+    assert check_activity(crossing_at(0.3125, 0.2, 0.4), [0.0, 0.2, 0.4, 1.0]) == pytest.approx(0.3)
+    assert check_activity(crossing_at(0.3125 + 1e-9, 0.2, 0.4), [0.0, 0.2, 0.4, 1.0]) == pytest.approx(0.325)
+
+
+def test_bracket_without_a_realisable_activity_cannot_be_checked():
+    with pytest.raises(InputError, match="strictly between the sweep points 0.3 and 0.325"):
+        check_activity(crossing_at(0.31, 0.3, 0.325), [0.0, 0.3, 0.325, 1.0])
+    with pytest.raises(InputError, match="strictly between"):
+        check_activity(crossing_at(0.31, 0.3, 0.35), [0.0, 0.3, 0.325, 0.35, 1.0])
+
+
+# The line through -6 fJ at 0.2 and +0.6 fJ at 0.3 predicts -0.6 fJ at 0.275; the
+# reference spends 30 fJ there, so the bound is 0.15 fJ either side of the line
+LINE = Crossing(0.2909, 0.2, 0.3, -6e-15, 0.6e-15)
+REFERENCE_FJ = 30e-15
+BOUND = CHECK * REFERENCE_FJ
+
+
+@pytest.mark.parametrize("offset, within", [
+    (+0.99, True), (-0.99, True), (+1.01, False), (-1.01, False), (0.0, True),
+])
+def test_check_holds_the_simulated_difference_to_the_line(offset, within):
+    predicted = LINE.line(0.275)
+    assert predicted == pytest.approx(-1.05e-15)
+    simulated = predicted + offset * BOUND
+    result = judge_check(LINE, 0.275, REFERENCE_FJ + simulated, REFERENCE_FJ)
+    assert result[0] == pytest.approx(simulated, abs=1e-21)
+    assert result[1] == pytest.approx(predicted)
+    assert result[2] == pytest.approx(abs(offset) * CHECK, rel=1e-6)
+    assert result[3] is within
+
+
+def test_check_is_not_held_to_zero():
+    # ss at 1685c67: -0.720 fJ at 0.275, where the line predicts -0.692 fJ; 2.49 % off
+    # zero but within 0.5 % of the line
+    crossing = Crossing(0.287, 0.2, 0.3, (21.850 - 26.842) * 1e-15, (30.177 - 29.435) * 1e-15)
+    simulated, predicted, share, within = judge_check(crossing, 0.275, 28.2e-15 - 0.720e-15, 28.2e-15)
+    assert predicted * 1e15 == pytest.approx(-0.6915, abs=1e-3)
+    assert share < CHECK and within
+
+
+def write_sweep(path, rows, cells=("gdff_1", "tgdff_1")):
+    lines = ["activity," + ",".join(f"{cell}_fJ" for cell in cells)]
+    lines += [",".join(f"{value:g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pair_from_lines(gated, reference, calls):
+    """A second simulation that lies exactly on the given energy lines (fJ of activity)."""
+    def run_pair(cell, activity):
+        calls.append((cell, activity))
+        return gated(activity) * 1e-15, reference(activity) * 1e-15
+    return run_pair
+
+
+def sweep_rows(gated, reference, activities=SWEEP):
+    return [(activity, gated(activity), reference(activity)) for activity in activities]
+
+
+def test_sweep_file_with_a_crossover_checks_inside_its_bracket(tmp_path):
+    gated, reference = (lambda a: 6 + 100 * a), (lambda a: 34 + 18 * a)
+    path = write_sweep(tmp_path / "sweep.csv", sweep_rows(gated, reference))
+    calls, lines = [], []
+    status = check_crossovers(path, "gdff_1", ["tgdff_1"], pair_from_lines(gated, reference, calls), lines.append)
+    assert status == 0, lines
+    assert calls == [("tgdff_1", pytest.approx(0.35))]
+    assert any("crossover at activity 0.341 between 0.3 and 0.4; at 0.35" in line and "within 0.5%" in line
+               for line in lines), lines
+
+
+@pytest.mark.parametrize("offset_fj, status", [(0.19, 0), (-0.19, 0), (0.21, 1), (-0.21, 1)])
+def test_sweep_file_check_just_inside_and_past_the_bound(tmp_path, offset_fj, status):
+    # The reference spends 34 + 18 * 0.35 = 40.3 fJ at 0.35, so the bound is 0.2015 fJ; a
+    # straight sweep makes the line exact, and the check's own energy is moved off it
+    gated, reference = (lambda a: 6 + 100 * a), (lambda a: 34 + 18 * a)
+    path = write_sweep(tmp_path / "sweep.csv", sweep_rows(gated, reference))
+    lines = []
+    moved = pair_from_lines(lambda a: gated(a) + offset_fj, reference, [])
+    assert check_crossovers(path, "gdff_1", ["tgdff_1"], moved, lines.append) == status, lines
+    assert any(("PAST" if status else "within") in line for line in lines), lines
+
+
+def test_sweep_file_with_no_sign_change_fails(tmp_path):
+    path = write_sweep(tmp_path / "sweep.csv", sweep_rows(lambda a: 6 + 10 * a, lambda a: 34 + 18 * a))
+    calls, lines = [], []
+    status = check_crossovers(path, "gdff_1", ["tgdff_1"], pair_from_lines(abs, abs, calls), lines.append)
+    assert status == 1 and not calls
+    assert any("no crossover" in line for line in lines), lines
+
+
+def test_sweep_file_checks_each_reference(tmp_path):
+    cells = ("gdff_1", "tgdff_1", "sg13g2_dfrbpq_1")
+    rows = [(a, 6 + 100 * a, 34 + 18 * a, 7 + 200 * a) for a in SWEEP]
+    path = write_sweep(tmp_path / "sweep.csv", rows, cells)
+    lines = []
+    status = check_crossovers(path, "gdff_1", list(cells[1:]),
+                              pair_from_lines(lambda a: 6 + 100 * a, lambda a: 34 + 18 * a, []), lines.append)
+    assert status == 1
+    assert any("against sg13g2_dfrbpq_1: no crossover" in line for line in lines), lines
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(InputError, match="sweep file not found"):
+        check_crossovers(tmp_path / "none.csv", "gdff_1", ["tgdff_1"], None, print)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "is not activity"),
+    ("activity,gdff_1_fJ\n0,6\n1,106\n", "is not activity,gdff_1_fJ,tgdff_1_fJ"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n0.5,x,43\n1,106,52\n", "line 3"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n0.5,56\n1,106,52\n", "does not hold 3 figures"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n0,56,43\n1,106,52\n", "is repeated"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n1.5,56,43\n", "outside 0 to 1"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,0.0000,34\n1,106,52\n", "not positive"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n", "fewer than two"),
+    ("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,nan\n1,106,52\n", "does not hold 3 figures"),
+])
+def test_garbled_sweep_file_fails(tmp_path, text, message):
+    path = tmp_path / "sweep.csv"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_sweep(path, ["gdff_1", "tgdff_1"])
+
+
+def test_garbled_sweep_file_exits_2(tmp_path, monkeypatch, capsys):
+    import wilqa.cli
+    import wilqa.sim.energy
+
+    garbled = tmp_path / "sweep.csv"
+    garbled.write_text("activity,gdff_1_fJ,tgdff_1_fJ\n0,6,34\n1,x,52\n")
+
+    def sweep(*arguments, **options):
+        return check_crossovers(garbled, "gdff_1", ["tgdff_1"], None, print)
+
+    monkeypatch.setattr(wilqa.sim.energy, "sweep", sweep)
+    assert wilqa.cli.main(["sim", "energy", "gdff_1", "--activity", "0.5", "--corner", "tt"]) == 2
+    assert "verdict: ERROR" in capsys.readouterr().out
+
+
+def test_unrealisable_sweep_activity_exits_2(tmp_path):
+    result = wilqa("sim", "energy", "gdff_1", "--activity", "0.33", "--corner", "tt", "--out", str(tmp_path))
+    assert_input_error(result, "activity 0.33 is no whole number of moves in 40 cycles (the nearest is 0.325)")
 
 
 # ------------------------------------------------------------------------------

@@ -29,7 +29,7 @@ CYCLES   = 40         # measured cycles; activities are multiples of 1 / CYCLES
 D_PHASE  = 0.25       # D moves a quarter period after the cycle starts, while CK is low
 STEP     = 200e-12    # largest time step, from the study in doc/energy.rst
 RELTOL   = 1e-4       # at the default 1e-3 the energies moved by up to 10 % with the step
-CHECK    = 0.02       # crossover check: difference within this share of the reference
+CHECK    = 0.005      # crossover check: simulated difference off the sweep's line, share of the reference
 
 REFERENCES = ("tgdff_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 DRIVER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
@@ -182,24 +182,68 @@ def point_of(rows, bench, activity, vdd, source):
     return Point(bench.cell, activity, sum(shares), *shares)
 
 
-def crossover(activities, energies, reference):
-    """Activities at which the energy difference to the reference changes sign.
+@dataclass
+class Crossing:
+    """A change of sign of the energy difference between two neighbouring sweep points."""
+    at: float         # interpolated activity
+    low: float        # sweep points either side
+    high: float
+    before: float     # energy difference, own less reference, at low and at high
+    after: float
+
+    def line(self, activity):
+        """The difference that the straight line between the two sweep points predicts."""
+        return self.before + (self.after - self.before) * (activity - self.low) / (self.high - self.low)
+
+
+def crossings(activities, energies, reference):
+    """Every change of sign of the energy difference to the reference, in activity order.
 
     Each is interpolated linearly between the sweep points on either side, and a
-    difference of exactly zero at a sweep point is a crossover there.
+    difference of exactly zero at a sweep point is a crossover there, bracketed by the
+    sweep point above it (below it at the last point).
     """
     if not (len(activities) == len(energies) == len(reference)) or len(activities) < 2:
         raise ValueError("crossover needs the same two or more activities for both cells")
     pairs = sorted(zip(activities, (own - other for own, other in zip(energies, reference))))
     found = []
     for (a0, e0), (a1, e1) in zip(pairs, pairs[1:]):
-        if e0 == 0 and (not found or found[-1] != a0):
-            found.append(a0)
+        if e0 == 0 and (not found or found[-1].at != a0):
+            found.append(Crossing(a0, a0, a1, e0, e1))
         elif e0 * e1 < 0:
-            found.append(a0 + (a1 - a0) * e0 / (e0 - e1))
-    if pairs[-1][1] == 0 and (not found or found[-1] != pairs[-1][0]):
-        found.append(pairs[-1][0])
+            found.append(Crossing(a0 + (a1 - a0) * e0 / (e0 - e1), a0, a1, e0, e1))
+    (a0, e0), (a1, e1) = pairs[-2], pairs[-1]
+    if e1 == 0 and (not found or found[-1].at != a1):
+        found.append(Crossing(a1, a0, a1, e0, e1))
     return found
+
+
+def crossover(activities, energies, reference):
+    """Activities at which the energy difference to the reference changes sign."""
+    return [crossing.at for crossing in crossings(activities, energies, reference)]
+
+
+def check_activity(crossing, activities, cycles=CYCLES):
+    """The activity that the measured cycles realise nearest the crossover, strictly
+    inside its bracket and not a sweep point, so that the check never repeats a run of
+    the sweep; a tie goes to the lower activity.
+    """
+    swept = {round(realised(activity, cycles) * cycles) for activity in activities}
+    inside = [count for count in range(cycles + 1)
+              if crossing.low < count / cycles < crossing.high and count not in swept
+              and not math.isclose(count / cycles, crossing.low) and not math.isclose(count / cycles, crossing.high)]
+    if not inside:
+        raise InputError(f"no activity that {cycles} cycles realise lies strictly between the sweep points "
+                         f"{crossing.low:g} and {crossing.high:g} around the crossover at {crossing.at:.3f}, "
+                         f"so it cannot be checked; sweep points further apart are needed")
+    return min(inside, key=lambda count: (abs(count / cycles - crossing.at), count)) / cycles
+
+
+def judge_check(crossing, activity, own, reference, bound=CHECK):
+    """Simulated difference, the line's difference, and their gap as a share of the reference."""
+    simulated = own - reference
+    predicted = crossing.line(activity)
+    return simulated, predicted, abs(simulated - predicted) / reference, abs(simulated - predicted) <= bound * reference
 
 
 # ------------------------------------------------------------------------------
@@ -240,6 +284,68 @@ def write_csv(path, cells, activities, results):
                                                    for cell in cells])
 
 
+def read_sweep(path, cells):
+    """Activities and energies in J by (cell, activity) of a sweep file that write_csv wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: sweep file not found")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    expected = ["activity"] + [f"{cell}_fJ" for cell in cells]
+    if not rows or rows[0] != expected:
+        raise InputError(f"{path}: header {','.join(rows[0]) if rows else '(empty)'} is not {','.join(expected)}")
+    activities, energies = [], {}
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise InputError(f"{path} line {number}: {','.join(row)!r} is not a row of numbers") from None
+        if len(values) != len(expected) or not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path} line {number}: {','.join(row)!r} does not hold {len(expected)} figures")
+        activity = values[0]
+        if not 0 <= activity <= 1 or activity in activities:
+            raise InputError(f"{path} line {number}: activity {activity:g} lies outside 0 to 1 or is repeated")
+        if any(value <= 0 for value in values[1:]):
+            raise InputError(f"{path} line {number}: an energy per cycle is not positive")
+        activities.append(activity)
+        energies.update({(cell, activity): value * 1e-15 for cell, value in zip(cells, values[1:])})
+    if len(activities) < 2:
+        raise InputError(f"{path}: fewer than two activities")
+    return activities, energies
+
+
+def check_crossovers(sweep_file, name, references, run_pair, echo=print, bound=CHECK):
+    """Crossovers of the sweep file against each reference, each checked by a second run.
+
+    run_pair(reference, activity) simulates both cells and gives their energies in J.
+    Returns 0, or 1 where a crossover is missing or its check lies past the bound.
+    """
+    activities, energies = read_sweep(sweep_file, [name, *references])
+    status = 0
+    for reference in references:
+        found = crossings(activities, [energies[(name, a)] for a in activities],
+                          [energies[(reference, a)] for a in activities])
+        idle = 1 - energies[(name, 0.0)] / energies[(reference, 0.0)] if 0.0 in activities else None
+        if idle is not None:
+            echo(f"{name} against {reference}: idle energy {idle:.1%} lower")
+        if not found:
+            echo(f"{name} against {reference}: no crossover, the energy difference keeps its sign "
+                 f"from activity {min(activities):g} to {max(activities):g}")
+            status = 1
+            continue
+        for crossing in found:
+            activity = check_activity(crossing, activities)
+            own, other = run_pair(reference, activity)
+            simulated, predicted, share, within = judge_check(crossing, activity, own, other, bound)
+            echo(f"{name} against {reference}: crossover at activity {crossing.at:.3f} between "
+                 f"{crossing.low:g} and {crossing.high:g}; at {activity:g}, simulated {simulated * 1e15:+.3f} fJ, "
+                 f"line {predicted * 1e15:+.3f} fJ, {share:.2%} of {reference} apart, "
+                 f"{'within' if within else 'PAST'} {bound:.1%}")
+            if not within:
+                status = 1
+    return status
+
+
 def plot(path, cells, activities, results, corner):
     import matplotlib
 
@@ -264,6 +370,10 @@ def sweep(name, activities, corner_name, references=REFERENCES, extracted=ROOT /
           out=ROOT / "build", jobs=None, echo=print):
     """Print the table, the crossovers and their checks; return 0, or 1 where a crossover fails."""
     corner = find_corner(corner_name)
+    for activity in activities:
+        if not math.isclose(realised(activity), activity):
+            raise InputError(f"activity {activity:g} is no whole number of moves in {CYCLES} cycles "
+                             f"(the nearest is {realised(activity):g})")
     own = bench_of(name, extracted)
     benches = [own] + [bench_of(reference, extracted) for reference in references if reference != name]
     jobs = jobs or len(os.sched_getaffinity(0))
@@ -282,30 +392,13 @@ def sweep(name, activities, corner_name, references=REFERENCES, extracted=ROOT /
     plot(stem.with_suffix(".png"), cells, activities, results, corner)
     echo(f"energy: wrote {stem.with_suffix('.csv')} and {stem.with_suffix('.png')}")
 
-    # Crossovers, each checked by a second run at the nearest realisable activity
-    status = 0
-    idle = {cell: results[(cell, 0.0)].energy for cell in cells}
-    for reference in cells[1:]:
-        found = crossover(activities, [results[(name, a)].energy for a in activities],
-                          [results[(reference, a)].energy for a in activities])
-        saving = 1 - idle[name] / idle[reference]
-        echo(f"{name} against {reference}: idle energy {saving:.1%} lower")
-        if not found:
-            echo(f"{name} against {reference}: no crossover, the energy difference keeps its sign "
-                 f"from activity 0 to 1")
-            status = 1
-            continue
-        at = found[0]
-        check = realised(at)
-        points = simulate([own, next(bench for bench in benches if bench.cell == reference)], [check],
-                          corner, Path(out) / "energy_check", 2, lambda line: None)
-        difference = points[(name, check)].energy - points[(reference, check)].energy
-        share = abs(difference) / points[(reference, check)].energy
-        verdict = "within" if share <= CHECK else "PAST"
-        echo(f"{name} against {reference}: crossover at activity {at:.3f}; at {check:g}, "
-             f"{difference * 1e15:+.3f} fJ, {share:.2%} of {reference}, {verdict} {CHECK:.0%}")
-        if share > CHECK:
-            status = 1
+    # Crossovers, each checked by a second run inside its bracket
+    def run_pair(reference, activity):
+        pair = [own, next(bench for bench in benches if bench.cell == reference)]
+        points = simulate(pair, [activity], corner, Path(out) / "energy_check", 2, lambda line: None)
+        return points[(name, activity)].energy, points[(reference, activity)].energy
+
+    status = check_crossovers(stem.with_suffix(".csv"), name, cells[1:], run_pair, echo)
     echo(f"letter (0.8 um, 5 V, 50 MHz, for comparison only): idle power "
          f"{LETTER['idle power saving']:.0%} lower, crossover at activity {LETTER['crossover activity']:g}")
     return status
