@@ -14,60 +14,78 @@ FLOW_MAKE  = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/confi
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all install build extract char views energy energy-ci flow flow-only report proofs lvs checks pitch kitqa kitqa-report signoff test bench clean
+.PHONY: all install build extract char energy energy-tt views flow flow-only report proofs lvs checks pitch kitqa kitqa-report signoff test bench clean
+
+# Recipes run in bash, so a step piped into tee fails when the step does
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# ------------------------------------------------------------------------------
+# Inputs of each step
+# ------------------------------------------------------------------------------
+
+# Each step is a file target, so make test reuses what make built in the same
+# clone and a step runs again only when one of its inputs is newer.
+STAMP    = $(BUILD)/stamp
+PACKAGE  = pyproject.toml $(wildcard wilqa/*.py)
+DRAWING  = $(PACKAGE) $(wildcard wilqa/draw/*.py cells/*/* slices/*.yaml) rules/sg13g2.yaml
+CHARGING = $(wildcard wilqa/char/*.py)
+SWEEPING = $(CHARGING) $(wildcard wilqa/sim/*.py)
+
+LIB_TT    = $(BUILD)/lib/wilqa_typ_1p20V_25C.lib
+LIB_SS    = $(BUILD)/lib/wilqa_slow_1p08V_125C.lib
+ENERGY_TT = $(BUILD)/energy/gdff_1_typ_1p20V_25C.log
+ENERGY_SS = $(BUILD)/energy/gdff_1_slow_1p08V_125C.log
+ROUTED    = $(BUILD)/flow/results/ihp-sg13g2/wilqa_block/base/6_final.gds
+
+# One step in one shell, with its wall time printed for make bench
+timed = @begin=$$(date +%s); $(2); code=$$?; echo "step: $(1) $$(( $$(date +%s) - begin )) s"; exit $$code
 
 # ------------------------------------------------------------------------------
 # Default flow
 # ------------------------------------------------------------------------------
 
-# Steps run one after another, also under make -j, because build needs the
-# package that install puts in place.
-all:
-	$(MAKE) install
-	$(MAKE) build
-	$(MAKE) char
-	$(MAKE) energy
-	$(MAKE) flow-only
-	$(MAKE) report
+all: install build char energy flow report
 
-install:
-	$(PYTHON) -m pip install -q -e .
+install: $(STAMP)/install
+build: $(STAMP)/build
+extract: $(STAMP)/extract
+char: $(LIB_TT) $(LIB_SS)
+energy: $(ENERGY_TT) $(ENERGY_SS)
+energy-tt: $(ENERGY_TT)
+flow: $(ROUTED)
 
-build:
-	$(WILQA) build slices/ --out $(BUILD)
+$(STAMP)/install: pyproject.toml
+	$(call timed,install,$(PYTHON) -m pip install -q -e .)
+	@mkdir -p $(@D) && touch $@
+
+$(STAMP)/build: $(STAMP)/install $(DRAWING)
+	$(call timed,build,$(WILQA) build slices/ --out $(BUILD))
+	@touch $@
 
 # Netlists with parasitics, the very ones that signoff simulates, and the kit's cells
 # that the energy bench drives or compares, extracted by the same run into build/ only
 KIT_CELLS ?= sg13g2_dfrbpq_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_inv_1
 
-extract: build
-	$(SIGNOFF) extract $(CONFIG)
-	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+$(STAMP)/extract: $(STAMP)/build signoff/wilqa.toml
+	$(call timed,extract,$(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS))
+	@touch $@
 
-char: extract
-	$(WILQA) char --corner tt
-	$(WILQA) char --corner ss
+# The Liberty file is written last, after every table of the corner
+$(LIB_TT): $(STAMP)/extract $(CHARGING)
+	$(call timed,char tt,$(WILQA) char --corner tt)
 
-# Energy per cycle against D activity: the whole sweep at both corners here, and in
-# CI the typical corner against tgdff_1 and sg13g2_dfrbpq_1 alone
-# A crossover between 0.2 and 0.5 interpolated 0.364 against tgdff_1 before the
-# re-sizing, where a run at 0.375 lay 2.15 % off, so the sweep holds 0.3 and 0.4 as well.
+$(LIB_SS): $(STAMP)/extract $(CHARGING)
+	$(call timed,char ss,$(WILQA) char --corner ss)
+
+# Energy per cycle against D activity at both corners, against tgdff_1 and the kit's
+# two flip-flops. The log is kept only when the sweep and its crossover checks pass.
 ACTIVITIES ?= 0,0.05,0.1,0.2,0.3,0.4,0.5
 
-energy: extract
-	$(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner tt
-	$(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner ss
-
-ENERGY_CI = $(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner tt \
-            --reference tgdff_1 --reference sg13g2_dfrbpq_1
-
-# A sweep that ran and missed a crossover check (exit 1) passes here only while
-# signoff/pending lists the miss; one that could not run (exit 2) always fails.
-energy-ci: extract
-	@$(ENERGY_CI); energy=$$?; \
-	if [ $$energy -eq 1 ] && grep -q '^plan:miss:energy_crossover_check ' signoff/pending; then \
-	  echo "energy: the missed crossover check is listed in signoff/pending"; exit 0; fi; \
-	exit $$energy
+$(BUILD)/energy/gdff_1_%.log: $(STAMP)/extract $(SWEEPING)
+	@mkdir -p $(@D)
+	$(call timed,energy $*,$(WILQA) sim energy gdff_1 --activity $(ACTIVITIES) --corner $* | tee $@.part)
+	@mv $@.part $@
 
 views: char
 	mkdir -p lef lib verilog
@@ -77,15 +95,16 @@ views: char
 
 # The routed block, from synthesis to the merged GDS, on the views just built.
 # Each run starts from an empty folder, so no stage is taken from an older build.
-flow: char
-	$(MAKE) flow-only
+$(ROUTED): $(LIB_TT) $(LIB_SS) $(STAMP)/build $(wildcard flow/*)
+	rm -rf $(BUILD)/flow
+	$(call timed,flow,$(FLOW_MAKE))
 
 flow-only:
 	rm -rf $(BUILD)/flow
 	$(FLOW_MAKE)
 
 report:
-	$(WILQA) report
+	$(call timed,report,$(WILQA) report)
 	@echo
 	@echo "Not met yet (signoff/pending)"
 	@cat signoff/pending
@@ -126,10 +145,12 @@ kitqa:
 kitqa-report:
 	$(WILQA) kitqa --out $(BUILD)/kitqa --report doc/kit_findings.rst
 
-# Every slice against the slice contract, drawn with every cell
+# Every slice against the slice contract, drawn with every cell. It draws for itself,
+# as lvs does, so that a fault's copy never runs the install.
 SLICES ?= $(filter-out pitch,$(basename $(notdir $(wildcard slices/*.yaml))))
 
-pitch: build
+pitch:
+	$(WILQA) build slices/ --out $(BUILD)
 	@status=0; \
 	for slice in $(SLICES); do \
 	  $(WILQA) check pitch $(BUILD)/$$slice.gds --pitch slices/pitch.yaml || status=1; \
@@ -143,22 +164,27 @@ checks: lvs
 	$(WILQA) check storage $(addprefix $(BUILD)/lvs/,$(addsuffix .cir,$(LVS_CELLS))) --liberty $(LIBERTY) || status=1; \
 	exit $$status
 
-signoff: flow
+signoff: $(ROUTED) $(ENERGY_TT)
 	$(SIGNOFF) run $(CONFIG)
 
 # Every step runs even when one before it fails, so one CI run shows every verdict.
-test: flow
-	@status=0; \
-	$(MAKE) energy-ci || status=1; \
-	$(MAKE) checks || status=1; \
-	$(MAKE) pitch || status=1; \
-	$(MAKE) kitqa || status=1; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	exit $$status
+# A failed step's name is kept in FAILED and ends the target with exit 1.
+FAILED = $(BUILD)/test.failed
+test_step = -$(call timed,$(1),$(2) || { echo "$(1)" >> $(FAILED); false; })
+test_make = -@$(MAKE) $(1) || { echo "$(1)" >> $(FAILED); false; }
 
-# The bench's pytest step reads the netlists in build/extracted, as make test does
-bench: extract
+test: $(ROUTED)
+	@rm -f $(FAILED)
+	$(call test_make,energy-tt)
+	$(call test_step,netlist checks,$(MAKE) checks)
+	$(call test_step,pitch,$(MAKE) pitch)
+	$(call test_step,kit decks,$(MAKE) kitqa)
+	$(call test_step,pytest,$(PYTHON) -m pytest -q tests)
+	$(call test_step,signoff run,$(SIGNOFF) run $(CONFIG))
+	@if [ -s $(FAILED) ]; then echo "test: failed: $$(paste -sd, $(FAILED))"; exit 1; fi
+
+# make and make test, whole, in a fresh clone of HEAD on 2 cores
+bench:
 	$(PYTHON) tests/bench.py
 
 # ------------------------------------------------------------------------------

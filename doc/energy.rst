@@ -176,12 +176,18 @@ RESET_B tied to their supply. The command writes ``build/energy/CELL_CORNER.csv`
 and a plot beside it.
 
 A crossover is interpolated linearly where the energy difference to a
-reference changes sign, and one more run of both cells at the nearest
-activity that 40 cycles realise checks it. There the difference must stay
-within 2 % of the reference's energy. A sweep with no change of sign, or a
-check past 2 %, ends the command with exit status 1. ``make`` sweeps at both
-corners against all three references, and CI sweeps the typical corner against
-``tgdff_1`` and ``sg13g2_dfrbpq_1``.
+reference changes sign between two neighbouring sweep points, its bracket. One
+more run of both cells checks it, at the activity that 40 cycles realise nearest
+the crossover, strictly inside the bracket and never at a sweep point, so the
+check never repeats a run of the sweep. There the simulated difference must lie
+within 0.5 % of the reference's energy of the difference that the line between
+the two sweep points predicts at the same activity. The check is held to the
+line, not to zero, because the check activity lies up to 0.0125 from the
+crossover, where the difference of ``gdff_1`` grows by about 60 fJ per unit of
+activity. A sweep with no change of sign, or a check past its bound, ends the
+command with exit status 1, and a bracket that holds no realisable activity, or a
+sweep file that cannot be read, with exit status 2. ``make`` sweeps both corners
+against all three references, and ``make test`` reuses the typical sweep.
 
 5.1 Time Step
 -------------

@@ -36,9 +36,11 @@ A user needs two commands, both run from the repository root. The following tabl
 | command     | result                                                                        |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | installs the Python packages, draws and characterises every cell into `build/`, sweeps the energy of `gdff_1` against D activity at both corners, routes the block and reports |
-| `make test` | routes the block, sweeps the energy of `gdff_1` at tt, runs the netlist checks and the tests with pytest, then `signoff run signoff/wilqa.toml` |
+| `make test` | runs the netlist checks, the slice and kit decks and the tests with pytest, then `signoff run signoff/wilqa.toml`, on what `make` built |
 
-`make test` runs both steps even when the first fails, so one run shows both verdicts. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. `make flow`
+Each step of `make` is a file target under `build/`, so `make test` reuses what `make` built and a
+step runs again only when one of its inputs is newer. Run alone, `make test` first builds what it
+needs. It runs every one of its steps even when one fails, so one run shows every verdict. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. `make flow`
 runs the routed block of `doc/routed_block.rst` alone, into `build/flow/`, with OpenROAD flow scripts
 from `$FLOW_HOME` (default `/opt/orfs/flow`). `make proofs` draws every rule of the rule table at its
 limit and one grid step past it, runs the kit's DRC deck once over them and rewrites
@@ -104,5 +106,5 @@ The following table gives the layout as far as it exists or is being built now.
 | `signoff/`                   | `wilqa.toml`, `wilqa.limits.toml` (the specification), `pending`   |
 | `tests/`                     | pytest, `cases/` (inputs the project writes), `fixtures/`          |
 | `doc/`                       | `design_review.rst` (review findings), `budget.rst` (CI shares), `cells.rst` (datasheet), `routed_block.rst`, `energy.rst`, `sizing.rst` (device widths), `rule_proofs.rst`, `checks.rst`, `pitch.rst`, `kit_findings.rst` |
-| `.ci/run`                    | the CI job, which installs what it uses and runs `make test`       |
+| `.ci/run`                    | the CI job, which installs what it uses and runs `make`, then `make test` |
 | `build/`                     | everything drawn, extracted and signed off (not committed)         |
