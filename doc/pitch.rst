@@ -11,13 +11,18 @@ column holds ``tapend_1`` at each edge that faces a bit column or ends the
 slice, with fill between. ``wilqa build slices/`` draws each slice described in
 ``slices/`` into ``build/SLICE.gds``, writes its CDL from the description and
 the cells' own CDL into ``build/slices/SLICE.cdl``, and writes a LEF of class
-BLOCK whose pins are the Metal2 strips over the bit cells' pin windows.
+BLOCK whose pins are the Metal2 strips over the bit cells' pin windows. It also
+writes the slice's Verilog model into ``build/verilog/SLICE.v``, with one
+instance of the bit cell's own model in each bit column, so the delays and
+timing checks are those that ``wilqa char`` writes for the bit cell from the
+Liberty file.
 
 The first slice is ``sreg4``, four ``gdff_1`` bits between five service
 columns, 211.68 um wide. Its pins are ``D0`` to ``D3``, ``CK0`` to ``CK3`` and
 ``Q0`` to ``Q3``, one clock pin a bit, each on its column's own Metal2 track,
-so that a datapath joins the clocks above or below the slice. Its Verilog and
-Liberty come with the demonstrator and stand in signoff/pending.
+so that a datapath joins the clocks above or below the slice. Its Verilog
+model is committed as ``verilog/sreg4.v``, and its Liberty comes with the
+demonstrator.
 
 2 Contract
 ----------

@@ -26,7 +26,8 @@ def load_layout(path):
     return module
 
 
-def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, echo=print):
+def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, echo=print,
+          verilog_dir=ROOT / "verilog"):
     """Draw each cell; return the list of GDS paths. Raises InputError on unreadable input."""
     slices_dir = Path(slices_dir)
     if not slices_dir.is_dir():
@@ -65,19 +66,22 @@ def build(slices_dir, rules_path, out_dir, cells_dir=ROOT / "cells", only=None, 
 
     # Slices, drawn only with every cell, so that a slice never holds an old cell
     if not only:
-        written += build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo)
+        written += build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo,
+                                verilog_dir)
     return written
 
 
-def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo=print):
-    """Each slice of slices_dir as GDS, CDL and a BLOCK LEF."""
+def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, sites, echo=print,
+                 verilog_dir=ROOT / "verilog"):
+    """Each slice of slices_dir as GDS, CDL, Verilog and a BLOCK LEF."""
     import gdstk
 
     from wilqa.lef import write_lef
-    from wilqa.slices import draw_slice, load_slice, slice_names, write_slice
+    from wilqa.slices import draw_slice, load_slice, slice_names, write_slice, write_slice_verilog
 
-    lef_dir, cdl_dir = (Path(out_dir) / folder for folder in ("lef", "slices"))
+    lef_dir, cdl_dir, model_dir = (Path(out_dir) / folder for folder in ("lef", "slices", "verilog"))
     cdl_dir.mkdir(parents=True, exist_ok=True)
+    model_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name in slice_names(slices_dir):
         description = load_slice(Path(slices_dir) / f"{name}.yaml")
@@ -92,6 +96,9 @@ def build_slices(slices_dir, rules, pitch_path, out_dir, cells_dir, canvases, si
         library.write_gds(str(gds))
         cdl = write_slice(description, placed, cells_dir, cdl_dir / f"{name}.cdl")
         write_lef(gds, lef_dir / f"{name}.lef", rules, pitch_path, schematic=cdl, lef_class="BLOCK")
-        echo(f"slice {name}: {gds}, {cdl}")
+
+        # The model reads the bit cell's committed Verilog, since char writes build/verilog later
+        model = write_slice_verilog(description, cells_dir, verilog_dir, model_dir / f"{name}.v")
+        echo(f"slice {name}: {gds}, {cdl}, {model}")
         written.append(gds)
     return written
