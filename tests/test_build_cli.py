@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_build_cli.py : wilqa build refuses unreadable input
+# test_build_cli.py : wilqa build input errors and slice Verilog models
 # ==============================================================================
 
 import re
