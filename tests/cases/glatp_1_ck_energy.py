@@ -11,7 +11,6 @@
 
 import argparse
 import datetime
-import re
 import sys
 from pathlib import Path
 
@@ -23,9 +22,10 @@ sys.path.insert(0, str(ROOT))
 import yaml
 
 from wilqa.char.corners import find_corner
-from wilqa.char.spice import MARK, header, parse, run
+from wilqa.char.spice import MARK, SimulationError, expect, header, parse, run
 from wilqa.char.tables import control_tail, num
 from wilqa.errors import InputError
+from wilqa.sim.gating import liberty_clock
 
 CELL     = "glatp_1"
 OUT      = ROOT / "build" / "glatp_1_ck_energy"
@@ -34,29 +34,31 @@ NETLIST  = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY  = ROOT / "lib" / "wilqa_{corner}.lib"
 PERIOD   = 10e-9
 CYCLES   = 5
-EDGE     = 18.6e-12 / 0.6       # 20 to 80 % slew of 18.6 ps as a full ramp
+SLEW     = 18.6e-12
+EDGE     = SLEW / 0.6           # 20 to 80 % slew as a full ramp
 STEP     = 20e-12
+WHEN     = "!D&!Q"
+SOURCE   = "glatp_1 CK energy"
+# Q must stay below this share of VDD in every cycle, or the latch did not hold
+HELD     = 0.1
 # An idle cycle must lie this close to the Liberty figure, a tenth of the charge-sharing
 # energy of a first CK pulse from the DC solution (fJ)
 BOUND    = 0.1
 
 
-def liberty_energy(path, cell, when):
-    """First rise_power plus first fall_power of pin CK under when, in fJ."""
-    text = Path(path).read_text()
-    start = text.find(f"cell ({cell})")
-    if start < 0:
-        raise InputError(f"{path}: no cell {cell}")
-    pin = text.find("pin (CK)", start)
-    block = text[pin:text.find("pin (Q)", pin)]
-    for power in re.finditer(r"internal_power \(\) \{(.*?)\n      \}", block, re.S):
-        if f'when : "{when}";' not in power.group(1):
-            continue
-        values = [float(re.search(r'values \( \\\s*"([^,"]+)', part).group(1))
-                  for part in re.split(r"(?=fall_power)", power.group(1))[:2]]
-        return sum(values) * 1e3
-    raise InputError(f"{path}: {cell} CK has no internal_power when {when}")
+# ------------------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------------------
 
+def liberty_energy(path, cell, when):
+    """CK rise plus fall internal energy under when, read at the bench's slew, in fJ."""
+    _, _, internal = liberty_clock(path, cell, 1.0, SLEW, SLEW, (when,))
+    return internal * 1e15
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
 def clock_points():
     """CK rising at the middle of every cycle and falling a half period later."""
@@ -89,25 +91,51 @@ def deck(corner):
     return control_tail(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="ss")
-    args = parser.parse_args()
-    corner = find_corner(args.corner)
-    if not NETLIST.is_file():
-        raise SystemExit(f"{NETLIST}: extracted netlist not found (run signoff extract)")
-    OUT.mkdir(parents=True, exist_ok=True)
-    rows, _ = parse(run(deck(corner), OUT, "deck"), "glatp_1 CK energy")
-    vdd = corner["vdd"]
+# ------------------------------------------------------------------------------
+# Judging
+# ------------------------------------------------------------------------------
+
+def cycle_energies(text, vdd):
+    """Energy of each CK cycle less leakage, in fJ, from the printed results of the deck."""
+    rows, _ = parse(text, SOURCE)
+    expect(rows, ["leak"], 1, SOURCE)
+    expect(rows, [f"c{cycle}" for cycle in range(CYCLES)], 2, SOURCE)
     leak = rows["leak"][0]
     cycles = []
     for cycle in range(CYCLES):
         charge, high = rows[f"c{cycle}"]
-        if high > 0.1 * vdd:
-            raise SystemExit(f"cycle {cycle}: Q rose to {high:.3f} V, so the latch did not hold")
+        if high > HELD * vdd:
+            raise SimulationError(f"cycle {cycle}: Q rose to {high:.3f} V, so the latch did not hold")
         cycles.append(round((-charge + leak * PERIOD) * vdd * 1e15, 4))
-    liberty = liberty_energy(str(LIBERTY).format(corner=corner["name"]), CELL, "!D&!Q")
+    return cycles
+
+
+def within_bound(cycles, liberty):
+    """Every idle cycle, each one after the first, within BOUND of the Liberty figure."""
     idle = cycles[1:]
+    if not idle:
+        raise SimulationError(f"{SOURCE}: {len(cycles)} cycles, so no idle cycle to judge")
+    return all(abs(value - liberty) <= BOUND for value in idle)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="ss")
+    args = parser.parse_args(argv)
+    try:
+        corner = find_corner(args.corner)
+        if not NETLIST.is_file():
+            raise InputError(f"{NETLIST}: extracted netlist not found (run signoff extract)")
+        liberty = liberty_energy(str(LIBERTY).format(corner=corner["name"]), CELL, WHEN)
+        OUT.mkdir(parents=True, exist_ok=True)
+        cycles = cycle_energies(run(deck(corner), OUT, "deck"), corner["vdd"])
+        within = within_bound(cycles, liberty)
+    except (InputError, SimulationError) as error:
+        raise SystemExit(str(error)) from None
     record = {
         "generator": "tests/cases/glatp_1_ck_energy.py",
         "run": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
@@ -115,14 +143,14 @@ def main():
         "liberty_fj": round(liberty, 4),
         "cycle_fj": cycles,
         "bound_fj": BOUND,
-        "idle_within_bound": all(abs(value - liberty) <= BOUND for value in idle),
+        "idle_within_bound": within,
     }
     for cycle, value in enumerate(cycles):
         print(f"cycle {cycle}: {value:8.4f} fJ")
-    print(f"Liberty CK rise plus fall when !D&!Q: {liberty:.4f} fJ")
+    print(f"Liberty CK rise plus fall when {WHEN}: {liberty:.4f} fJ")
     RECORD.write_text(f"# Generated by tests/cases/glatp_1_ck_energy.py on {record['run']}; do not edit.\n"
                       + yaml.safe_dump(record, sort_keys=False))
-    return 0 if record["idle_within_bound"] else 1
+    return 0 if within else 1
 
 
 if __name__ == "__main__":
