@@ -19,6 +19,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
+
+# Run by path, Python would import an installed wilqa ahead of this tree's, so the tree goes first
+sys.path.insert(0, str(ROOT))
+
 import yaml
 
 from wilqa.cells import Cell
@@ -29,7 +34,6 @@ from wilqa.errors import InputError
 from wilqa.sim.energy import (CYCLES, D_PHASE, DRIVER, EDGE, KIT_CELLS, LOAD, PERIOD, WARM_UP, Bench,
                               crossover, deck, point_of, subckt_ports, transitions)
 
-ROOT      = Path(__file__).resolve().parents[2]
 OUT       = ROOT / "build" / "sizing_study"
 RECORD    = ROOT / "doc" / "sizing_study.yaml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -186,7 +190,9 @@ def schematic(cell, text, widths=None):
                     raise InputError(f"{cell}: device {words[0]} is in no group")
                 width = widths[match.group(2)][0 if match.group(1) == "N" else 1]
                 seen.add(match.group(2))
-                line = re.sub(r"\bw=\S+", f"w={width:g}u", line)
+                line, found = re.subn(r"\bw=\S+", f"w={width:g}u", line)
+                if found != 1:
+                    raise InputError(f"{cell}: device {words[0]} has {found} widths, not one")
             line = "X" + line[1:]
         lines.append(line)
         if words and words[0].upper() == ".ENDS":
@@ -451,7 +457,10 @@ def prepare(layout=False):
             points.append((cell, "extracted", None, run_folder(cell, "extracted", netlist, clock.lstrip("!")),
                            kind, inverted))
             continue
-        text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+        path = ROOT / "cells" / cell / f"{cell}.cdl"
+        if not path.is_file():
+            raise InputError(f"{path}: schematic not found")
+        text = path.read_text()
         for name, sizes in points_of(cell).items():
             netlist = schematic(cell, text, device_widths(cell, sizes))
             points.append((cell, name, sizes, run_folder(cell, name, netlist, clock.lstrip("!")), kind, inverted))
@@ -522,7 +531,11 @@ def crossover_of(energies, reference):
 
 
 def checks(results, chosen=CHOSEN, kit_point="schematic"):
-    """The chosen point of each cell against the kit's flip-flop and the limits."""
+    """The chosen point of each cell against the kit's flip-flop and the limits.
+
+    A verdict whose figures are missing is false. Each verdict compares the figures
+    themselves, not the rounded ratios of the record.
+    """
     kit = results[(KIT, kit_point)]["figures"]
     verdicts = {}
     for cell, name in chosen.items():
@@ -531,17 +544,19 @@ def checks(results, chosen=CHOSEN, kit_point="schematic"):
         for figure in ("energy_0_fj", "energy_1_fj", "cq_rise_ps", "cq_fall_ps"):
             if figure in own and figure in kit:
                 rows[f"{figure}_over_kit"] = round(own[figure] / kit[figure], 3)
-        ratios = [rows.get(f"{figure}_over_kit") for figure in ("cq_rise_ps", "cq_fall_ps")]
-        if None not in ratios:
-            rows["cq_within_10pct"] = max(ratios) <= 1.1
-        if cell == "tgdff_1" and all(key in own for key in ("c_d_ckl_ff", "c_d_ckh_ff", "c_ck_ff")):
-            rows["d_pin_within_2p5ff"] = bool(max(own["c_d_ckl_ff"], own["c_d_ckh_ff"]) <= 2.5)
-            rows["ck_pin_within_2p8ff"] = bool(own["c_ck_ff"] <= 2.8)
-        if cell == "gdff_1" and "energy_0_fj" in own and "energy_0_fj" in kit:
-            rows["idle_within_quarter_of_kit"] = bool(own["energy_0_fj"] <= 0.25 * kit["energy_0_fj"])
+        delays = ("cq_rise_ps", "cq_fall_ps")
+        rows["cq_within_10pct"] = all(figure in own and figure in kit and own[figure] <= 1.1 * kit[figure]
+                                      for figure in delays)
+        if cell == "tgdff_1":
+            pins = [own.get(key) for key in ("c_d_ckl_ff", "c_d_ckh_ff")]
+            rows["d_pin_within_2p5ff"] = None not in pins and max(pins) <= 2.5
+            rows["ck_pin_within_2p8ff"] = "c_ck_ff" in own and own["c_ck_ff"] <= 2.8
+        if cell == "gdff_1":
+            rows["idle_within_quarter_of_kit"] = ("energy_0_fj" in own and "energy_0_fj" in kit
+                                                  and own["energy_0_fj"] <= 0.25 * kit["energy_0_fj"])
             found = own.get("crossover")
             rows["crossover"] = None if found is None else round(found, 3)
-            rows["crossover_at_least_0p40"] = bool(found is not None and found >= 0.40)
+            rows["crossover_at_least_0p40"] = found is not None and found >= 0.40
         verdicts[cell] = rows
     return verdicts
 
