@@ -14,8 +14,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-FAULTS = ROOT / "tests" / "faults"
+ROOT    = Path(__file__).resolve().parents[2]
+FAULTS  = ROOT / "tests" / "faults"
+SOURCES = ROOT / "cells" / "gdff_1"
+FILES   = ("gdff_1.cdl", "layout.py")
 
 # Routing settings of the naive edge-gated copy, found by trying pin windows and track
 # orders on it until the search completed
@@ -35,6 +37,22 @@ def sub(text, old, new, count=1):
     return text.replace(old, new)
 
 
+def resub(text, pattern, new, count=1):
+    """Replace the matches of a pattern by new; there must be exactly count of them."""
+    text, found = re.subn(pattern, new, text)
+    if found != count:
+        raise SystemExit(f"expected {count} matches of {pattern!r}, found {found}")
+    return text
+
+
+def cut(text, start, end):
+    """Where start begins and where the first end after it ends."""
+    if start not in text or end not in text[text.index(start):]:
+        raise SystemExit(f"{start!r} and a following {end!r} not found")
+    first = text.index(start)
+    return first, text.index(end, first) + len(end)
+
+
 def gate_net(cdl, device, old, new):
     """Move the gate of one CDL device from net old to net new, keeping the columns."""
     lines, hits = cdl.split("\n"), 0
@@ -42,6 +60,8 @@ def gate_net(cdl, device, old, new):
         words = line.split()
         if not words or words[0] != device:
             continue
+        if len(words) < 5:
+            raise SystemExit(f"{device}: device line not read: {line}")
         if words[2] != old:
             raise SystemExit(f"{device}: gate is {words[2]}, not {old}")
         match = re.match(r"(\S+\s+\S+\s+)(\S+)(\s*)(.*)", line)
@@ -108,17 +128,17 @@ NAIVE_STRIPS = '''STRIPS = [
 
 
 def naive(layout, cdl, windows, split, tracks, extra):
-    a = layout.index("# Each compare is drawn"); b = layout.index("\n]\n", a) + 3
+    a, b = cut(layout, "# Each compare is drawn", "\n]\n")
     layout = layout[:a] + ("# The master latch is clocked by ckgs and ckgs_n, so it is drawn beside the slave latch,\n"
         "# sharing the mb slot, right of the slave compare and its clock inverter. The inverters\n"
         "# are paired by the nets that they serve rather than by stage.\n") + NAIVE_STRIPS + layout[b:]
     layout = sub(layout, "# until the search completed within its budget, keeping the one with the least Metal2",
                  "# until the search completed within its budget")
-    layout = re.sub(r'WINDOWS = \{[^}]*\}', "WINDOWS = " + windows, layout)
-    layout = re.sub(r'SPLIT   = .*', "SPLIT   = " + split, layout)
-    layout = re.sub(r'TRACKS  = .*', "TRACKS  = " + tracks, layout)
-    layout = re.sub(r'nodes=500, dynamic=True, spread_limit=6, split=SPLIT, tracks=TRACKS,\n\s*look=3\)',
-                    extra, layout)
+    layout = resub(layout, r'WINDOWS = \{[^}]*\}', "WINDOWS = " + windows)
+    layout = resub(layout, r'SPLIT   = .*', "SPLIT   = " + split)
+    layout = resub(layout, r'TRACKS  = .*', "TRACKS  = " + tracks)
+    layout = resub(layout, r'nodes=500, dynamic=True, spread_limit=6, split=SPLIT, tracks=TRACKS,\n\s*look=3\)',
+                   extra)
     cdl = sub(cdl, "* master latch, open while ckgm is low", "* master latch, open while ckgs is low")
     for dev, old, new in (("MN_tgm", "ckgm_n", "ckgs_n"), ("MP_tgm", "ckgm", "ckgs"),
                           ("MN_fbm2", "ckgm", "ckgs"), ("MP_fbm2", "ckgm_n", "ckgs_n"),
@@ -139,10 +159,9 @@ def no_feedback(layout, cdl):
     # Output inverter
     [Slot("VSS", "VDD"), Gate("s", "s", "low", device="q"), Slot("Q", "Q")],''')
     for dev in ("fbs2", "fbs1"):
-        layout = re.sub(r'\n    "%s":\s*\([^)]*\),' % dev, "", layout)
+        layout = resub(layout, r'\n    "%s":\s*\([^)]*\),' % dev, "")
     layout = sub(layout, '"Q": ("bottom", 3)}', '"Q": ("bottom", 2)}')
-    lines = [l for l in cdl.split("\n") if not re.match(r"M[NP]_fbs[12]\s", l)]
-    cdl = "\n".join(lines)
+    cdl = resub(cdl, r"\nM[NP]_fbs[12]\s[^\n]*", "", count=4)
     cdl = sub(cdl, "* slave latch, open while ckgs is high", "* slave latch, open while ckgs is high, with no feedback")
     return layout, cdl
 
@@ -151,25 +170,43 @@ def no_feedback(layout, cdl):
 # Patches
 # ------------------------------------------------------------------------------
 
-def write(name, edit, *args):
-    """Rewrite tests/faults/NAME.patch from the present sources, keeping its first lines."""
+def patch_text(name, edit, *args):
+    """Text of tests/faults/NAME.patch on the present sources, with its first lines kept."""
     path = FAULTS / f"{name}.patch"
+    if not path.is_file():
+        raise SystemExit(f"{path}: patch not found")
     header = path.read_text().split("\ndiff -ru")[0].rstrip("\n")
     with tempfile.TemporaryDirectory() as folder:
         root = Path(folder)
         for side in "ab":
             (root / side / "cells" / "gdff_1").mkdir(parents=True)
-            for file in ("layout.py", "gdff_1.cdl"):
-                shutil.copy(ROOT / "cells" / "gdff_1" / file, root / side / "cells" / "gdff_1" / file)
+            for file in FILES:
+                shutil.copy(SOURCES / file, root / side / "cells" / "gdff_1" / file)
         layout = root / "b" / "cells" / "gdff_1" / "layout.py"
         cdl = root / "b" / "cells" / "gdff_1" / "gdff_1.cdl"
         new_layout, new_cdl = edit(layout.read_text(), cdl.read_text(), *args)
         layout.write_text(new_layout)
         cdl.write_text(new_cdl)
-        diff = subprocess.run(["diff", "-ru", "a", "b"], cwd=root, capture_output=True, text=True).stdout
+
+        # File by file with labels, so the headers carry no file times and a rerun on the
+        # same sources writes the same bytes
+        diff = ""
+        for file in FILES:
+            old, new = (f"{side}/cells/gdff_1/{file}" for side in "ab")
+            finished = subprocess.run(["diff", "-u", "--label", old, "--label", new, old, new],
+                                      cwd=root, capture_output=True, text=True)
+            if finished.returncode > 1:
+                raise SystemExit(f"{name}: diff of {file} failed: {finished.stderr.strip()}")
+            if finished.stdout:
+                diff += f"diff -ru {old} {new}\n" + finished.stdout
     if not diff:
         raise SystemExit(f"{name}: the edits changed nothing")
-    path.write_text(header + "\n\n" + diff)
+    return header + "\n\n" + diff
+
+
+def write(name, edit, *args):
+    path = FAULTS / f"{name}.patch"
+    path.write_text(patch_text(name, edit, *args))
     print(f"{name}: wrote {path.relative_to(ROOT)}")
 
 
