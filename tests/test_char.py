@@ -68,6 +68,13 @@ def test_garbled_end_fails():
         parse("WILQA a 1\nWILQA-END many\n")
 
 
+def test_error_names_its_line():
+    with pytest.raises(SimulationError, match="test, line 3: Error: &dr: no such variable"):
+        parse("WILQA d0_0 1e-10\nnoise\nError: &dr: no such variable.\nWILQA-END 1\n", source="test")
+    with pytest.raises(SimulationError, match="test, line 2: garbled end line"):
+        parse("WILQA a 1\nWILQA-END many\n", source="test")
+
+
 def test_missing_row_fails():
     rows, _ = parse("WILQA d0_0 1 2 3 4 5 6\nWILQA-END 1\n")
     with pytest.raises(SimulationError, match="no result for d0_1"):
@@ -437,6 +444,21 @@ def test_measured_step_is_a_tenth_of_the_faster_edge_within_its_bounds(tmp_path,
              f'set rise0 = "{rise!r}"', f'set fall0 = "{fall!r}"'] + tables.measured_step(0, tables.LOADS[0])
     rows, _ = parse(run(tables.control_tail(lines + ['echo "WILQA step $&step"']), tmp_path, "step"))
     assert rows["step"][0] == pytest.approx(step)
+
+
+def test_delay_measures_read_half_supply_delays_and_20_to_80_slews(tmp_path):
+    # CK rises at 1 and 3 ns, Q rises at 1.2 ns in 0.1 ns and falls at 3.2 ns in 0.2 ns,
+    # and a 1.2 kohm load draws 1 mA from the supply
+    vdd, h = 1.2, 1e-9
+    lines = ["* delay measures on known ramps", "VVDD vdd 0 1.2", "R1 vdd 0 1.2k",
+             "VCK ck 0 pwl(0 0 1n 0 1.1n 1.2 2n 1.2 2.1n 0 3n 0 3.1n 1.2)",
+             "VQ q 0 pwl(0 0 1.2n 0 1.3n 1.2 3.2n 1.2 3.4n 0)",
+             ".control", "set noaskquit", "let count = 0"]
+    lines += tables.sim("4e-9", tables.delay_measures("d", "ck", ("rise", "rise"), "q", 0.9e-9, 2.9e-9, h, vdd),
+                        step="1p")
+    rows, _ = parse(run(tables.control_tail(lines), tmp_path, "measures"), source="measures")
+    assert rows["d"] == [pytest.approx(value, rel=1e-3) for value in
+                         (0.2e-9, 0.25e-9, 0.06e-9, 0.12e-9, -1e-12, -1e-12)]
 
 
 def test_each_delay_test_edge_follows_its_data_edge_and_owns_a_window():

@@ -14,6 +14,7 @@ from test_latch import latch_cell
 from wilqa.cells import Cell
 from wilqa.char import latch, tables
 from wilqa.char.corners import find_corner
+from wilqa.char.spice import MAX_STEP
 from wilqa.report import KIT_LIBERTY
 
 LABEL = re.compile(r'echo "WILQA (setup|hold)_(rise|fall)_\d+_\d+ ')
@@ -253,3 +254,122 @@ def test_latch_leakage_reaches_its_six_states(enable):
                     if clock != pins.high or data == q}
     assert len(latch_states) == latch.LEAKAGE_STATES
     assert set(states[1:]) == latch_states
+
+
+# ------------------------------------------------------------------------------
+# Trial and reference edges of the flip-flop searches
+# ------------------------------------------------------------------------------
+
+def control_values(lines, values):
+    """Variables after the let and if lines of a control block without loops."""
+    values = dict(values)
+
+    def value(expression):
+        return eval(expression.replace("$&", ""), {}, values)
+
+    skipping = False
+    for line in lines:
+        words = line.split()
+        if words[0] == "end":
+            skipping = False
+        elif skipping:
+            continue
+        elif words[0] == "if":
+            left, right = value(words[1]), value(" ".join(words[3:]))
+            skipping = not (left > right if words[2] == "gt" else left < right)
+        elif words[0] == "let":
+            values[words[1]] = value(" ".join(words[3:]))
+    return values
+
+
+def first_trials(deck):
+    """(label, clock and data edge lines) of each search's trial, in deck order."""
+    blocks, labels = [], []
+    for index, line in enumerate(deck):
+        if line == "let probe = x":
+            end = next(at for at in range(index, len(deck)) if deck[at].startswith("let tp = "))
+            blocks.append(deck[index + 1:end])
+        label = LABEL.match(line)
+        if label:
+            labels.append(line.split()[2])
+    assert len(blocks) == len(labels) > 0
+    return list(zip(labels, blocks))
+
+
+@pytest.mark.parametrize("probe", [-200e-12, 200e-12])
+def test_setup_trial_starts_its_earlier_edge_at_the_earliest_time(probe):
+    deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, "setup")
+    for label, block in first_trials(deck):
+        edges = control_values(block, {"probe": probe})
+        assert min(edges["tc"], edges["t1"]) == pytest.approx(tables.EARLIEST, abs=1e-15), label
+
+
+@pytest.mark.parametrize("probe", [-200e-12, 200e-12])
+def test_hold_trial_keeps_its_clock_edge_at_the_test_edge(probe):
+    deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, "hold")
+    for label, block in first_trials(deck):
+        i = int(label.split("_")[2])
+        edges = control_values(block, {"probe": probe})
+        assert edges["tc"] == pytest.approx(tables.test_edge(tables.CONSTRAINT_SLEWS[i]), abs=1e-15), label
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_reference_data_edge_clears_the_clock_ramp_by_its_lead(kind):
+    deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, kind)
+    fast = tables.ramp(tables.SLEWS[0]) * tables.NS
+    lead = tables.REFERENCE_LEAD * tables.OFFSET_ROOM
+    seen = 0
+    for index, line in enumerate(deck):
+        if not line.startswith("alterparam rck = "):
+            continue
+        values = {text.split()[1]: float(text.split()[3]) for text in deck[index:index + 4]}
+        middle = values["tc"] + values["rck"] / 2
+        if kind == "setup":
+            data = middle - values["off"]
+            assert data == pytest.approx(values["tc"] - lead, abs=1e-15)
+            assert data - values["rd"] / 2 > tables.PREAMBLE[2] + fast
+        else:
+            data = middle + values["off"]
+            assert data == pytest.approx(values["tc"] + values["rck"] + lead, abs=1e-15)
+        seen += 1
+    assert seen == 2 * len(tables.CONSTRAINT_SLEWS)
+
+
+# ------------------------------------------------------------------------------
+# Delay and passive runs
+# ------------------------------------------------------------------------------
+
+def test_delay_data_moves_from_ground_to_the_supply():
+    corner = find_corner("tt")
+    deck = tables.delay_deck(Cell("tgdff_1"), corner, NETLIST)
+    alters = [line for line in deck if line.startswith("alter @vd[pwl]")]
+    assert len(alters) == len(tables.SLEWS) * len(tables.LOADS)
+    for line in alters:
+        levels = [float(level) for _, level in alter_points(line)]
+        assert levels[0] == 0.0 and set(levels) == {0.0, corner["vdd"]}, line
+
+
+def test_passive_runs_step_a_twentieth_of_the_ramp_up_to_the_maximum():
+    deck = tables.passive_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST)
+    steps = [float(line.split()[1].rstrip("p")) for line in deck if line.startswith("tran ")]
+    most = float(MAX_STEP.rstrip("p"))
+    wanted = [min(most, tables.ramp(slew) * 1000 / tables.STEPS_PER_RAMP) for slew in tables.SLEWS]
+    assert steps == [pytest.approx(step, abs=5e-4) for step in wanted]
+
+
+@pytest.mark.parametrize("cell, enable", [("tgdff_1", None), ("glatp_1", "CK"), ("glatp_1", "!CK")])
+def test_passive_run_stops_just_past_its_last_window(cell, enable):
+    corner = find_corner("tt")
+    if enable:
+        deck = latch.deck("passive", latch_cell(enable=enable), corner, NETLIST)
+    else:
+        deck = tables.passive_deck(Cell(cell), corner, NETLIST)
+    stops, ends = [], []
+    for line in deck:
+        if line.startswith("tran "):
+            stops.append(float(line.split()[2]))
+            ends.append(0.0)
+        elif line.startswith("meas tran e_"):
+            ends[-1] = max(ends[-1], float(line.split("to=")[1]))
+    assert len(stops) == len(tables.SLEWS)
+    assert stops == [pytest.approx(end + tables.STOP_MARGIN, abs=1e-15) for end in ends]
