@@ -457,7 +457,7 @@ def test_delay_measures_read_half_supply_delays_and_20_to_80_slews(tmp_path):
     lines += tables.sim("4e-9", tables.delay_measures("d", "ck", ("rise", "rise"), "q", 0.9e-9, 2.9e-9, h, vdd),
                         step="1p")
     rows, _ = parse(run(tables.control_tail(lines), tmp_path, "measures"), source="measures")
-    assert rows["d"] == [pytest.approx(value, rel=1e-3) for value in
+    assert rows["d"] == [pytest.approx(value, rel=1e-3, abs=0) for value in
                          (0.2e-9, 0.25e-9, 0.06e-9, 0.12e-9, -1e-12, -1e-12)]
 
 

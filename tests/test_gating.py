@@ -2,6 +2,8 @@
 # test_gating.py : figures of the gating bench from waveforms
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -16,6 +18,7 @@ VDD = 1.2
 STEP = 10e-12
 RAMP = 20e-12
 LIBERTY = "lib/wilqa_typ_1p20V_25C.lib"
+HAND_LIBERTY = Path(__file__).resolve().parent / "cases" / "hand_clock.lib"
 
 
 def wave(time, changes, start=0.0):
@@ -176,6 +179,13 @@ def test_too_few_edges_fail():
         figures(waves, VDD, LIBERTY)
 
 
+@pytest.mark.parametrize("fraction, high", [(0.45, False), (0.5, False), (0.55, True), (0.95, True)])
+def test_level_is_high_only_past_half_the_supply(fraction, high):
+    # Read between samples, so the level is interpolated
+    time = np.array([0.0, 1.0, 2.0])
+    assert gating.level_at(time, np.array([0.0, 2 * fraction * VDD, VDD]), 0.5, VDD) is high
+
+
 # ------------------------------------------------------------------------------
 # Hand figure from Liberty
 # ------------------------------------------------------------------------------
@@ -194,6 +204,15 @@ def test_hand_figure_of_tgdff_1_by_its_parts():
     hand = hand_clock_energy(LIBERTY, "tgdff_1", VDD, 0.0186e-9, 0.0186e-9)
     parts = 0.00450895e-12 * VDD ** 2 + ((0.0176444 + 0.0245792) + (0.0164959 + 0.0232811)) / 2 * 1e-12
     assert hand == pytest.approx(parts, rel=1e-6)
+
+
+# Each table is read between its index points, and the two slews differ in both orders
+@pytest.mark.parametrize("rise_slew, fall_slew, internal", [(0.2e-9, 0.4e-9, (0.020 + 0.060 + 0.022 + 0.062) / 2),
+                                                           (0.4e-9, 0.2e-9, (0.040 + 0.030 + 0.042 + 0.032) / 2)],
+                         ids=["rise_faster", "fall_faster"])
+def test_hand_figure_reads_each_table_at_its_own_slew(rise_slew, fall_slew, internal):
+    hand = hand_clock_energy(HAND_LIBERTY, "handff_1", VDD, rise_slew, fall_slew)
+    assert hand == pytest.approx((0.002 * VDD ** 2 + internal) * 1e-12, rel=1e-9, abs=0)
 
 
 def test_hand_figure_needs_both_idle_states(tmp_path):

@@ -70,6 +70,12 @@ def test_two_clock_nets_in_both_orders(library):
         assert load.kinds["ckb"] == ["buffered", "internal"]
 
 
+def test_only_transmission_gates_make_internal_clock_nets(library):
+    # glat_ok also holds a lone NFET on CK in its gating stack and a clocked feedback stack
+    assert clock_load(CASES / "glat_ok.cir", library).kinds == \
+        {"CK": ["pin"], "ckg": ["internal"], "ckg_n": ["internal"]}
+
+
 def test_gated_latch_passes_and_raw_clock_fails(library):
     assert clock_load(CASES / "glat_ok.cir", library).passed
     load = clock_load(CASES / "glat_raw.cir", library)
