@@ -2,6 +2,7 @@
 # test_energy.py : energy sweep inputs, stimulus and crossover
 # ==============================================================================
 
+import csv
 import math
 import re
 import subprocess
@@ -13,8 +14,8 @@ import pytest
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import SimulationError
 from wilqa.errors import InputError
-from wilqa.sim.energy import (CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, bench_of, crossover,
-                              deck, parse_activities, point_of, realised, stimulus, transitions)
+from wilqa.sim.energy import (CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, Point, bench_of, crossover,
+                              deck, parse_activities, point_of, realised, stimulus, transitions, write_csv)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -302,3 +303,20 @@ def test_point_splits_the_energy_by_supply():
 def test_point_with_a_missing_figure_fails():
     with pytest.raises(SimulationError, match="not 6"):
         point_of({"energy": CHARGES}, BENCH, 0.0, VDD, "test")
+
+
+def test_csv_holds_each_energy_in_fj(tmp_path):
+    cells, activities = ["gdff_1", "tgdff_1"], [0.0, 0.5, 1.0]
+    energies = {("gdff_1", 0.0): 9.8765e-15, ("gdff_1", 0.5): 21.0043e-15, ("gdff_1", 1.0): 33.5e-15,
+                ("tgdff_1", 0.0): 14.25e-15, ("tgdff_1", 0.5): 18.0001e-15, ("tgdff_1", 1.0): 22.75e-15}
+    results = {key: Point(cell=key[0], activity=key[1], energy=energy, cell_share=energy, clock_share=0.0,
+                          data_share=0.0) for key, energy in energies.items()}
+    path = tmp_path / "energy" / "sweep.csv"
+    write_csv(path, cells, activities, results)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["activity", "gdff_1_fJ", "tgdff_1_fJ"]
+    assert [float(row[0]) for row in rows[1:]] == activities
+    for row, activity in zip(rows[1:], activities):
+        assert [float(value) for value in row[1:]] == \
+            [pytest.approx(energies[(cell, activity)] * 1e15, abs=1e-9) for cell in cells]

@@ -10,11 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from wilqa.build import build
+from wilqa.build import build, cell_names
 from wilqa.errors import InputError
 from wilqa.pinaccess import (Macro, PinAccessError, Placement, check, cores, misses, parse_log, periods,
                              placements, platform_files, prepare, read_macro, read_record, read_tracks,
-                             record_key, reusable, routing_layers, row_cell_lefs, write_record)
+                             main, record_key, reusable, routing_layers, row_cell_lefs, write_record)
 
 ROOT = Path(__file__).resolve().parent.parent
 # Without FLOW_HOME every test that needs the platform fails on its missing files
@@ -45,6 +45,22 @@ def test_every_row_cell_has_access(tmp_path):
 # ------------------------------------------------------------------------------
 # Placements
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cells", [[], ["fill_1", "tapend_1"]], ids=["every_cell", "named_cells"])
+def test_command_without_lef_files_draws_the_row_cells(tmp_path, monkeypatch, cells):
+    given = []
+
+    def checked(lefs, out, jobs, update=False, echo=print):
+        given.extend(lefs)
+        return [], []
+
+    monkeypatch.setattr("wilqa.pinaccess.check", checked)
+    words = ["--out", str(tmp_path)] + [word for cell in cells for word in ("--cell", cell)]
+    assert main(words) == 0
+    names = sorted(cells or cell_names(ROOT / "cells"))
+    assert sorted(Path(lef).name for lef in given) == [f"{name}.lef" for name in names]
+    assert {Path(lef).parent for lef in given} == {tmp_path / "cells" / "lef"}
+
 
 def test_platform_periods():
     # Metal2 tracks 0.42 um apart meet the 0.48 um sites again after 7 sites, and the
