@@ -12,7 +12,7 @@ import pytest
 import yaml
 
 from wilqa import cli
-from wilqa.checks.pitch import MISSING, check_pitch, read_contract
+from wilqa.checks.pitch import MISSING, TOLERANCE, check_pitch, read_contract
 from wilqa.errors import InputError
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -59,6 +59,19 @@ def test_damaged_slice_fails_its_rule(tmp_path, frame, name):
     assert {violation.row for violation in result.violations} == ({1} if name == "upper_row" else {0})
     worst = result.violations[0].deviation
     assert worst == MISSING or worst == pytest.approx(frame.step) or worst == pytest.approx(2 * frame.step)
+
+
+# The cases are written on a 1 nm grid, so TOLERANCE is one database unit
+@pytest.mark.parametrize("units, passes", [(-1, True), (1, True), (-2, False), (2, False)])
+def test_pin_within_the_tolerance_of_its_track_passes(tmp_path, frame, units, passes):
+    cells = cases.stack(frame)
+    shift = units * TOLERANCE
+    cases.move(cells, 0, cases.BITS[0], f"pin {cases.PINS[0]}", left=shift, right=shift)
+    result = check_pitch(cases.write(frame, cells, tmp_path / "shifted.gds"), PITCH)
+    assert result.passed is passes, [violation.line() for violation in result.violations]
+    if not passes:
+        assert [(violation.rule, violation.deviation) for violation in result.violations] == \
+            [("pins", pytest.approx(2 * TOLERANCE))]
 
 
 def test_stack_counts_rows_pins_and_taps(tmp_path, frame):

@@ -4,8 +4,12 @@
 
 import pytest
 
+from wilqa.build import ROOT, load_layout
 from wilqa.errors import InputError
-from wilqa.tapspan import compose, judge, tap_span_runs
+from wilqa.rules import Rules
+from wilqa.tapspan import END, PITCH, PROBE, compose, judge, tap_span_runs
+
+SITE = 0.48
 
 
 def test_rows_at_and_past_the_span(tmp_path):
@@ -41,3 +45,28 @@ def test_judge_fails_other_rule_on_the_wide_row():
 def test_gap_too_short_for_the_probe_cell():
     with pytest.raises(InputError, match="no place for gdff_1"):
         compose(40, 41, {}, {"tapend_1": 3, "gdff_1": 44}, None, 0.48)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    rules = Rules()
+    layouts = {name: load_layout(ROOT / "cells" / name / "layout.py")
+               for name in (PROBE, END, "tapend_1", "fill_1", "fill_2")}
+    canvases = {name: layouts[name].draw(rules, PITCH) for name in (PROBE, END)}
+    return canvases, {name: layout.SITES for name, layout in layouts.items()}, rules
+
+
+def test_gap_one_site_short_of_the_probe_cell_fails(drawn):
+    canvases, sites, rules = drawn
+    short = sites[PROBE] - 1
+    with pytest.raises(InputError, match=rf"no place for {PROBE} \({sites[PROBE]} sites\) in a {short}-site gap"):
+        compose(short, 41, canvases, sites, rules, SITE)
+
+
+@pytest.mark.parametrize("spare", [0, 1])
+def test_gap_that_holds_the_probe_cell_places_it(drawn, spare):
+    canvases, sites, rules = drawn
+    placed, _, _, offset = compose(sites[PROBE] + spare, 41, canvases, sites, rules, SITE)
+    cells = [cell for cell, _ in placed]
+    assert cells.count(PROBE) == 1 and offset <= spare
+    assert cells[:cells.index(PROBE)] == ["tapend_1"] + ["fill_1"] * offset
