@@ -57,7 +57,7 @@ def rules():
 
 
 def draw(path, rules, metal=METAL, pins=PIN_RECTS, texts=(("n1", 0.475, 2.80),),
-         boundary=True, metal2_pins=(), devices=DEVICES, extra=None):
+         boundary=True, metal2_pins=(), devices=DEVICES, extra=None, height=3.78):
     """Write a one-cell GDS from rectangles in um; pins get a label at their centre."""
     cell = gdstk.Cell(CELL)
 
@@ -70,7 +70,7 @@ def draw(path, rules, metal=METAL, pins=PIN_RECTS, texts=(("n1", 0.475, 2.80),),
         cell.add(gdstk.Label(name, (x, y), layer=number, texttype=datatype))
 
     if boundary:
-        put("prBoundary", (0, 0, WIDTH, 3.78))
+        put("prBoundary", (0, 0, WIDTH, height))
     for boxes in metal.values():
         for box in boxes:
             put("Metal1", box)
@@ -287,6 +287,13 @@ def test_two_labels_on_one_shape(tmp_path, rules):
 def test_missing_boundary(tmp_path, rules):
     gds = draw(tmp_path / f"{CELL}.gds", rules, boundary=False)
     with pytest.raises(InputError, match=rf"{CELL}: no prBoundary"):
+        write(tmp_path, rules, gds)
+
+
+@pytest.mark.parametrize("height", [3.779, 3.781])
+def test_boundary_one_nanometre_off_the_slice_height(tmp_path, rules, height):
+    gds = draw(tmp_path / f"{CELL}.gds", rules, height=height)
+    with pytest.raises(InputError, match=rf"{CELL}: height {height} um differs from the slice height 3.78 um"):
         write(tmp_path, rules, gds)
 
 
