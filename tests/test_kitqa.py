@@ -2,10 +2,14 @@
 # test_kitqa.py : kit-library findings against errors, cell by cell
 # ==============================================================================
 
+import subprocess
 from pathlib import Path
+
+import pytest
 
 from wilqa import kitqa
 from wilqa.checks.cells import open_liberty
+from wilqa.errors import InputError
 from wilqa.kitqa import Outcome, judge_cell, judge_clockload, judge_storage, verdict
 
 CASES = Path(__file__).resolve().parent / "cases" / "netlist_checks"
@@ -73,3 +77,31 @@ def test_spread_of_exactly_two_is_no_finding():
     outcomes = [Outcome("band_low_in", "clockload", "clean", [], {"ratio": 1.0}),
                 Outcome("band_high_in", "clockload", "clean", [], {"ratio": 2.0})]
     assert kitqa.spread(outcomes, library) == []
+
+
+# ------------------------------------------------------------------------------
+# Extraction run
+# ------------------------------------------------------------------------------
+
+def fake_lvs_kit(tmp_path):
+    script = tmp_path / "kit" / kitqa.RUN_LVS
+    script.parent.mkdir(parents=True)
+    script.write_text("import sys\nfrom pathlib import Path\n"
+                      "run_dir = next(word.split('=', 1)[1] for word in sys.argv if word.startswith('--run_dir='))\n"
+                      f"(Path(run_dir) / '{kitqa.TOP}_extracted.cir').write_text('* extracted\\n')\n")
+    return tmp_path / "kit"
+
+
+def test_quick_extraction_ends_within_the_timeout(tmp_path):
+    netlist, _ = kitqa.extract(tmp_path / "kitqa.gds", tmp_path / "out", pdk_root=fake_lvs_kit(tmp_path))
+    assert netlist.read_text() == "* extracted\n"
+
+
+def test_extraction_that_hangs_is_stopped(tmp_path, monkeypatch):
+    def hang(command, timeout=None, **options):
+        assert timeout is not None and timeout > 0, "run_lvs.py runs without a timeout"
+        raise subprocess.TimeoutExpired(command, timeout)
+
+    monkeypatch.setattr(kitqa.subprocess, "run", hang)
+    with pytest.raises(InputError, match=rf"run_lvs.py did not end within {kitqa.LVS_TIMEOUT} s"):
+        kitqa.extract(tmp_path / "kitqa.gds", tmp_path / "out", pdk_root=fake_lvs_kit(tmp_path))
