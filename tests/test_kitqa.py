@@ -87,7 +87,7 @@ def fake_lvs_kit(tmp_path):
     script = tmp_path / "kit" / kitqa.RUN_LVS
     script.parent.mkdir(parents=True)
     script.write_text("import sys\nfrom pathlib import Path\n"
-                      "run_dir = next(word.split('=', 1)[1] for word in sys.argv if word.startswith('--run_dir='))\n"
+                      "run_dir = [word[10:] for word in sys.argv if word.startswith('--run_dir=')][0]\n"
                       f"(Path(run_dir) / '{kitqa.TOP}_extracted.cir').write_text('* extracted\\n')\n")
     return tmp_path / "kit"
 

@@ -284,7 +284,7 @@ def test_failing_proof_run_exits_1(tmp_path, monkeypatch, capsys):
     # A deck that runs Act.a alone and flags nothing misses its damaged copies and every other rule
     report = report_text([], ["Act.a"])
     kit = fake_kit(tmp_path, "import sys\nfrom pathlib import Path\n"
-                             "run_dir = next(word.split('=', 1)[1] for word in sys.argv if word.startswith('--run_dir='))\n"
+                             "run_dir = [word[10:] for word in sys.argv if word.startswith('--run_dir=')][0]\n"
                              f"(Path(run_dir) / 'rule_proofs_full.lyrdb').write_text({report!r})\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
     assert run.main(["--out", str(tmp_path / "proofs")]) == 1
