@@ -2,6 +2,7 @@
 # test_energy.py : energy sweep inputs, stimulus and crossover
 # ==============================================================================
 
+import csv
 import math
 import re
 import subprocess
@@ -13,9 +14,10 @@ import pytest
 from wilqa.char.corners import find_corner
 from wilqa.char.spice import SimulationError
 from wilqa.errors import InputError
-from wilqa.sim.energy import (CHECK, CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, Crossing, bench_of,
+from wilqa.sim.energy import (CHECK, CYCLES, D_PHASE, EDGE, PERIOD, WARM_UP, Bench, Crossing, Point, bench_of,
                               check_activity, check_crossovers, crossings, crossover, deck, judge_check,
-                              parse_activities, point_of, read_sweep, realised, stimulus, transitions)
+                              parse_activities, point_of, read_sweep, realised, stimulus, transitions,
+                              write_csv)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -158,11 +160,11 @@ BOUND = CHECK * REFERENCE_FJ
 ])
 def test_check_holds_the_simulated_difference_to_the_line(offset, within):
     predicted = LINE.line(0.275)
-    assert predicted == pytest.approx(-1.05e-15)
+    assert predicted == pytest.approx(-1.05e-15, rel=1e-9, abs=0)
     simulated = predicted + offset * BOUND
     result = judge_check(LINE, 0.275, REFERENCE_FJ + simulated, REFERENCE_FJ)
     assert result[0] == pytest.approx(simulated, abs=1e-21)
-    assert result[1] == pytest.approx(predicted)
+    assert result[1] == pytest.approx(predicted, rel=1e-9, abs=0)
     assert result[2] == pytest.approx(abs(offset) * CHECK, rel=1e-6)
     assert result[3] is within
 
@@ -489,12 +491,29 @@ def test_q_at_the_wrong_rail_fails(activity, q_end):
 def test_point_splits_the_energy_by_supply():
     rows = {"energy": CHARGES + [VDD - 0.01]}
     point = point_of(rows, BENCH, 0.025, VDD, "test")
-    assert point.cell_share == pytest.approx(VDD * 4e-14 / CYCLES)
-    assert point.clock_share == pytest.approx(VDD * 3e-13 / CYCLES)
-    assert point.data_share == pytest.approx(VDD * 1e-14 / CYCLES)
-    assert point.energy == pytest.approx(point.cell_share + point.clock_share + point.data_share)
+    assert point.cell_share == pytest.approx(VDD * 4e-14 / CYCLES, rel=1e-9, abs=0)
+    assert point.clock_share == pytest.approx(VDD * 3e-13 / CYCLES, rel=1e-9, abs=0)
+    assert point.data_share == pytest.approx(VDD * 1e-14 / CYCLES, rel=1e-9, abs=0)
+    assert point.energy == pytest.approx(point.cell_share + point.clock_share + point.data_share, rel=1e-9, abs=0)
 
 
 def test_point_with_a_missing_figure_fails():
     with pytest.raises(SimulationError, match="not 6"):
         point_of({"energy": CHARGES}, BENCH, 0.0, VDD, "test")
+
+
+def test_csv_holds_each_energy_in_fj(tmp_path):
+    cells, activities = ["gdff_1", "tgdff_1"], [0.0, 0.5, 1.0]
+    energies = {("gdff_1", 0.0): 9.8765e-15, ("gdff_1", 0.5): 21.0043e-15, ("gdff_1", 1.0): 33.5e-15,
+                ("tgdff_1", 0.0): 14.25e-15, ("tgdff_1", 0.5): 18.0001e-15, ("tgdff_1", 1.0): 22.75e-15}
+    results = {key: Point(cell=key[0], activity=key[1], energy=energy, cell_share=energy, clock_share=0.0,
+                          data_share=0.0) for key, energy in energies.items()}
+    path = tmp_path / "energy" / "sweep.csv"
+    write_csv(path, cells, activities, results)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["activity", "gdff_1_fJ", "tgdff_1_fJ"]
+    assert [float(row[0]) for row in rows[1:]] == activities
+    for row, activity in zip(rows[1:], activities):
+        assert [float(value) for value in row[1:]] == \
+            [pytest.approx(energies[(cell, activity)] * 1e15, abs=1e-9) for cell in cells]
