@@ -419,18 +419,18 @@ table gives each with the test or run that covers it.
      - high
      - The sweep has 5 minutes and ``signoff run`` 20, and CI sweeps only
        ``gdff_1``, ``tgdff_1`` and ``sg13g2_dfrbpq_1`` at tt.
-     - ``tests/bench.py`` times the CI sweep at tt of ``gdff_1`` against
-       ``tgdff_1`` and ``sg13g2_dfrbpq_1`` as its own step, and ``make test``
-       runs it.
+     - ``make`` sweeps ``gdff_1`` at tt and ss against ``tgdff_1``,
+       ``sg13g2_dfrbpq_1`` and ``sg13g2_dfrbp_1``, and ``make test`` reuses
+       the tt sweep. ``tests/bench.py`` times each sweep against its share, the
+       ss sweep in a share of its own (``doc/budget.rst`` section 2).
 
 
 The three lesser findings are covered as follows. The leakage states take Q
 from the drive sequence, never from the measured Q, and a state whose measured
 Q is off its rail fails the run with the state named (``tests/test_latch.py``,
-issue 4). ``wilqa sim energy`` checks each crossover at the nearest activity
-that its 40 cycles realise against 2 % of the reference's energy, and exits 1
-past it, as it does against ``tgdff_1`` (pending as
-``plan:miss:energy_crossover_check``). The rule-proof box margin belongs to a
+issue 4). ``wilqa sim energy`` checks each crossover by a second run inside its
+bracket, held to the sweep's line within 0.5 % of the reference's energy and
+exiting 1 past it (R26 and R29 below). The rule-proof box margin belongs to a
 part not built yet, pending as ``plan:check:rule_proofs``.
 
 5 Review Before the CI Capacity Issues
@@ -524,3 +524,84 @@ boundary: the cases of ``tests/test_pitch.py`` move and widen each rail in an
 inner column, and the fault ``pitch_rail_moved`` moves the VDD rail of an inner
 bit of ``sreg4``. A step inside a column is not cut
 (``plan:weakness:pitch_inside_columns``).
+
+6 Review Before the Repair of make
+==================================
+
+A run of ``make`` on a fresh clone gave R26. One fresh reviewer read the plan
+with the next work items (the repair of ``make``, the characteriser held to the
+kit, the denser row plan, ``gdffrn_1`` and ``gdffe_1``) and found R27 to R31.
+The following table gives each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - ``make energy`` at ss held the simulated difference at 0.275 to zero
+       and failed at 2.49 % against 2 %, where the sweep's own line predicts
+       -0.69 fJ, and ``make`` stopped for every new user while CI, which never
+       ran ``make``, stayed green.
+     - high
+     - The check holds the simulated difference to the line's prediction at
+       the same activity, within 0.5 % of the reference's energy, and
+       ``.ci/run`` runs ``make`` before ``make test``.
+     - ``tests/test_energy.py`` holds the check just inside and just past the
+       bound on each side of the line, not to zero, and fails a sweep with no
+       change of sign (exit 1) and a missing or garbled sweep file (exit 2).
+       ``make energy`` passes at both corners (``doc/energy.rst`` section
+       5.2), and ``.ci/run`` runs ``make`` and then ``make test``.
+   * - R27
+     - With E in both compares of ``gdffe_1``, a master that took D while E was
+       high keeps it when E falls before the edge, and E rising while CK is
+       high moves Q mid-cycle.
+     - high
+     - E ? D : Q feeds the master and its compare, E stays out of the slave
+       compare, and the gating bench adds both cases.
+     - Not built yet. Pending as ``plan:cell:gdffe_1``.
+   * - R28
+     - Every target was phony, so ``make`` then ``make test`` characterised
+       both corners and routed the block twice, the ss sweep had no budget row,
+       and ``timeout 55m`` bounded only ``make test``.
+     - high
+     - The steps are file targets, ``make``'s own steps enter the budget, and
+       the bound covers the whole job.
+     - The Makefile's install, build, extraction, characterisation, sweep and
+       routed-block steps are files under ``build/``, and ``make test``
+       depends on them. ``.ci/run`` bounds ``make`` and ``make test`` together
+       at 58 minutes from its start. ``make bench`` times both commands whole
+       in a fresh clone on 2 cores, with the ss sweep and the report in rows of
+       their own (``doc/budget.rst`` section 2).
+   * - R29
+     - The crossover against ``sg13g2_dfrbpq_1`` at tt is 0.291 and the
+       nearest realisable activity, 0.3, is a sweep point, so the check reran
+       the sweep's own deck and compared it with itself.
+     - high
+     - The check runs at the nearest realisable activity strictly inside the
+       bracket that is not a sweep point.
+     - ``tests/test_energy.py`` places crossovers within 1/80 of a sweep
+       point on either side and at a sweep point, and requires a check
+       activity strictly inside the bracket that no sweep point equals, and a
+       bracket with no such activity exits 2. In ``make energy`` the check
+       against ``sg13g2_dfrbpq_1`` at tt runs at 0.275, not 0.3.
+   * - R30
+     - The constraint reference run leads D by a fixed 0.9 ns, 94 ps above the
+       ss setup of ``gdff_1``, so a slower input stage pushes the reference
+       out and the setup tables come out short with no error.
+     - high
+     - The lead is derived per cell and corner from the setup seed and a
+       margin, and a reference at twice the lead must agree within 1 %.
+     - Not built yet. Pending as ``plan:weakness:char_reference_lead``.
+   * - R31
+     - The slice pin tracks copy the windows of ``gdff_1`` as last drawn, so a
+       redraw moves them, ``tgdff_1`` can never reach Q, and RN and E have
+       none.
+     - high
+     - The tracks of D, CK, Q, RN and E are fixed within the narrowest bit
+       cell, and every bit cell takes its windows from the contract.
+     - Not built yet. Pending as ``plan:slice:pin_tracks``.
