@@ -451,12 +451,20 @@ def test_deck_wires_every_port_and_measures_the_run(cell, clock, tied):
         if not net.startswith("open_"):
             assert net in used, (port, net)
 
-    # Measured window
-    measures = [line for line in lines if line.startswith("meas tran") and " integ " in line]
-    assert len(measures) == 5
-    windows = {(values_of(line)["from"], values_of(line)["to"]) for line in measures}
-    assert len(windows) == 1
-    start, end = windows.pop()
+    # Every supply held in its own integrator, read at both ends of one window
+    supplies = {"VCELL", "VCK", "VCKU", "VD", "VDU"}
+    sensed = {line.split()[3]: line.split()[2] for line in lines if line.startswith("F")}
+    assert set(sensed) == supplies and all(line.split()[4] == "1" for line in lines if line.startswith("F"))
+    for node in sensed.values():
+        assert any(line.startswith("C") and line.split()[1:3] == [node, "0"] for line in lines), node
+        assert f".ic v({node})=0" in lines
+    assert not [line for line in lines if " integ " in line]
+    reads = [line for line in lines if line.startswith("meas tran") and " find v(q_" in line]
+    assert len(reads) == 10
+    starts = {values_of(line)["at"] for line in reads if line.split()[2].endswith("_a")}
+    ends = {values_of(line)["at"] for line in reads if line.split()[2].endswith("_b")}
+    assert len(starts) == len(ends) == 1
+    start, end = starts.pop(), ends.pop()
     assert start == pytest.approx(WARM_UP * PERIOD)
     assert end - start == pytest.approx(CYCLES * PERIOD)
     assert math.isclose(start / PERIOD, round(start / PERIOD))

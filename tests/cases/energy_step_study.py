@@ -35,47 +35,44 @@ HALVINGS   = 7          # down to 1.5625 ps
 LIMIT      = 0.005      # largest relative change of any energy in one halving
 JOBS       = 4
 
-# Settings tried at the first step on the bench's own measure
+# Settings tried at the first step on the sampled measure
 OPTIONS = {"trtol=1": ".option trtol=1", "reltol=1e-5": ".option reltol=1e-5",
            "method=trap": ".option method=trap"}
 
-# Charge of each supply held in an integrator, in coulombs per volt
-INTEGRATOR = 1e-12
-
-MEASURE = re.compile(r"^meas tran (\w+) integ i\((\w+)\) from=(\S+) to=(\S+)$")
+SUPPLY  = re.compile(r"^F(\w+) 0 q_(\w+) (\w+) 1$")
+WINDOW  = re.compile(r"^meas tran (\w+)_([ab]) find v\(q_(\w+)\) at=(\S+)$")
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def integrated(lines):
-    """The bench deck with each supply's charge integrated by the simulator itself.
-
-    The bench integrates the sampled supply currents with the trapezoidal rule, but
-    gear forms them from charges, so the two disagree where the step grows after an
-    edge. A current-controlled source into a capacitor is integrated by gear, like
-    the circuit's own charges.
+def sampled(lines):
+    """The bench deck measuring each supply by the trapezoidal integral of its sampled
+    current, as the bench did before it held each charge in an integrator of its own.
     """
-    found = [(index, MEASURE.match(line)) for index, line in enumerate(lines)]
-    found = [(index, match) for index, match in found if match]
-    if len(found) != 5 or ".control" not in lines:
-        raise SimulationError("energy deck: five supply measures and a control block expected")
-    elements, edited = [], []
-    measures = dict(found)
-    for index, line in enumerate(lines):
-        if index not in measures:
-            edited.append(line)
+    sources = {match.group(2): match.group(3) for match in map(SUPPLY.match, lines) if match}
+    windows = {}
+    for match in filter(None, map(WINDOW.match, lines)):
+        windows.setdefault(match.group(1), {})[match.group(2)] = match.group(4)
+    if len(sources) != 5 or set(windows) != set(sources) or ".control" not in lines:
+        raise SimulationError("energy deck: five supply integrators and a control block expected")
+    edited = []
+    for line in lines:
+        words = line.split()
+        if SUPPLY.match(line) or (words and words[0].startswith("C") and words[1:2] and words[1].startswith("q_")) \
+                or line.startswith(".ic v(q_") or (line.startswith("let ") and "_b - " in line):
             continue
-        name, source, start, end = measures[index].groups()
-        node = f"q_{name}"
-        elements += [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 {INTEGRATOR:g}",
-                     f".ic v({node})=0"]
-        edited += [f"meas tran {name}_a find v({node}) at={start}",
-                   f"meas tran {name}_b find v({node}) at={end}",
-                   f"let {name} = ({name}_b - {name}_a) * {INTEGRATOR:g}"]
-    at = edited.index(".control")
-    return edited[:at] + elements + edited[at:]
+        match = WINDOW.match(line)
+        if match and match.group(2) == "a":
+            name = match.group(1)
+            edited.append(f"meas tran {name} integ i({sources[name]}) from={windows[name]['a']} "
+                          f"to={windows[name]['b']}")
+            continue
+        if match:
+            continue
+        edited.append(line)
+    return edited
 
 
 def with_option(lines, option):
@@ -144,7 +141,7 @@ def main():
     corners = [find_corner(name) for name in arguments.corners.split(",")]
     benches = [bench_of(cell, ROOT / "build" / "extracted") for cell in CELLS]
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    edits = {"bench": lambda lines: lines, "integrator": integrated}
+    edits = {"sampled": sampled, "integrator": lambda lines: lines}
 
     # Halvings of both series, the integrator's kept on beside the bench's to show
     # its distance from the bench's reference at every step
@@ -168,15 +165,15 @@ def main():
                 row.update(largest(energies[(series, name, ps(2 * step))], own))
                 rows.setdefault((series, name), []).append(row)
         settled = {key for key, halvings in rows.items() if any(row["within"] for row in halvings)}
-        open_series = [key for key in open_series if not {key, ("bench", key[1])} <= settled]
+        open_series = [key for key in open_series if not {key, ("sampled", key[1])} <= settled]
         if not open_series:
             break
 
-    # Settings at the first step, on the bench's measure
+    # Settings at the first step, on the sampled measure
     options = {}
     for corner in corners:
         items = [("option_" + label.replace("=", "_"), bench, corner, activity, FIRST,
-                  lambda lines, option=option: with_option(lines, option))
+                  lambda lines, option=option: with_option(sampled(lines), option))
                  for label, option in OPTIONS.items() for bench in benches for activity in ACTIVITIES]
         results = iter(run_all(items, jobs))
         for label in OPTIONS:
@@ -212,7 +209,7 @@ def main():
             idle = energies[(series, name, chosen)]
             part["idle_ratio_gdff_1_to_sg13g2_dfrbpq_1"] = round(idle[("gdff_1", 0.0)]
                                                                  / idle[("sg13g2_dfrbpq_1", 0.0)], 4)
-            if series == "bench":
+            if series == "sampled":
                 chosen_steps.append(chosen)
                 reference = energies[(series, name, settled["half_ps"])]
                 part["reference_step_ps"] = settled["half_ps"]
@@ -221,7 +218,7 @@ def main():
             status = 1
             continue
 
-        # Against the finer step of the bench's settled halving
+        # Against the finer step of the sampled measure's settled halving
         integrator = entry["integrator"]
         integrator["against_reference"] = [
             dict(step_ps=step, **largest(energies[("integrator", name, step)], reference))

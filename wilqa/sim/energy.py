@@ -27,12 +27,14 @@ EDGE     = 50e-12     # ideal ramps into the drivers
 WARM_UP  = 3          # cycles before the measured ones
 CYCLES   = 40         # measured cycles; activities are multiples of 1 / CYCLES
 D_PHASE  = 0.25       # D moves a quarter period after the cycle starts, while CK is low
-STEP     = 200e-12    # largest time step, from the study in doc/energy.rst
+STEP     = 200e-12    # largest time step, from doc/energy_step_study.yaml
 RELTOL   = 1e-4       # at the default 1e-3 the energies moved by up to 10 % with the step
 CHECK    = 0.005      # crossover check: simulated difference off the sweep's line, share of the reference
+INTEGRATOR = 1e-12    # F, holds a supply's charge as a voltage
 
 REFERENCES = ("tgdff_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 DRIVER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
+SUPPLIES = (("cell", "VCELL"), ("ck", "VCK"), ("cku", "VCKU"), ("dd", "VD"), ("du", "VDU"))
 
 # The kit's flip-flops on the bench: clock pin, and pins tied to the cell's supply to
 # hold the reset inactive. Other pins but D, Q and the supplies are left open.
@@ -144,11 +146,20 @@ def deck(bench, corner, activity, step=STEP, extracted=None):
               "VCKU vcku 0 {vdd}", f"XCKU cku ckin vcku VSS {DRIVER}",
               "VDU vdu 0 {vdd}", f"XDU du din vdu VSS {DRIVER}",
               "VCELL vcell 0 {vdd}", f"XDUT {' '.join(ports)} {bench.cell}",
-              "VLOAD vload 0 {vdd}", f"XLOAD qn q vload VSS {LOAD}",
-              ".control", "set noaskquit", "setplot const", "let count = 0"]
-    measures = [f"meas tran {name} integ i({source}) from={num(start)} to={num(end)}"
-                for name, source in (("cell", "VCELL"), ("ck", "VCK"), ("cku", "VCKU"),
-                                     ("dd", "VD"), ("du", "VDU"))]
+              "VLOAD vload 0 {vdd}", f"XLOAD qn q vload VSS {LOAD}"]
+
+    # Supply charges integrated in the circuit
+    # Gear forms the currents from charges, so a trapezoidal integral of the sampled
+    # currents loses charge wherever the step grows after an edge (gdff_1 idle 4 % low
+    # at 200 ps). A current-controlled source into a capacitor is integrated by gear too.
+    measures = []
+    for name, source in SUPPLIES:
+        lines += [f"F{name} 0 q_{name} {source} 1", f"C{name} q_{name} 0 {num(INTEGRATOR)}",
+                  f".ic v(q_{name})=0"]
+        measures += [f"meas tran {name}_a find v(q_{name}) at={num(start)}",
+                     f"meas tran {name}_b find v(q_{name}) at={num(end)}",
+                     f"let {name} = ({name}_b - {name}_a) * {num(INTEGRATOR)}"]
+    lines += [".control", "set noaskquit", "setplot const", "let count = 0"]
     measures += [f"meas tran qend find v(q) at={num(end)}",
                  f'echo "{MARK} energy $&cell $&ck $&cku $&dd $&du $&qend"']
     lines += [f"tran {num(step)} {num(end + 50e-12)} 0 {num(step)}"] + measures
