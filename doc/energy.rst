@@ -54,9 +54,9 @@ flip-flop, with the rows of the specification that hold them.
 =========
 
 The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh
-clone of commit 361d1a9 with the re-sized cells, started on 2026-12-23 at 12:50 UTC.
-Before the re-sizing the idle energy ratio was 0.190 at tt and 0.189 at ss.
-The following table gives the four rows for ``gdff_1`` at both corners.
+clone of commit de6fcd4, with an empty HOME, whose gating bench ran on 2026-12-23
+at 21:59 UTC. The following table gives the four rows for ``gdff_1`` at both
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -104,34 +104,36 @@ driver alone.
      - ratio
    * - ``gdff_1``
      - typ_1p20V_25C
-     - 9.34
-     - 9.18
-     - 8.60
+     - 6.80
+     - 6.70
+     - 6.26
      - 1.087
    * - ``gdff_1``
      - slow_1p08V_125C
-     - 7.54
-     - 7.28
-     - 6.79
-     - 1.109
+     - 5.49
+     - 5.35
+     - 4.98
+     - 1.102
    * - ``tgdff_1``
      - typ_1p20V_25C
-     - 49.06
-     - 7.05
-     - 46.75
-     - 1.049
+     - 33.55
+     - 5.28
+     - 32.98
+     - 1.017
    * - ``tgdff_1``
      - slow_1p08V_125C
-     - 39.87
-     - 5.60
-     - 37.22
-     - 1.071
+     - 27.54
+     - 4.22
+     - 26.46
+     - 1.041
 
 Almost all of the idle energy of ``gdff_1`` is paid by its CK driver, because
 the gated clocks stay put and only the CK devices of the two compares switch.
 In ``tgdff_1`` the clock inverters and the latch clock gates inside the cell
 take most of it. At the typical corner the simulated figure lies 9 % above the
-hand figure for ``gdff_1`` and 5 % above it for ``tgdff_1``.
+hand figure for ``gdff_1`` and 2 % above it for ``tgdff_1``. The gating bench
+runs at a fixed 50 ps step, and its idle energies lie within 0.7 % of those of
+the energy sweep of section 5.2 (6.76 and 33.79 fJ at tt).
 
 4 Faults
 ========
@@ -151,7 +153,7 @@ typ_1p20V_25C.
    * - ``gating_bypass``
      - the compare gates reduce to CK inverters, so both latches run on raw
        CK and its complement
-     - ``idle_energy_ratio`` 1.753 against 0.5, ``idle_clock_toggles`` 120
+     - ``idle_energy_ratio`` 1.918 against 0.5, ``idle_clock_toggles`` 120
    * - ``naive_edge_gating``
      - a plain master-slave flip-flop on CK & (D xor Q), the scheme that the
        letter warns against
@@ -192,37 +194,87 @@ against all three references, and ``make test`` reuses the typical sweep.
 5.1 Time Step
 -------------
 
-The bench runs with ``reltol`` 1e-4. At the default 1e-3 the energies moved by
-up to 10 % as the largest step fell from 200 to 12.5 ps and did not settle. The
-following table gives the largest change of any energy per cycle of
-``gdff_1``, ``tgdff_1`` and ``sg13g2_dfrbpq_1`` at activities 0, 0.5 and 1 when
-the step is halved, from ``tests/cases/energy_step_study.py`` on 2026-12-23
-(08:05 UTC, ``doc/energy_step_study.yaml``). Every halving stays within 2 %, so
-the bench takes the coarsest step, 200 ps.
+Each supply of the bench feeds a current-controlled source of gain 1 into a
+1 pF capacitor, and the energy of the supply is read from the charge that the
+capacitor holds at both ends of the measured window. The simulator integrates
+that charge with the same gear method as the circuit's own charges. The bench
+took the trapezoidal integral of the sampled supply currents before, and that
+integral loses charge wherever the step grows again after an edge. The idle
+energy of ``gdff_1`` is almost all the difference between its loaded CK driver
+and the unloaded one, about 17 and 11 fJ a cycle, so a loss of 2 to 3 % in each
+left the difference 4 % low at the 200 ps step and settled only near 3 ps.
+
+``tests/cases/energy_step_study.py`` runs ``gdff_1``, ``tgdff_1`` and
+``sg13g2_dfrbpq_1`` at activities 0, 0.5 and 1 at both corners, halving the
+largest step from 200 ps until one halving moves every energy by less than
+0.5 %, with both measures (``doc/energy_step_study.yaml``, run on 2026-12-23 from
+22:02 UTC). The following table gives the largest change in each halving.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 20 20 15 15 15 15
 
    * - step (ps)
      - halved (ps)
-     - largest change (%)
+     - sampled, tt (%)
+     - sampled, ss (%)
+     - integrator, tt (%)
+     - integrator, ss (%)
    * - 200
      - 100
-     - 0.42
+     - 0.669
+     - 1.040
+     - 0.067
+     - 0.091
    * - 100
      - 50
-     - 0.72
+     - 0.628
+     - 0.562
+     - 0.109
+     - 0.065
    * - 50
      - 25
-     - 0.87
+     - 0.659
+     - 2.222
+     - 0.181
+     - 0.509
+   * - 25
+     - 12.5
+     - 2.752
+     - 2.955
+     - 0.384
+     - 0.330
+   * - 12.5
+     - 6.25
+     - 2.326
+     - 0.341
+     - 0.117
+     - 0.274
+   * - 6.25
+     - 3.125
+     - 0.214
+     -
+     - 0.307
+     -
+
+The sampled measure settles at 6.25 ps at tt and 12.5 ps at ss, where a point
+takes about 70 s against 6 s at 200 ps. The integrator settles at its first
+halving, so the bench keeps the 200 ps step. At 200 ps every energy of the
+integrator lies within 0.42 % of the sampled measure at its settled finer step
+(3.125 ps at tt and 6.25 ps at ss), and the idle energy of ``gdff_1`` at tt is
+6.756 fJ against 6.748 fJ there. Halvings of the integrator below 200 ps move the
+energies by 0.07 to 0.51 %. That spread is the circuit's own step error, and one
+of them (50 to 25 ps at ss, ``tgdff_1`` idle) lies just past 0.5 %, which
+``signoff/pending`` lists. The bench keeps ``reltol`` at 1e-4. Tighter
+tolerances (``reltol`` 1e-5, ``trtol`` 1) and the trapezoidal method left the
+sampled measure 1.2 to 5.0 % off at 200 ps.
 
 5.2 Results
 -----------
 
-The following table gives the energy per cycle in fJ from ``make energy`` on
-2026-12-23 (12:23 UTC at tt, 12:24 UTC at ss), on the cells re-sized by issue 12
-(``doc/sizing.rst``), at both corners.
+The following table gives the energy per cycle in fJ from the ``make`` of
+``.ci/run`` on a fresh clone of commit de6fcd4, on 2026-12-23 (21:52 UTC at tt,
+21:53 UTC at ss), at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -238,134 +290,133 @@ The following table gives the energy per cycle in fJ from ``make energy`` on
      - ``dfrbpq_1`` ss
      - ``dfrbp_1`` ss
    * - 0
-     - 6.46
-     - 33.73
-     - 27.02
-     - 27.05
-     - 5.16
-     - 27.27
-     - 21.63
-     - 21.64
+     - 6.76
+     - 33.79
+     - 27.11
+     - 27.13
+     - 5.42
+     - 27.31
+     - 21.72
+     - 21.73
    * - 0.05
-     - 11.61
-     - 34.67
-     - 28.66
-     - 28.86
-     - 9.34
-     - 28.02
-     - 22.95
-     - 23.10
-   * - 0.1
-     - 16.75
-     - 35.60
-     - 30.26
-     - 30.63
-     - 13.51
+     - 11.94
+     - 34.72
      - 28.77
-     - 24.25
-     - 24.54
+     - 28.95
+     - 9.63
+     - 28.07
+     - 23.05
+     - 23.21
+   * - 0.1
+     - 17.12
+     - 35.66
+     - 30.38
+     - 30.74
+     - 13.84
+     - 28.82
+     - 24.36
+     - 24.65
    * - 0.2
-     - 27.02
-     - 37.45
-     - 33.46
-     - 34.16
-     - 21.85
-     - 30.27
-     - 26.84
-     - 27.39
+     - 27.47
+     - 37.52
+     - 33.61
+     - 34.31
+     - 22.23
+     - 30.33
+     - 26.96
+     - 27.52
    * - 0.3
-     - 37.28
-     - 39.29
-     - 36.66
-     - 37.69
-     - 30.18
-     - 31.77
-     - 29.43
-     - 30.24
+     - 37.81
+     - 39.38
+     - 36.83
+     - 37.88
+     - 30.61
+     - 31.84
+     - 29.57
+     - 30.39
    * - 0.4
-     - 47.53
-     - 41.13
-     - 39.85
-     - 41.22
-     - 38.49
+     - 48.14
+     - 41.24
+     - 40.05
+     - 41.44
+     - 38.98
+     - 33.35
+     - 32.17
      - 33.27
-     - 32.02
-     - 33.08
    * - 0.5
-     - 57.79
-     - 42.98
-     - 43.05
-     - 44.75
-     - 46.81
+     - 58.48
+     - 43.10
+     - 43.28
+     - 45.01
+     - 47.36
+     - 34.86
      - 34.77
-     - 34.61
-     - 35.93
+     - 36.14
    * - 1
-     - 109.00
-     - 52.20
-     - 59.01
-     - 62.38
-     - 88.35
-     - 42.24
-     - 47.56
-     - 50.16
+     - 110.09
+     - 52.40
+     - 59.37
+     - 62.82
+     - 89.18
+     - 42.36
+     - 47.76
+     - 50.47
 
 The following table gives the crossovers and their checks from the same run,
 beside the letter's figures (0.8 um, 5 V, 50 MHz), which are given for
-comparison only.
+comparison only. Each check gives the simulated difference and the line's
+prediction at the check activity, and their gap as a share of the reference's
+energy.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 14 16 34
+   :widths: 22 12 12 12 42
 
    * - against
      - corner
      - idle energy lower by
      - crossover
-     - check at the nearest realisable activity
+     - check
    * - ``tgdff_1``
      - tt
-     - 80.8 %
-     - 0.324
-     - 0.325: +0.098 fJ, 0.25 %
+     - 80.0 %
+     - 0.319
+     - at 0.325: +0.550 fJ against +0.549 fJ, 0.00 %
    * - ``tgdff_1``
      - ss
-     - 81.1 %
-     - 0.323
-     - 0.325: +0.120 fJ, 0.37 %
+     - 80.2 %
+     - 0.318
+     - at 0.325: +0.487 fJ against +0.490 fJ, 0.01 %
    * - ``sg13g2_dfrbpq_1``
      - tt
-     - 76.1 %
-     - 0.291
-     - 0.3: +0.625 fJ, 1.71 %
+     - 75.1 %
+     - 0.286
+     - at 0.275: -0.829 fJ against -0.799 fJ, 0.08 %
    * - ``sg13g2_dfrbpq_1``
      - ss
-     - 76.1 %
-     - 0.287
-     - 0.275: -0.720 fJ, 2.49 %, past 2 %
+     - 75.0 %
+     - 0.282
+     - at 0.275: -0.436 fJ against -0.401 fJ, 0.12 %
    * - ``sg13g2_dfrbp_1``
      - tt
-     - 76.1 %
-     - 0.306
-     - 0.3: -0.410 fJ, 1.09 %
-   * - ``sg13g2_dfrbp_1``
-     - ss
-     - 76.2 %
+     - 75.1 %
      - 0.301
-     - 0.3: -0.059 fJ, 0.20 %
+     - at 0.325: +1.593 fJ against +1.625 fJ, 0.08 %
+   * - ``sg13g2_dfrbp_1``
+     - ss
+     - 75.1 %
+     - 0.296
+     - at 0.275: -1.193 fJ against -1.161 fJ, 0.11 %
    * - the letter's TG flip-flop
      - 0.8 um, 5 V
      - 36 %
      - 0.16
      -
 
-Every check at tt holds its bound, so the sweep that CI runs passes. At ss the check
-against ``sg13g2_dfrbpq_1`` misses by 0.49 %: 0.275 lies 0.012 below the
-crossover, and the difference grows by about 60 fJ per unit of activity, which
-alone accounts for about 0.7 fJ. The miss stands in ``signoff/pending``. The
-figures of the cells before the re-sizing (``make energy`` at 08:10 UTC) were
-8.88 fJ idle for ``gdff_1`` and 49.10 fJ for ``tgdff_1`` at tt, with crossovers of
-0.364 and 0.172 against ``tgdff_1`` and ``sg13g2_dfrbpq_1``.
+Every check holds its bound, and no check runs at a sweep point. Against the
+sampled measure of the ``make energy`` runs of 2026-12-23 at 12:23 and 12:24
+UTC, the integrator puts every energy of ``gdff_1`` 0.9 to 5.1 % higher, the
+most at activity 0, and every crossover 0.005 lower.
 
 5.3 Hand Checks
 ---------------
@@ -435,13 +486,13 @@ with its figure.
      - result
    * - crossover against ``tgdff_1``
      - at least 0.40
-     - 0.324
+     - 0.319 (tt), 0.318 (ss)
      - missed
    * - crossover against ``sg13g2_dfrbpq_1``
      - at least 0.30
-     - 0.291
+     - 0.286 (tt), 0.282 (ss)
      - missed
    * - energy of ``gdff_1`` at activity 0 over ``sg13g2_dfrbpq_1``
      - at most 0.25
-     - 0.239
+     - 0.249 (tt), 0.250 (ss)
      - met

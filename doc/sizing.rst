@@ -504,7 +504,8 @@ of section 7).
    * - ``gdff_1``
      - energy a cycle at activity 0
      - at most a quarter of 27.02 fJ (6.76 fJ)
-     - 6.46 fJ, met
+     - 6.46 fJ, met; 0.249 of ``sg13g2_dfrbpq_1`` on the converged bench
+       (``doc/energy.rst`` section 5.4)
    * - ``gdff_1``
      - crossover against ``tgdff_1``
      - at least 0.40
