@@ -20,6 +20,9 @@ MAKEFLAGS += --no-print-directory
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+# A step that fails after writing its target leaves no target behind
+.DELETE_ON_ERROR:
+
 # ------------------------------------------------------------------------------
 # Inputs of each step
 # ------------------------------------------------------------------------------
@@ -29,8 +32,9 @@ SHELL       := /bin/bash
 STAMP    = $(BUILD)/stamp
 PACKAGE  = pyproject.toml $(wildcard wilqa/*.py)
 DRAWING  = $(PACKAGE) $(wildcard wilqa/draw/*.py cells/*/* slices/*.yaml) rules/sg13g2.yaml
-CHARGING = $(wildcard wilqa/char/*.py)
-SWEEPING = $(CHARGING) $(wildcard wilqa/sim/*.py)
+CORNERS  = signoff/wilqa.limits.toml
+CHARGING = $(wildcard wilqa/char/*.py lib/*.lib) $(CORNERS)
+SWEEPING = $(wildcard wilqa/char/*.py wilqa/sim/*.py) $(CORNERS)
 
 LIB_TT    = $(BUILD)/lib/wilqa_typ_1p20V_25C.lib
 LIB_SS    = $(BUILD)/lib/wilqa_slow_1p08V_125C.lib
@@ -71,7 +75,7 @@ $(STAMP)/extract: $(STAMP)/build signoff/wilqa.toml
 	$(call timed,extract,$(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS))
 	@touch $@
 
-# The Liberty file is written last, after every table of the corner
+# The searches start from the committed Liberty of the corner, so it is an input too
 $(LIB_TT): $(STAMP)/extract $(CHARGING)
 	$(call timed,char tt,$(WILQA) char --corner tt)
 
@@ -103,7 +107,7 @@ flow-only:
 	rm -rf $(BUILD)/flow
 	$(FLOW_MAKE)
 
-report:
+report: $(STAMP)/install
 	$(call timed,report,$(WILQA) report)
 	@echo
 	@echo "Not met yet (signoff/pending)"
@@ -173,8 +177,9 @@ FAILED = $(BUILD)/test.failed
 test_step = -$(call timed,$(1),$(2) || { echo "$(1)" >> $(FAILED); false; })
 test_make = -@$(MAKE) $(1) || { echo "$(1)" >> $(FAILED); false; }
 
-test: $(ROUTED)
+test:
 	@rm -f $(FAILED)
+	$(call test_make,flow)
 	$(call test_make,energy-tt)
 	$(call test_step,netlist checks,$(MAKE) checks)
 	$(call test_step,pitch,$(MAKE) pitch)

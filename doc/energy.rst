@@ -258,16 +258,16 @@ largest step from 200 ps until one halving moves every energy by less than
      -
 
 The sampled measure settles at 6.25 ps at tt and 12.5 ps at ss, where a point
-takes about 70 s against 6 s at 200 ps. The integrator settles at its first
-halving, so the bench keeps the 200 ps step. At 200 ps every energy of the
-integrator lies within 0.42 % of the sampled measure at its settled finer step
-(3.125 ps at tt and 6.25 ps at ss), and the idle energy of ``gdff_1`` at tt is
-6.756 fJ against 6.748 fJ there. Halvings of the integrator below 200 ps move the
-energies by 0.07 to 0.51 %. That spread is the circuit's own step error, and one
-of them (50 to 25 ps at ss, ``tgdff_1`` idle) lies just past 0.5 %, which
-``signoff/pending`` lists. The bench keeps ``reltol`` at 1e-4. Tighter
-tolerances (``reltol`` 1e-5, ``trtol`` 1) and the trapezoidal method left the
-sampled measure 1.2 to 5.0 % off at 200 ps.
+takes about 70 s against 6 s at 200 ps. The bench keeps the 200 ps step with the
+integrator, because at 200 ps every energy of the integrator lies within 0.42 %
+of the sampled measure at its settled finer step (3.125 ps at tt and 6.25 ps at
+ss), and the idle energy of ``gdff_1`` at tt is 6.756 fJ against 6.748 fJ there.
+The integrator's first halving moves every energy by less than 0.1 %, but its
+later halvings move them by up to 0.51 %. That spread is the circuit's own step
+error, and one of them (50 to 25 ps at ss, ``tgdff_1`` idle) lies just past
+0.5 %, which ``signoff/pending`` lists. The bench keeps ``reltol`` at 1e-4.
+Tighter tolerances (``reltol`` 1e-5, ``trtol`` 1) and the trapezoidal method left
+the sampled measure 1.2 to 5.0 % off at 200 ps.
 
 5.2 Results
 -----------

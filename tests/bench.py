@@ -7,6 +7,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -83,15 +84,19 @@ def fresh_clone(target):
 
 
 def run_whole(name, command, cwd, environment):
+    """Exit status, seconds and log of one command. A command past its time-out is
+    stopped with every process it started, so none runs on into the next timing."""
     log = SCRATCH / f"{name.replace(' ', '_')}.log"
     start = time.monotonic()
-    try:
-        with open(log, "w") as output:
-            finished = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
-                                      stdout=output, stderr=subprocess.STDOUT, timeout=COMMAND_TIMEOUT)
-        status = finished.returncode
-    except subprocess.TimeoutExpired:
-        status = "timeout"
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=output, stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            status = process.wait(timeout=COMMAND_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            status = "timeout"
     return status, time.monotonic() - start, log
 
 

@@ -666,3 +666,58 @@ def test_patch_unknown_name(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["fault_patches.py", "gating_bypas"])
     with pytest.raises(SystemExit, match="unknown patch gating_bypas"):
         patches.main()
+
+
+# ------------------------------------------------------------------------------
+# energy_step_study.py: halvings and the record, on stubbed runs
+# ------------------------------------------------------------------------------
+
+step_study = script("energy_step_study")
+
+
+def stub_runs(monkeypatch, tmp_path, sampled_error, integrator_error):
+    """Energies of 10 fJ times (1 + error(step)) for every point of each series."""
+    def run_all(items, jobs):
+        results = []
+        for series, bench, corner, activity, step, edit in items:
+            error = {"sampled": sampled_error, "integrator": integrator_error}.get(series, lambda step: 0.02)
+            results.append((10e-15 * (1 + activity) * (1 + error(step)), 1.0))
+        return results
+
+    monkeypatch.setattr(step_study, "run_all", run_all)
+    monkeypatch.setattr(step_study, "bench_of", lambda cell, folder: Bench(cell, Path(f"{cell}.spice"),
+                                                                            ["D", "CK", "Q"], "CK"))
+    record = tmp_path / "energy_step_study.yaml"
+    monkeypatch.setattr(step_study, "RECORD", record)
+    return record
+
+
+def test_step_study_records_the_integrator_step(monkeypatch, tmp_path):
+    # The sampled series halves its error with the step from 4 % at 200 ps and settles
+    # at the halving whose change is under 0.5 %; the integrator settles at once
+    record = stub_runs(monkeypatch, tmp_path, lambda step: 0.04 * step / 200e-12, lambda step: 0.001)
+    assert step_study.main(["--jobs", "1", "--corners", "tt"]) == 0
+    data = yaml.safe_load(record.read_text().split("\n", 1)[1])
+    assert data["integrator_farad"] == pytest.approx(1e-12)
+    corner = data["corners"]["typ_1p20V_25C"]
+    assert corner["integrator"]["chosen_step_ps"] == 200.0
+    assert corner["sampled"]["chosen_step_ps"] == 50.0
+    assert data["sampled_settled_step_ps"] == 50.0
+    assert data["bench_step_ps"] == 200.0
+
+
+def test_step_study_fails_when_no_halving_settles(monkeypatch, tmp_path):
+    # A change of 1 % at every halving never settles within the count
+    record = stub_runs(monkeypatch, tmp_path, lambda step: 0.01 * (-1) ** round(200e-12 / step),
+                       lambda step: 0.001)
+    assert step_study.main(["--jobs", "1", "--corners", "tt"]) == 1
+    data = yaml.safe_load(record.read_text().split("\n", 1)[1])
+    assert data["bench_step_ps"] is None
+
+
+def test_step_study_fails_when_the_integrator_misses_the_reference(monkeypatch, tmp_path):
+    # The integrator settles, but 1 % away from the sampled series' fine step
+    record = stub_runs(monkeypatch, tmp_path, lambda step: 0.04 * step / 200e-12, lambda step: 0.011)
+    assert step_study.main(["--jobs", "1", "--corners", "tt"]) == 1
+    data = yaml.safe_load(record.read_text().split("\n", 1)[1])
+    assert data["bench_step_ps"] is None

@@ -131,7 +131,7 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
         if is_latch(cell):
             latch.latch_pins(cell)
     folder = Path(out) / corner["name"]
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
 
     work = [(cell, table) for cell in cells for table in tables_of(cell)]
     results, done, total_transients = {}, 0, 0
