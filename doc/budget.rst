@@ -9,77 +9,131 @@ WILQA CI Budget
 1 Shares
 ========
 
-CI must end within 60 minutes on a 2-core machine. The WILQA Architecture
-(section 9) gives each step a share of 55 minutes, and ``make bench`` times every
-step that exists as one whole command, held to two cores with ``taskset`` when
-the machine has more.
+CI must end within 60 minutes on a 2-core machine. ``.ci/run`` runs ``make`` and
+then ``make test`` in a fresh clone, and bounds both together at 57 minutes from
+its start. Each step of ``make`` is a file target under ``build/``, so ``make
+test`` reuses what ``make`` built and runs only its own steps. The WILQA
+Architecture (section 9) gives each step a share of 55 minutes. ``make`` adds two
+steps that ``make test`` never ran, the energy sweep at ss and the report. Their
+6 minutes, and one more for the sweep at tt, which will also sweep ``gdffrn_1``
+and ``gdffe_1``, are taken from the shares that section 4 projects furthest below
+their budget: install (3 to 2), build (3 to 1), routed block (6 to 5) and
+sign-off (20 to 17). The architecture's table still gives the earlier shares.
+The following table gives the shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - share
+     - minutes
+     - steps
+   * - install
+     - 2
+     - ``pip install -e .``
+   * - build, LVS netlists, extraction
+     - 1
+     - ``wilqa build``, ``signoff extract`` of the library and of the kit's
+       cells
+   * - characterisation
+     - 12
+     - ``wilqa char`` at tt and ss
+   * - routed block
+     - 5
+     - OpenROAD flow scripts, from synthesis to the merged GDS
+   * - pytest
+     - 6
+     - netlist checks, ``make pitch``, ``make kitqa`` and ``pytest``
+   * - energy sweep at tt
+     - 6
+     - ``wilqa sim energy gdff_1`` against ``tgdff_1``, ``sg13g2_dfrbpq_1``
+       and ``sg13g2_dfrbp_1``
+   * - energy sweep at ss
+     - 5
+     - the same at ss, in ``make`` only
+   * - report
+     - 1
+     - ``wilqa report``, in ``make`` only
+   * - ``signoff run``
+     - 17
+     - ``signoff run signoff/wilqa.toml``, whole
+   * - total
+     - 55
+     -
 
 2 Measured Shares
 =================
 
-The following table gives the shares measured by ``make bench`` in a fresh clone
-of commit 76b6430 on 2026-12-23 (13:31 to 13:41 UTC), on an 8-core machine with
-every step held to 2 cores with ``taskset``, with ``tgdff_1``, ``tapend_1``,
-``glatp_1``, ``glatn_1`` and ``gdff_1`` drawn, the four logic cells
-characterised at both corners and the routed block built on them. Builds and
-sign-off runs of up to 6 other cores shared the machine for most of it. The
-netlist checks were added to the bench after that run, and their row was timed
-alone with ``make checks`` on 2 cores held with ``taskset`` (13:44 UTC).
+``make bench`` clones HEAD into ``build/bench/clone`` with a virtual
+environment of its own and an empty HOME, and runs ``make`` and then ``make
+test`` there, each whole and held to 2 cores with ``taskset``. Each step of the
+Makefile prints its wall time, and the bench adds those times up by share. The
+following table gives the run on a fresh clone of commit d6fd305, started on
+2026-12-23 at 22:32 UTC on an 8-core machine, with ``tgdff_1``, ``tapend_1``,
+``glatp_1``, ``glatn_1``, ``gdff_1``, ``fill_1``, ``fill_2`` and the slice
+``sreg4`` built. The energy step study (``tests/cases/energy_step_study.py``) ran
+on 4 other cores for the whole of it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 14 36
+   :widths: 30 12 14 44
 
    * - share
      - budget (min)
      - measured (s)
-     - command
+     - steps (s)
    * - install
-     - 3
-     - 4.5
-     - ``pip install -e .``, packages already cached
+     - 2
+     - 5
+     - ``pip install -e .`` (5), the packages already cached
    * - build, LVS netlists, extraction
-     - 3
-     - 4.2
-     - ``wilqa build slices/`` (1.5 s), ``signoff extract`` (1.5 s) and the
-       kit's flip-flops, buffer and inverter (1.2 s)
+     - 1
+     - 6
+     - build (2), extraction of the library and of the kit's cells (4)
    * - characterisation
      - 12
-     - 195.0
-     - ``wilqa char`` at the typical corner (98.8 s) and the slow corner
-       (96.2 s), 662 transients and 2 jobs each
+     - 237
+     - tt (114) and ss (123), 662 transients each with 2 jobs
    * - routed block
-     - 6
-     - 115.8
-     - OpenROAD flow scripts on ``flow/config.mk`` with ``NUM_CORES=2``, from
-       synthesis to the merged GDS
+     - 5
+     - 121
+     - OpenROAD flow scripts from synthesis to the merged GDS
    * - pytest
      - 6
-     - 62.1
-     - ``pytest -q tests`` without the pin-access and rule-proof tests
-       (29.3 s), the rule proofs alone (9.7 s, one ``run_drc.py`` run over
-       180 structures), the pin-access test alone (1.9 s), and ``make
-       checks`` (21.2 s: the kit's ``run_lvs.py`` on five cells and both
-       netlist checks)
-   * - energy sweep
+     - 130
+     - netlist checks (27), ``make pitch`` (2), ``make kitqa`` (14),
+       ``pytest -q tests`` with the rule proofs and the pin-access records (87)
+   * - energy sweep at tt
+     - 6
+     - 129
+     - eight activities against three references and three crossover checks
+   * - energy sweep at ss
      - 5
-     - 78.4
-     - ``wilqa sim energy gdff_1`` at tt against ``tgdff_1`` and
-       ``sg13g2_dfrbpq_1``, eight activities and two crossover checks; it
-       ends on the listed missed check against ``tgdff_1``
+     - 104
+     - the same at ss
+   * - report
+     - 1
+     - 4
+     - ``wilqa report``
    * - ``signoff run``
-     - 20
-     - 143.3
-     - ``signoff run signoff/wilqa.toml``, whole
+     - 17
+     - 293
+     - whole, with its 14 faults
    * - total
      - 55
-     - 603.3
-     -
+     - 1029
+     - ``make`` 10.1 min and ``make test`` 7.1 min, 17.2 min whole
 
-The whole run took 9.7 minutes, and one on 2026-12-23 (08:36 to 08:45 UTC)
-before the rule proofs took 8.9 minutes. The pin-access test reused the committed
-record of every cell (``tests/records/pinaccess/``), because no cell, platform
-file, router or checker had changed since the records were made. A cell whose
+Every share holds, and ``make test`` reused the characterisation, the sweep at
+tt and the routed block that ``make`` had built. A run of the same bench on
+commit 94e4aee (22:02 UTC), before ``wilqa char`` took its job count from the
+cores that it may use, characterised with 8 jobs on the 2 cores and took 16.9
+minutes whole. The sweeps hold each supply's charge in an integrator at the
+200 ps step (``doc/energy.rst`` section 5.1). At the 6.25 ps step at which the
+sampled measure settles, a point takes about 12 times as long, and the sweep at
+tt would take about 20 minutes. The pin-access test reused the committed record
+of every cell (``tests/records/pinaccess/``), because no cell, platform file,
+router or checker had changed since the records were made. A cell whose
 record key does not match is run again, in batches of seven placements. The
 live run that made the records took 1135 core-seconds for the five cells
 (1120 placements) on 2026-12-23 (07:32 UTC), so a redrawn cell adds about 4
@@ -270,62 +324,61 @@ table.
      - projected (min)
      - share (min)
    * - install
-     - 4.5 s for the project's package (section 2) and 7.5 s to fetch every
+     - 5 s for the project's package (section 2) and 7.5 s to fetch every
        package from PyPI
      - 0.5
-     - 3
+     - 2
    * - build, LVS netlists, extraction
-     - 2.6 s for five cells (section 2), scaled to twelve cells and four slices
-       counted as two cells each
+     - 6 s for seven cells and one slice (section 2), scaled to twelve cells
+       and four slices counted as two cells each
      - 0.2
-     - 3
+     - 1
    * - characterisation, 12 cells at 2 corners
      - per corner, the measured 184.9 core-seconds of ``tgdff_1``,
        ``glatp_1``, ``glatn_1`` and ``gdff_1`` (section 3, mean of both
-       corners), and ``gdffrn_1`` at 1.6, ``gdffe_1`` at 1.4 and ``gdff2_1``
-       at 4 times ``gdff_1`` (71.7), ``sckbuf_4`` at 0.3 and ``ha_1`` at 1
-       times ``tgdff_1`` (31.4), so 727.6 core-seconds a corner on 2 cores; the
-       fill and tap cells need none
+       corners; 237 s for both corners in section 2), and ``gdffrn_1`` at 1.6,
+       ``gdffe_1`` at 1.4 and ``gdff2_1`` at 4 times ``gdff_1`` (71.7),
+       ``sckbuf_4`` at 0.3 and ``ha_1`` at 1 times ``tgdff_1`` (31.4), so
+       727.6 core-seconds a corner on 2 cores; the fill and tap cells need none
      - 12.1
      - 12
    * - routed block
-     - 109.7 s with five row cells (section 2), doubled for an RTL that holds
+     - 121 s with seven row cells (section 2), doubled for an RTL that holds
        every row cell
-     - 3.7
+     - 4.0
+     - 5
+   * - pytest
+     - 87 s (section 2) with the rule proofs, the tap-span runs and every
+       pin-access record reused, and a tenth more for the tests of the new
+       cells and slices
+     - 1.6
      - 6
-   * - pytest without the parts below
-     - 30.6 s (section 2), with every pin-access record reused
-     - 0.5
-     - 6
-   * - rule proofs
-     - one kit DRC run with ``--no_density`` over the 180 proof structures of
-       the 46 rules, 9.7 s on 2 cores (section 2); a rule added to the table
-       adds about 4 structures
-     - 0.2
-     - in pytest
-   * - pitch cases and the latch-up runs of the pitch check
-     - the 58 tests of ``tests/test_pitch.py`` in about 3 s, and the two kit DRC
-       runs of ``tests/test_tapspan.py``, 24.2 s in all on 2026-12-23 (15:38
-       UTC, 2 cores free); ``make pitch`` on each slice draws the library
-       again, 2 s
-     - 0.5
-     - in pytest
    * - netlist checks of the library
-     - ``make checks`` took 21.2 s for five cells (section 2), mostly the
-       start-up of one ``run_lvs.py`` a cell, scaled to twelve cells and
-       four slices counted as two cells each
-     - 0.7
+     - 27 s for seven cells (section 2), mostly the start-up of one
+       ``run_lvs.py`` a cell, scaled to twelve cells and four slices counted
+       as two cells each
+     - 1.0
      - in pytest
-   * - decks over the kit's ``sg13g2_stdcell``
-     - ``make kitqa`` took 12.6 s on 4 cores held with ``taskset`` on
-       2026-12-23 (15:54 UTC): one deep extraction of the 84 kit cells in
-       7.9 s and the three checks on each, taken as 0.3 minute on 2 cores
-     - 0.3
+   * - decks over the kit's ``sg13g2_stdcell`` and ``make pitch``
+     - 14 s and 2 s (section 2); the kit's cells do not grow, and each slice
+       adds one pitch run
+     - 0.4
      - in pytest
    * - energy sweep at tt
-     - 76.4 s measured (section 2), with no new cell in the CI sweep
-     - 1.3
+     - 129 s for ``gdff_1`` against three references (section 2, 38 points),
+       with ``gdffrn_1`` against ``sg13g2_dfrbpq_1`` (18 points) and
+       ``gdffe_1`` at E low and E high against the kit's mux and flip-flop
+       pair (34 points) at the same cost a point
+     - 5.1
+     - 6
+   * - energy sweep at ss
+     - 104 s (section 2), scaled as at tt
+     - 4.1
      - 5
+   * - report
+     - 4 s (section 2), one page a cell
+     - 0.1
+     - 1
    * - ``gcnt16`` bench
      - about 1100 devices at 0.5 ms a time point for the 46 of ``gdff_1``,
        so 12 ms, over 24 cycles of 400 points, for the gated build and the
@@ -333,23 +386,25 @@ table.
      - 2.0
      - in ``signoff run``
    * - ``signoff run``, with the fill cells, slices and about 10 more faults
-     - the checks of section 2 summed to 341 s against 120 s of wall time;
+     - the checks of section 2 summed to 696 s against 293 s of wall time;
        drc at 4, abutment at (12/5)^2, routed at 2, logic and arcs at 2.6
        times, spec at 2.5 times with a hold bench of 180 s, faults with ten
-       more at 20 s each and the small checks at 3 times, summed to 1338 s and
+       more at 20 s each and the small checks at 3 times, summed to 2201 s and
        taken at the same ratio of wall to summed time
-     - 7.9
-     - 20
+     - 15.4
+     - 17
    * - total
      -
-     - 29.9
+     - 46.5
      - 55
 
-The projection fits 55 minutes with 25.1 minutes to spare, while the
+The projection fits 55 minutes with 8.5 minutes to spare, while the
 characterisation share is 0.1 minute over its own 12. A change that redraws
 cells costs more in its first CI run, because its searches start from their
 neighbours and its pin access runs live. Redrawing the four first logic cells
-at once, as the re-sizing of issue 12 does, would add about twice their
-characterisation for constraints (section 3: 189.1 against 92.7 core-seconds
-for ``gdff_1`` cold and warm) and 908 core-seconds of pin access, which is
-about 11 minutes on 2 cores, so such a run comes to about 43 minutes.
+at once, as the re-sizing of issue 12 did and the denser row plan will, adds
+about twice their characterisation for constraints (section 3: 189.1 against
+92.7 core-seconds for ``gdff_1`` cold and warm) and 908 core-seconds of pin
+access, which is about 11 minutes on 2 cores, so such a run comes to about 57.5
+minutes of the whole library, past 55 and inside the hour. ``signoff/pending``
+lists both projections that pass their bound.

@@ -47,10 +47,10 @@ that covers it.
      - high
      - 55 minutes on 2 cores, split by step (Architecture, section 9), with
        every share measured as cells are added.
-     - ``make bench``, recorded in ``doc/budget.rst``, for every share with
-       five cells, 9.7 minutes in all on 2026-12-23 with the one rule-proof
-       DRC run (9.7 s), and a projection for the whole library of 29.9
-       minutes (``doc/budget.rst`` sections 2 and 4).
+     - ``make bench`` times ``make`` and ``make test`` whole in a fresh clone
+       on 2 cores, 17.2 minutes for seven cells and ``sreg4`` on 2026-12-23
+       with every share within its budget, and a projection for the whole
+       library of 46.5 minutes (``doc/budget.rst`` sections 2 and 4).
    * - R2
      - One ngspice run for every table point and every bisection step came to
        about 17,800 runs for two corners.
@@ -499,11 +499,13 @@ each with the test or run that covers it.
      - medium
      - The work item is done only when the projection fits 55 minutes.
      - ``doc/budget.rst`` section 4 projects every share for the whole
-       library, with a row for each part that the work item names, to 29.9
-       minutes on 2 cores, and ``make bench`` measured 9.7 minutes with
-       today's cells (section 2). The characterisation share alone projects
-       0.1 minute over its 12, pending as
-       ``plan:weakness:char_share_projection``.
+       library, with a row for each part that the work item names, to 46.5
+       minutes on 2 cores, and ``make bench`` measured 17.2 minutes for
+       ``make`` and ``make test`` with today's cells (section 2). The
+       characterisation share alone projects 0.1 minute over its 12, pending
+       as ``plan:weakness:char_share_projection``, and the first run after a
+       redraw of four cells projects to 57.5 minutes, pending as
+       ``plan:weakness:redraw_run_projection``.
    * - R25
      - A characterisation that ends a transient when Q settles drops the
        gated-clock tail of ``gdff_1`` at light loads, about 3 % of its
@@ -574,7 +576,7 @@ The following table gives each with the test or run that covers it.
      - The Makefile's install, build, extraction, characterisation, sweep and
        routed-block steps are files under ``build/``, and ``make test``
        depends on them. ``.ci/run`` bounds ``make`` and ``make test`` together
-       at 58 minutes from its start. ``make bench`` times both commands whole
+       at 57 minutes from its start. ``make bench`` times both commands whole
        in a fresh clone on 2 cores, with the ss sweep and the report in rows of
        their own (``doc/budget.rst`` section 2).
    * - R29

@@ -25,18 +25,19 @@ COMMAND_TIMEOUT = 3600
 # Shares of the CI hour on a 2-core machine, in minutes
 # ------------------------------------------------------------------------------
 
-# The energy sweep at ss and the report are steps of make alone; their six
-# minutes come out of the sign-off share.
+# The energy sweep at ss and the report are steps of make alone. Their six minutes,
+# and one more for the sweep at tt, come from the shares that doc/budget.rst
+# projects furthest below their budget.
 SHARES = {
-    "install":                         3,
-    "build, LVS netlists, extraction": 3,
+    "install":                         2,
+    "build, LVS netlists, extraction": 1,
     "characterisation":                12,
-    "routed block":                    6,
+    "routed block":                    5,
     "pytest":                          6,
-    "energy sweep at tt":              5,
+    "energy sweep at tt":              6,
     "energy sweep at ss":              5,
     "report":                          1,
-    "signoff run":                     14,
+    "signoff run":                     17,
 }
 
 # Step names that the Makefile prints ("step: NAME N s") and their shares
