@@ -208,7 +208,7 @@ left the difference 4 % low at the 200 ps step and settled only near 3 ps.
 ``sg13g2_dfrbpq_1`` at activities 0, 0.5 and 1 at both corners, halving the
 largest step from 200 ps until one halving moves every energy by less than
 0.5 %, with both measures (``doc/energy_step_study.yaml``, run on 2026-12-23 from
-22:02 UTC). The following table gives the largest change in each halving.
+22:18 to 22:55 UTC). The following table gives the largest change in each halving.
 
 .. list-table::
    :header-rows: 1
