@@ -202,9 +202,9 @@ window changed.
   verdict changes, bisects, and interpolates the margins of the bracket ends
   (Q past half the supply, or the glitch of a latch hold) once the bracket is
   8 ps wide. The fall table is seeded from the rise table at the same point.
-* A setup trial places its clock edge so that its first edge starts 0.3 ns after
-  the capture pulse, and a latch trial starts its first edge at 0.3 ns, where the
-  old decks waited for a fixed clock edge. Trials rewrite both sources with
+* A setup trial places its clock edge so that its first edge starts 0.5 ns after
+  the capture pulse ends, and a latch trial starts its first edge at 0.3 ns, where
+  the old decks waited for a fixed clock edge. Trials rewrite both sources with
   ``alter`` and reload no models.
 * A flip-flop delay deck captures D = 0 on a 0.9 ns clock pulse instead of a
   whole priming cycle, the latch data deck drops its idle first phase, and D

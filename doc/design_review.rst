@@ -596,9 +596,12 @@ The following table gives each with the test or run that covers it.
        ss setup of ``gdff_1``, so a slower input stage pushes the reference
        out and the setup tables come out short with no error.
      - high
-     - The lead is derived per cell and corner from the setup seed and a
-       margin, and a reference at twice the lead must agree within 1 %.
-     - Not built yet. Pending as ``plan:weakness:char_reference_lead``.
+     - The lead doubles from 0.5 ns for each cell, corner and table until a
+       reference at twice the lead agrees within 1 %, or the run exits 2.
+     - ``tests/test_setup_far_reference.py`` bisects the ss setup and hold of
+       ``gdff_1`` against D 4 ns from the clock after a 3 ns CK pulse, within
+       5 % or 2 ps of the Liberty. Every constraint run checks its lead and
+       phases at twice their length.
    * - R31
      - The slice pin tracks copy the windows of ``gdff_1`` as last drawn, so a
        redraw moves them, ``tgdff_1`` can never reach Q, and RN and E have

@@ -558,15 +558,15 @@ table entry [1][1], constraints at [0][0]).
      - 112.5
      - -34.2
 
-Four characteriser changes were needed for the re-sized cells, and are listed in
+Three characteriser changes were needed for the re-sized cells, and are listed in
 ``signoff/pending`` as not compared against the previous method. The capture pulse
 of the delay deck grows with the load, because a slave whose feedback is driven from
 Q kept its old state when the clock fell before a heavily loaded Q had crossed. A
 flip-flop's D leads each delay test edge by 2 ns, because a shorter lead pushed CK
-to Q of ``gdff_1`` at ss out by 44 %. The reference run of the constraint decks puts
-D 0.9 ns ahead, where 0.5 ns missed the capture of ``gdff_1`` at ss. Pin capacitance
-is taken at the middle slew of the index, where the second slew lay 1.36 times below
-signoff's figure for CK of ``tgdff_1`` at ss.
+to Q of ``gdff_1`` at ss out by 44 %. Pin capacitance is taken at the middle slew of
+the index, where the second slew lay 1.36 times below signoff's figure for CK of
+``tgdff_1`` at ss. The lead of the constraint decks' reference runs is derived for
+each cell and corner (``doc/cells.rst`` section 6).
 
 The hold bench (``benches/hold.sp``) stops CK at each level for 200.1 us with D
 against the stored value, at both stored values, and reads Q and the storage nodes

@@ -13,7 +13,7 @@ import pytest
 from wilqa.cells import Cell
 from wilqa.char import tables
 from wilqa.char.corners import find_corner
-from wilqa.char.spice import SimulationError, parse, run
+from wilqa.char.spice import SimulationError, UnsettledError, parse, run
 from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -234,6 +234,105 @@ def test_garbled_committed_library_fails(tmp_path):
         committed_constraints(Cell("tgdff_1"), find_corner("tt"), library)
 
 
+# ------------------------------------------------------------------------------
+# Reference lead and phases before each trial
+# ------------------------------------------------------------------------------
+
+def synthetic_reference(delay):
+    """A reference whose delay (s) at the lead in room is the expression delay of lead."""
+    def reference(key, room, name):
+        return [f"let lead_here = {room}", f"let {name} = {delay.replace('lead', 'lead_here')}",
+                "let count = count + 1"]
+    return reference
+
+
+def derive(tmp_path, delay, first=tables.FIRST_LEAD):
+    lines = ["* synthetic lead", "V1 a 0 1", "R1 a 0 1", ".control", "set noaskquit", "let count = 0"]
+    lines += tables.derive_lead([("rise", 0), ("fall", 0)], synthetic_reference(delay), "setup", first)
+    return parse(run(tables.control_tail(lines), tmp_path, "lead"), source="synthetic")[0]
+
+
+def test_lead_doubles_until_a_reference_at_twice_it_agrees(tmp_path):
+    # 1 + 0.5 exp(-lead / 1 ns) ns moves by 10.9 % from 1 to 2 ns, 5.8 % from 2 to 4 ns
+    # and 0.89 % from 4 to 8 ns, so the lead ends at 4 ns after three doublings
+    rows = derive(tmp_path, "1e-9 * (1 + 0.5 * exp(-lead / 1e-9))", first=1e-9)
+    assert rows["lead_setup"] == [pytest.approx(4e-9), 2.0]
+    near, far = rows["ref_rise_0"]
+    assert near == pytest.approx(1e-9 * (1 + 0.5 * math.exp(-4)))
+    assert far == pytest.approx(1e-9 * (1 + 0.5 * math.exp(-8)))
+
+
+def test_a_reference_that_misses_its_level_doubles_the_lead(tmp_path):
+    rows = derive(tmp_path, "(lead gt 1.5e-9) * 1e-9 - (lead le 1.5e-9)", first=1e-9)
+    assert rows["lead_setup"] == [pytest.approx(2e-9), 1.0]
+
+
+def test_no_lead_within_its_doublings_fails(tmp_path):
+    # A delay that moves by 2 % at every doubling never settles
+    with pytest.raises(UnsettledError, match="no reference lead up to .* settles setup"):
+        derive(tmp_path, "1e-9 * (1 + 0.02 * log(lead / 1e-12) / log(2))")
+
+
+@pytest.mark.parametrize("near, far, good", [
+    (500e-12, 504.9e-12, True), (500e-12, 505.1e-12, False),
+    (500e-12, 495.1e-12, True), (500e-12, 494.9e-12, False),
+    (504.9e-12, 500e-12, True), (-1, 500e-12, False), (500e-12, -1, False)])
+def test_reference_pair_holds_within_one_percent_of_the_lead_in_both_orders(near, far, good):
+    rows = settled_rows()
+    rows["ref_fall_0"] = [near, far]
+    if good:
+        tables.settled(rows, "setup", "test", 1)
+    else:
+        with pytest.raises(UnsettledError, match="ref_fall_0 moves .* at twice the lead"):
+            tables.settled(rows, "setup", "test", 1)
+
+
+@pytest.mark.parametrize("above, below", [(0.0, 0.0), (1.0, 1.0), (0.0, 1.0)])
+@pytest.mark.parametrize("normal, slow, good", [
+    (0.0, 0.0, False), (800e-12, 807.9e-12, True), (800e-12, 808.1e-12, False),
+    (800e-12, 792.1e-12, True), (807.9e-12, 800e-12, True), (800e-12, -1, False)])
+def test_figure_that_moves_with_doubled_phases_holds_only_by_its_clock_to_q(above, below, normal, slow, good):
+    rows = settled_rows(kind="hold")
+    rows["phase_hold_rise_0_0"] = [above, below, normal, slow]
+    if good:
+        tables.settled(rows, "hold", "test", 1)
+    else:
+        with pytest.raises(UnsettledError, match="hold_rise_0_0 moves by more than"):
+            tables.settled(rows, "hold", "test", 1)
+
+
+@pytest.mark.parametrize("missing", ["lead_setup", "ref_rise_0", "phase_setup_fall_0_0"])
+def test_missing_lead_reference_or_phase_row_fails(missing):
+    rows = settled_rows()
+    del rows[missing]
+    with pytest.raises(SimulationError, match=f"no result for {missing}"):
+        tables.settled(rows, "setup", "test", 1)
+
+
+def test_latch_rows_need_no_phases():
+    rows = settled_rows(phases=False)
+    tables.settled(rows, "setup", "test", 1, phases=False)
+    with pytest.raises(SimulationError, match="no result for phase_setup_rise_0_0"):
+        tables.settled(rows, "setup", "test", 1)
+
+
+def test_printed_lead_failure_is_unsettled():
+    with pytest.raises(UnsettledError, match="no reference lead up to 1.6e-08 s settles hold"):
+        parse("WILQA-NOLEAD hold 1.6e-08\nWILQA-END 3\n", source="test")
+
+
+def test_unsettled_characterisation_exits_2(monkeypatch, capsys):
+    from wilqa import cli
+    from wilqa.char import run as char_run
+
+    def unsettled(*arguments, **options):
+        raise UnsettledError("gdff_1 slow_1p08V_125C setup: reference ref_rise_0 moves")
+
+    monkeypatch.setattr(char_run, "characterise", unsettled)
+    assert cli.main(["char", "--corner", "ss", "--cell", "gdff_1"]) == 2
+    assert "verdict: ERROR" in capsys.readouterr().out
+
+
 def seed_value(expression, values):
     """A seed expression evaluated with the searched points of values."""
     return eval(expression, {}, dict(values))
@@ -266,8 +365,20 @@ def test_fall_seed_follows_the_rise_table_by_the_extrapolated_difference():
     assert tables.seed_of("fall", 0, 0, None) == ("rise00", 2 * tables.NEXT_WINDOW)
 
 
+def settled_rows(kind="setup", count=1, phases=True):
+    """Lead, reference and phase rows of a run whose every check holds."""
+    rows = {f"lead_{kind}": [1e-9, 0.0]}
+    for edge in ("rise", "fall"):
+        rows.update({f"ref_{edge}_{k}": [500e-12, 500e-12] for k in range(count)})
+        if phases:
+            rows.update({f"phase_{kind}_{edge}_{i}_{j}": [1.0, 0.0, 0.0, 0.0]
+                         for i in range(count) for j in range(count)})
+    return rows
+
+
 def test_unconverged_search_fails():
-    rows = {f"setup_{edge}_0_0": [1e-11, 1e-11] for edge in ("rise", "fall")}
+    rows = settled_rows()
+    rows.update({f"setup_{edge}_0_0": [1e-11, 1e-11] for edge in ("rise", "fall")})
     with pytest.raises(SimulationError, match="did not converge"):
         tables.constraint_tables(rows, "setup", "test", slews=[tables.SLEWS[0]])
 

@@ -88,8 +88,8 @@ def test_each_search_drives_d_and_reads_q_as_its_test_requires(kind):
         edge = label.group(2)
         seen.add(edge)
         levels = [logic_level(level, vdd) for _, level in move]
-        assert None not in levels and [time for time, _ in move[3:]] == ["$&t1", "$&t2"], line
-        start, _, between, before, after = levels
+        assert None not in levels and [time for time, _ in move[-2:]] == ["$&t1", "$&t2"], line
+        start, between, before, after = levels[0], levels[-3], levels[-2], levels[-1]
         q = 1 if f"(qa gt {tables.num(half)}) and (qb gt {tables.num(half)})" in verdict else 0
         assert q or f"(qa lt {tables.num(half)}) and (qb lt {tables.num(half)})" in verdict, verdict
 
@@ -297,42 +297,113 @@ def first_trials(deck):
 
 
 @pytest.mark.parametrize("probe", [-200e-12, 200e-12])
-def test_setup_trial_starts_its_earlier_edge_at_the_earliest_time(probe):
+def test_setup_trial_starts_its_earlier_edge_after_the_capture_phases(probe):
     deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, "setup")
+    _, quiet = tables.capture()
     for label, block in first_trials(deck):
         edges = control_values(block, {"probe": probe})
-        assert min(edges["tc"], edges["t1"]) == pytest.approx(tables.EARLIEST, abs=1e-15), label
+        assert min(edges["tc"], edges["t1"]) == pytest.approx(quiet, abs=1e-15), label
 
 
 @pytest.mark.parametrize("probe", [-200e-12, 200e-12])
-def test_hold_trial_keeps_its_clock_edge_at_the_test_edge(probe):
+def test_hold_trial_starts_its_clock_the_hold_room_after_d_takes_its_level(probe):
     deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, "hold")
+    _, quiet = tables.capture()
+    fast = tables.ramp(tables.SLEWS[0]) * tables.NS
     for label, block in first_trials(deck):
         i = int(label.split("_")[2])
+        data_ramp = tables.ramp(tables.CONSTRAINT_SLEWS[i]) * tables.NS
         edges = control_values(block, {"probe": probe})
-        assert edges["tc"] == pytest.approx(tables.test_edge(tables.CONSTRAINT_SLEWS[i]), abs=1e-15), label
+        wanted = quiet + fast + tables.PHASES[2] + data_ramp / 2
+        assert edges["tc"] == pytest.approx(wanted, abs=1e-15), label
+
+
+def capture_points(line, vdd):
+    """(time, level 0 or 1) of the first five points of an alter of the clock's PWL."""
+    return [(float(time), logic_level(level, vdd)) for time, level in alter_points(line)[:5]]
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_reference_data_edge_clears_the_clock_ramp_by_its_lead(kind):
+def test_every_run_follows_a_capture_pulse_of_the_stated_phases(kind):
+    corner = find_corner("tt")
+    deck = tables.constraint_deck(Cell("tgdff_1"), corner, NETLIST, kind)
+    fast = tables.ramp(tables.SLEWS[0]) * tables.NS
+    high, low, _ = tables.PHASES
+    pulses = {tuple((round(time * 1e15), level) for time, level in capture_points(line, corner["vdd"]))
+              for line in deck if line.startswith("alter @vck[pwl]")}
+    start = tables.PULSE_START
+
+    def pulse(width):
+        points = [(0.0, 0), (start, 0), (start + fast, 1), (start + fast + width, 1), (start + 2 * fast + width, 0)]
+        return tuple((round(time * 1e15), level) for time, level in points)
+
+    assert pulses == {pulse(high), pulse(2 * high)}
+    assert tables.capture()[1] == pytest.approx(start + 2 * fast + high + low)
+    assert tables.capture(tuple(2 * phase for phase in tables.PHASES))[1] == pytest.approx(
+        start + 2 * fast + 2 * high + 2 * low)
+
+
+def reference_blocks(deck):
+    """(room, edge lines) of each reference run, in deck order."""
+    blocks = []
+    for index, line in enumerate(deck):
+        if line in ("let probe = lead", "let probe = 2 * lead"):
+            end = next(at for at in range(index, len(deck)) if deck[at].startswith("let tend = "))
+            blocks.append((line.split("= ")[1], deck[index + 1:end + 1]))
+    return blocks
+
+
+@pytest.mark.parametrize("lead", [0.7e-9, 2.3e-9])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_reference_runs_put_d_the_lead_and_twice_it_from_the_clock(kind, lead):
     deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, kind)
     fast = tables.ramp(tables.SLEWS[0]) * tables.NS
-    lead = tables.REFERENCE_LEAD * tables.OFFSET_ROOM
-    seen = 0
-    for index, line in enumerate(deck):
-        if not line.startswith("alterparam rck = "):
-            continue
-        values = {text.split()[1]: float(text.split()[3]) for text in deck[index:index + 4]}
-        middle = values["tc"] + values["rck"] / 2
+    _, quiet = tables.capture()
+    blocks = reference_blocks(deck)
+    assert sorted(room for room, _ in blocks) == ["2 * lead"] * 6 + ["lead"] * 6
+    for room, block in blocks:
+        offset = lead if room == "lead" else 2 * lead
+        edges = control_values(block, {"probe": offset, "lead": lead})
+        data = edges["t1"] + fast / 2
         if kind == "setup":
-            data = middle - values["off"]
-            assert data == pytest.approx(values["tc"] - lead, abs=1e-15)
-            assert data - values["rd"] / 2 > tables.PREAMBLE[2] + fast
+            assert data == pytest.approx(edges["tck"] - offset, abs=1e-15)
+            assert min(edges["t1"], edges["tc"]) == pytest.approx(quiet, abs=1e-15)
         else:
-            data = middle + values["off"]
-            assert data == pytest.approx(values["tc"] + values["rck"] + lead, abs=1e-15)
-        seen += 1
-    assert seen == 2 * len(tables.CONSTRAINT_SLEWS)
+            assert data == pytest.approx(edges["tck"] + offset, abs=1e-15)
+            assert edges["tc"] == pytest.approx(quiet + fast + tables.PHASES[2] + fast / 2, abs=1e-15)
+        assert edges["tend"] == pytest.approx(edges["tck"] + tables.REFERENCE_WATCH, abs=1e-15)
+
+
+@pytest.mark.parametrize("figure, tolerance", [(500e-12, 5e-12), (-300e-12, 3e-12), (100e-12, 2e-12),
+                                               (-150e-12, 2e-12), (201e-12, 2.01e-12), (199e-12, 2e-12)])
+def test_figure_is_tried_again_a_tolerance_either_side_with_every_phase_doubled(figure, tolerance):
+    deck = tables.constraint_deck(Cell("tgdff_1"), find_corner("tt"), NETLIST, "setup")
+    start = deck.index("let tolerance = 0.01 * abs(hi)")
+    end = next(at for at in range(start, len(deck)) if deck[at].startswith('echo "WILQA phase_'))
+    block = deck[start:end]
+    probes = [line for line in block if line.startswith("let probe = ")]
+    assert probes == ["let probe = hi + tolerance", "let probe = hi - tolerance", "let probe = hi", "let probe = hi"]
+    probes = probes[:2]
+    values = control_values(block[:block.index(probes[0])], {"hi": figure})
+    assert values["tolerance"] == pytest.approx(tolerance, rel=1e-9)
+    doubled = tuple(2 * phase for phase in tables.PHASES)
+    _, quiet = tables.capture(doubled)
+    for probe in probes:
+        at = block.index(probe)
+        trial = block[at + 1:next(index for index in range(at, len(block)) if block[index].startswith("let tp = "))]
+        edges = control_values(trial, {"probe": figure})
+        assert min(edges["tc"], edges["t1"]) == pytest.approx(quiet, abs=1e-15)
+
+    # CK to Q at the figure, as searched and with doubled phases, only where a verdict moved
+    fallback = block[block.index("if (above = 0) or (below = 1)"):]
+    starts = [index for index, line in enumerate(fallback) if line == "let probe = hi"]
+    assert len(starts) == 2 and fallback[-1] == "end"
+    for start, phases in zip(starts, (tables.PHASES, doubled)):
+        trial = fallback[start + 1:next(index for index in range(start, len(fallback))
+                                        if fallback[index].startswith("let tp = "))]
+        edges = control_values(trial, {"probe": figure})
+        assert min(edges["tc"], edges["t1"]) == pytest.approx(tables.capture(phases)[1], abs=1e-15)
+    assert any(line.startswith("meas tran dz trig v(CK)") for line in fallback)
 
 
 # ------------------------------------------------------------------------------

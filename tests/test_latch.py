@@ -4,6 +4,7 @@
 
 import pytest
 
+from test_char import settled_rows
 from wilqa.cells import Cell
 from wilqa.char import latch, tables
 from wilqa.char.spice import SimulationError, parse
@@ -67,7 +68,8 @@ def test_negative_latch_deck_closes_on_the_rising_edge(tmp_path):
     netlist.write_text("* stand-in\n")
     deck = latch.constraint_deck(latch_cell(enable="!CK"), dict(CORNER, section="mos_tt", temp=25),
                                  netlist, "setup")
-    assert "VCK CK 0 pwl(0 0 {tc} 0 {tc+rck} {vdd})" in deck
+    clocks = {line for line in deck if line.startswith("alter @vck[pwl]")}
+    assert clocks == {f"alter @vck[pwl] = [ 0 0 $&tc 0 $&tr {CORNER['vdd']:g} ]"}
 
 
 # ------------------------------------------------------------------------------
@@ -172,8 +174,9 @@ def test_row_without_values_fails():
 
 def test_short_constraint_row_fails():
     rows, _ = parse("WILQA setup_rise_0_0 1e-10\nWILQA setup_fall_0_0 1e-10 0.99e-10\nWILQA-END 2\n")
+    rows.update(settled_rows(phases=False))
     with pytest.raises(SimulationError, match="has 1 values, not 2"):
-        tables.constraint_tables(rows, "setup", "test", slews=[tables.SLEWS[0]])
+        tables.constraint_tables(rows, "setup", "test", slews=[tables.SLEWS[0]], phases=False)
 
 
 # ------------------------------------------------------------------------------
@@ -194,10 +197,16 @@ def test_search_trials_do_not_reset(tmp_path):
     netlist.write_text("* stand-in\n")
     deck = latch.constraint_deck(latch_cell(), dict(CORNER, section="mos_tt", temp=25), netlist, "hold",
                                  slews=[tables.SLEWS[0]])
-    # One reset a reference run, none for the search trials, which rewrite both sources
-    resets = sum(line == "reset" for line in deck)
-    assert resets == 2 * 1
-    assert sum(line.startswith("alter @vck[pwl]") for line in deck) == 2
+    # A reset follows each change of Q's initial level, before each reference run and
+    # before each edge's searches, and none comes inside a search, whose trials rewrite
+    # both sources
+    resets = [index for index, line in enumerate(deck) if line == "reset"]
+    assert len(resets) == 2 * 2 + 2
+    assert all(deck[index - 1].startswith("alterparam vb = ") for index in resets)
+    for label in ("hold_rise_0_0", "hold_fall_0_0"):
+        end = next(index for index, line in enumerate(deck) if line.startswith(f'echo "WILQA {label} '))
+        begin = max(index for index, line in enumerate(deck[:end]) if line.startswith("let seed = "))
+        assert "reset" not in deck[begin:end]
     assert "alterparam off = $&probe" not in deck
 
 

@@ -174,8 +174,8 @@ def test_real_files_give_the_table(columns):
     assert own.values["capacitance"] == pytest.approx(3.32638)
     assert own.values["rise"] == pytest.approx(326.4)
     assert own.values["fall"] == pytest.approx(304.296)
-    assert own.values["setup"] == pytest.approx(8.16308)
-    assert own.values["hold"] == pytest.approx(68.1491)
+    assert own.values["setup"] == pytest.approx(8.30471)
+    assert own.values["hold"] == pytest.approx(68.1125)
     assert own.values["leakage"] == pytest.approx(194.156)
     assert set(own.delay.values()) == {"entry [1][1]"}
     assert {entry for entry, _, _ in own.checks.values()} == {"entry [0][0]"}

@@ -22,8 +22,8 @@ module gdff_1 (D, CK, Q);
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
     (posedge CK => (Q +: D)) = (0.431552, 0.472891);
-    $setup(D, posedge CK, 0.607843, notifier);
-    $hold(posedge CK, D, 0, notifier);  // characterised -0.497203 ns, negative limit written as 0
+    $setup(D, posedge CK, 0.609311, notifier);
+    $hold(posedge CK, D, 0, notifier);  // characterised -0.498827 ns, negative limit written as 0
   endspecify
 endmodule
 `endcelldefine

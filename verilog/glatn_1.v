@@ -24,8 +24,8 @@ module glatn_1 (D, CK, Q);
     // Limits are the larger of rise and fall constraint at [1][1]
     (D => Q) = (0.503505, 0.476022);
     (negedge CK => (Q +: D)) = (0.485568, 0.543837);
-    $setup(D, posedge CK, 0.550756, notifier);
-    $hold(posedge CK, D, 0, notifier);  // characterised -0.448772 ns, negative limit written as 0
+    $setup(D, posedge CK, 0.550775, notifier);
+    $hold(posedge CK, D, 0, notifier);  // characterised -0.448546 ns, negative limit written as 0
   endspecify
 endmodule
 `endcelldefine

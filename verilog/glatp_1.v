@@ -24,8 +24,8 @@ module glatp_1 (D, CK, Q);
     // Limits are the larger of rise and fall constraint at [1][1]
     (D => Q) = (0.46704, 0.530882);
     (posedge CK => (Q +: D)) = (0.434036, 0.474433);
-    $setup(D, negedge CK, 0.675734, notifier);
-    $hold(negedge CK, D, 0, notifier);  // characterised -0.526817 ns, negative limit written as 0
+    $setup(D, negedge CK, 0.675588, notifier);
+    $hold(negedge CK, D, 0, notifier);  // characterised -0.526365 ns, negative limit written as 0
   endspecify
 endmodule
 `endcelldefine

@@ -22,8 +22,8 @@ module tgdff_1 (D, CK, Q);
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
     (posedge CK => (Q +: D)) = (0.3264, 0.304296);
-    $setup(D, posedge CK, 0.0663333, notifier);
-    $hold(posedge CK, D, 0.131424, notifier);
+    $setup(D, posedge CK, 0.0664001, notifier);
+    $hold(posedge CK, D, 0.13094, notifier);
   endspecify
 endmodule
 `endcelldefine

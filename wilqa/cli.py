@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from wilqa.char.spice import SimulationError
+from wilqa.char.spice import SimulationError, UnsettledError
 from wilqa.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +26,14 @@ def command_char(arguments):
 
     names = arguments.cell or library_cells()
     out = Path(arguments.out)
-    corner, records, _ = characterise(names, arguments.corner, out=out / "char",
-                                      extracted=arguments.netlists, jobs=arguments.jobs, cold=arguments.cold)
+    # A reference or figure that a doubled lead or phase still moves is no figure at all
+    try:
+        corner, records, _ = characterise(names, arguments.corner, out=out / "char",
+                                          extracted=arguments.netlists, jobs=arguments.jobs, cold=arguments.cold)
+    except UnsettledError as error:
+        print(f"wilqa char: {error}", file=sys.stderr)
+        print("verdict: ERROR (a constraint's reference or phases are not settled)")
+        return 2
     typical = corner["name"] == load_corners()[0]["name"]
     if arguments.cell:
         print("char: views not written, because --cell leaves cells out of the library")

@@ -12,6 +12,8 @@ from pathlib import Path
 import yaml
 from liberty.parser import LibertyParser, LibertyParserError
 
+from wilqa.char.latch import GLITCH
+from wilqa.char.tables import AGREE, FIGURE_FLOOR, FIRST_LEAD, PUSHOUT
 from wilqa.char.verilog import array, literal, plain, read_cell, worst
 from wilqa.errors import InputError
 
@@ -773,6 +775,27 @@ def conditions(columns):
         points = [f"{entry} (data slew {data / 1000:g} ns, clock slew {clock / 1000:g} ns)"
                   for entry, data, clock in notes]
         lines[-1] += f" In {where} this is {listed(points)}."
+
+    searched = []
+    if flops:
+        searched.append("the setup and hold of a flip-flop")
+    if latches:
+        searched.append("the setup of a latch")
+    lines += [
+        "",
+        f"``wilqa char`` finds {' and '.join(searched)} as the least data offset at which the delay "
+        f"to Q grows by at most {PUSHOUT * 100:g} % over a reference run, whose data edge lies a lead "
+        f"away from the clock edge. The lead starts at {FIRST_LEAD * 1e9:g} ns and doubles until every "
+        f"reference at twice the lead agrees within {AGREE * 100:g} %, so each cell, corner and table "
+        "takes its own."
+        + (f" The hold of a latch is the least offset at which Q moves by at most {GLITCH * 100:g} % of "
+           "the supply." if latches else "")
+        + (" Each figure of a flip-flop must also hold with the capture pulse before its trial, "
+           "the low phase after that pulse and the time that the data holds its level before a "
+           f"hold trial all doubled, within {AGREE * 100:g} % or {FIGURE_FLOOR * 1e12:g} ps, or else with "
+           f"its clock to Q within {AGREE * 100:g} %. A run that fails either check stops with exit "
+           "status 2." if flops else " A run that fails this check stops with exit status 2."),
+    ]
 
     if flops and latches:
         capacitance = ("The clock and enable pin capacitances are the ``capacitance`` "

@@ -6,10 +6,11 @@ from collections import namedtuple
 
 from wilqa.char import tables
 from wilqa.char.spice import MARK, SimulationError, header, ramp
-from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, OFFSET_ROOM, PF,
-                               PUSHOUT, SETTLE, SLEWS, WATCH, WIDENINGS, alter_pwl, control_tail, delay_step,
-                               half_period, instance, kept_slews, measured_step, nearer, num, ports_of, pwl,
-                               search, sim, start_of, toggles, toward, trial_edges)
+from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, PF, PUSHOUT,
+                               REFERENCE_WATCH, SETTLE, SLEWS, WATCH, WIDENINGS, alter_pwl, control_tail,
+                               delay_step, derive_lead, half_period, instance, kept_slews,
+                               measured_step, nearer, num, ports_of, pwl, search, sim, start_of, toggles,
+                               toward, trial_edges)
 from wilqa.errors import InputError
 
 # One ngspice process for each of these tables of a latch
@@ -19,7 +20,6 @@ Pins = namedtuple("Pins", "clock data output high")
 
 # Constraint search timing (s)
 LEAD   = 0.3e-9     # quiet time before the earliest data edge
-FAR    = 1e-9       # reference data edge ends this long before the clock edge starts
 GLITCH = 0.10       # a hold holds while Q moves by at most this share of the supply
 
 
@@ -107,59 +107,55 @@ def data_deck(cell, corner, netlist):
 # Setup and hold against the closing edge (3 x 3)
 # ------------------------------------------------------------------------------
 
-def closing_edge(data_slew_ns):
-    """Start of the closing edge, late enough for the reference data edge and the offset room."""
-    return LEAD + FAR + OFFSET_ROOM + ramp(data_slew_ns) * NS
-
-
 def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS, warm=None):
     """Setup or hold of D against the closing edge for both data edges.
 
     The latch is transparent from the start, so Q already holds the first data level. Setup
     passes while D to Q grows by at most PUSHOUT over its reference, taken with the data edge
-    well clear of the clock. Hold passes while Q stays within GLITCH of its rail after the
-    data pin moves past the closing edge. warm holds the committed figure (s) of each
-    (edge, i, j) that a search starts from instead of its neighbours.
+    a derived lead ahead of the clock. Hold passes while Q stays within GLITCH of its rail
+    after the data pin moves past the closing edge. warm holds the committed figure (s) of
+    each (edge, i, j) that a search starts from instead of its neighbours.
     """
     clock, data, output, _ = pins = latch_pins(cell)
     slews = slews or CONSTRAINT_SLEWS
     vdd = corner["vdd"]
     half = vdd / 2
     setup = kind == "setup"
-    sign = "-" if setup else "+"
     fast = ramp(SLEWS[0]) * NS
+    opened = [(0, clock_level(pins, True))]
+
+    # Sources are rewritten with alter before every run; the points written here are
+    # placeholders. Q's initial level follows vb, which takes effect at a reset.
     lines = header(f"wilqa char {cell.name} {corner['name']} {kind}", cell, corner, netlist)
-    lines += [".param rck=1e-10 rd=1e-10 tc=2e-9 off=1e-10 vb=0 vc=1",
-              f"VCK {clock} 0 pwl(0 {volts(clock_level(pins, True))} {{tc}} {volts(clock_level(pins, True))}"
-              f" {{tc+rck}} {volts(clock_level(pins, False))})",
-              f"VD {data} 0 pwl(0 {{vb}} {{tc+rck/2{sign}off-rd/2}} {{vb}} {{tc+rck/2{sign}off+rd/2}} {{vc}})",
+    lines += [".param vb=0",
+              f"VCK {clock} 0 {volts(clock_level(pins, True))}",
+              f"VD {data} 0 pwl(0 0 1e-9 0)",
               f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
               instance(cell, ports_of(cell, {})),
               *initial(output, "{vb}"),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
 
+    # Reference D to Q delay at each data slew, the data edge the lead ahead of the clock
+    def reference(key, room, name):
+        edge, i = key
+        held = 0 if edge == "rise" else 1
+        return [f"alterparam vb = {num(held * vdd)}", "reset", f"let probe = {room}",
+                *trial_edges(opened, [(0, held)], held, 1 - held, fast, ramp(slews[i]) * NS, "setup", vdd, LEAD),
+                f"let tend = tck + {num(REFERENCE_WATCH)}", "let tlast = tend - 1e-12"] + \
+            sim("$&tend", data_to_q(data, output, 1 - held, half), reset=False) + [f"let {name} = $delay"]
+
+    keys = [(edge, i) for edge in ("rise", "fall") for i in range(len(slews))]
+    lines += derive_lead(keys, reference, kind)
+
     for edge in ("rise", "fall"):
         held = 0 if edge == "rise" else 1
         target = 1 - held if setup else held
         towards = "gt" if target else "lt"
-        lines += [f"alterparam vb = {num(held * vdd)}", f"alterparam vc = {num((1 - held) * vdd)}"]
-
-        # Reference D to Q delay at each data slew
-        for i, data_slew in enumerate(slews):
-            tc = closing_edge(data_slew)
-            far = FAR + ramp(data_slew) * NS / 2 + fast / 2
-            lines += [f"alterparam rck = {num(fast)}", f"alterparam rd = {num(ramp(data_slew) * NS)}",
-                      f"alterparam tc = {num(tc)}", f"alterparam off = {num(far if setup else -far)}"]
-            lines += sim(num(tc + fast + 1e-9), [
-                f"meas tran dn trig v({data}) val={half} {edge}=1 targ v({output}) val={half} {edge}=1",
-                f'echo "{MARK} ref_{edge}_{i} $&dn"',
-                'set dn = "$&dn"'])
-            lines += [f"let dnom{i} = $dn"]
+        lines += [f"alterparam vb = {num(held * vdd)}", "reset"]
 
         # Searches in row order, each seeded from the neighbours done. Every trial rewrites
         # both sources without a reset, and starts its first edge at LEAD, because the latch
         # has held Q since the operating point.
-        opened = [(0, clock_level(pins, True))]
         for i in range(len(slews)):
             for j in range(len(slews)):
                 label = f"{kind}_{edge}_{i}_{j}"
@@ -167,15 +163,25 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 seed, window, reach = start_of(edge, i, j, windows, warm, widenings)
                 lines += [f"let seed = {seed}", f"let span = {num(window)}"]
                 move = trial_edges(opened, [(0, held)], held, 1 - held, clock_ramp, data_ramp, kind, vdd, LEAD)
-                move += [f"let tend = tck + 3 * dnom{i} + {num(clock_ramp / 2 + data_ramp + WATCH)}",
+                move += [f"let tend = tck + 3 * {edge}ref{i} + {num(clock_ramp / 2 + data_ramp + WATCH)}",
                          "let tlast = tend - 1e-12"]
                 if setup:
-                    probe = setup_probe(output, f"dnom{i}", towards, half, move)
+                    probe = setup_probe(output, f"{edge}ref{i}", towards, half, move)
                 else:
                     probe = hold_probe(output, held, vdd, move)
                 lines += search(label, probe, reach)
                 lines += [f"let {edge}{i}{j} = hi"]
     return control_tail(lines)
+
+
+def data_to_q(data, output, q, half):
+    """Measure lines that leave D to Q in shell variable delay, or -1 with Q off its level at tlast."""
+    towards, edge = ("gt", "rise") if q else ("lt", "fall")
+    return [f"meas tran qz find v({output}) at=$&tlast",
+            f"if qz {towards} {num(half)}",
+            f"meas tran dz trig v({data}) val={num(half)} {edge}=1 targ v({output}) val={num(half)} {edge}=1",
+            "else", "let dz = -1", "end",
+            'set delay = "$&dz"']
 
 
 def setup_probe(output, reference, towards, half, move):
@@ -313,8 +319,8 @@ def parts(cell, corner, rows):
     leak = tables.static_current(leakage, corner["vdd"])
     enable = tables.delay_tables(rows["enable"], corner, f"{source} enable", leak)
     through = tables.delay_tables(rows["data"], corner, f"{source} data", leak)
-    setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup")
-    hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold")
+    setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup", phases=False)
+    hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold", phases=False)
     energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak,
                                            windows=PASSIVE_WINDOWS)
     # D moves with the latch closed at either level of Q, and the larger figure of each

@@ -154,8 +154,9 @@ def characterise(names, corner_name, out=ROOT / "build" / "char", extracted=ROOT
             results[(cell.name, table)] = rows
             spent[cell.name][0] += count
             spent[cell.name][1] += seconds
+            lead = rows.get(f"lead_{table}")
             echo(f"[{done}/{len(work)}] {cell.name} {corner['name']} {table}: "
-                 f"{count} transients, {seconds:.1f} s")
+                 f"{count} transients, {seconds:.1f} s" + (f", reference lead {lead[0] * 1e9:g} ns" if lead else ""))
 
     # Each ngspice run holds one core, so its wall time is its cost in core-seconds
     for cell in cells:

@@ -19,6 +19,10 @@ class SimulationError(Exception):
     """An ngspice run that did not give every figure it was asked for."""
 
 
+class UnsettledError(SimulationError):
+    """A reference or figure that still moves when a lead or phase before it is doubled."""
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -124,6 +128,8 @@ def parse(text, source="ngspice"):
             raise SimulationError(f"{source}: no transition in the search bracket of {' '.join(words[1:])}")
         if words[0] == MARK + "-NOCONVERGE":
             raise SimulationError(f"{source}: search of {' '.join(words[1:])} did not converge")
+        if words[0] == MARK + "-NOLEAD":
+            raise UnsettledError(f"{source}: no reference lead up to {' '.join(words[2:])} s settles {words[1]}")
         if words[0] != MARK or len(words) < 3:
             raise SimulationError(f"{source}, line {number}: garbled result line {line!r}")
         label, values = words[1], []

@@ -2,7 +2,7 @@
 # tables.py : decks and results of each characterisation table
 # ==============================================================================
 
-from wilqa.char.spice import MARK, MAX_STEP, SimulationError, expect, header, ramp
+from wilqa.char.spice import MARK, MAX_STEP, SimulationError, UnsettledError, expect, header, ramp
 
 # ------------------------------------------------------------------------------
 # Index grids (the kit's 7 x 7 delay grid, three of its constraint slews)
@@ -119,6 +119,9 @@ def ff_pins(cell):
 DATA_AHEAD = 0.75
 AHEAD_MAX = 2e-9
 LATCH_LEAD = 0.2e-9
+
+# Capture pulse start, its fall, and the data change after it (s)
+PREAMBLE = (0.1e-9, 1.0e-9, 1.2e-9)
 
 
 def toggles(edges, low, high):
@@ -262,6 +265,68 @@ def delay_tables(rows, corner, source, leak, settle=SETTLE):
 # Setup and hold searches (3 x 3)
 # ------------------------------------------------------------------------------
 
+def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS, warm=None):
+    """Setup or hold of the data pin for both data edges, each search seeded from its neighbours.
+
+    warm holds the committed figure (s) of each (edge, i, j) that a search starts from instead.
+
+    The offset is the data pin's 50 % time before (setup) or after (hold) the clock's 50 % time;
+    a larger offset always passes, and the least passing one is the constraint. The capture
+    pulse and the data change before the test edge are fast, and only the test edges carry
+    the grid's slews.
+    """
+    clock, data, output = ff_pins(cell)
+    slews = slews or CONSTRAINT_SLEWS
+    vdd = corner["vdd"]
+    half = vdd / 2
+    pulse, _ = capture()
+
+    # Sources are rewritten with alter before every run; the points written here are placeholders
+    lines = header(f"wilqa char {cell.name} {corner['name']} {kind}", cell, corner, netlist)
+    lines += [f"VCK {clock} 0 {pwl([(time, num(level * vdd)) for time, level in pulse])}",
+              f"VD {data} 0 {pwl([(0, 0), (pulse[-1][0], 0)])}",
+              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
+              instance(cell, ports_of(cell, {})),
+              ".control", "set noaskquit", "setplot const", "let count = 0"]
+    lines += reference_lines(kind, clock, output, slews, vdd)
+
+    for edge in ("rise", "fall"):
+        levels = SEARCHES[(kind, edge)]
+        towards = "gt" if levels["q"] else "lt"
+        for i in range(len(slews)):
+            for j in range(len(slews)):
+                label = f"{kind}_{edge}_{i}_{j}"
+                clock_ramp, data_ramp = ramp(slews[j]) * NS, ramp(slews[i]) * NS
+                seed, window, reach = start_of(edge, i, j, windows, warm, widenings)
+                reference = f"{edge}ref{j}"
+                watch = [f"let tp = tck + {1 + PUSHOUT} * {reference}",
+                         f"let tend = tck + 3 * {reference} + {num(WATCH + data_ramp)}", "let tlast = tend - 1e-12"]
+
+                def trial(phases=PHASES):
+                    moves = placed(kind, levels, clock_ramp, data_ramp, vdd, phases) + watch
+                    return level_probe(output, towards, half, moves)
+
+                lines += [f"let seed = {seed}", f"let span = {num(window)}"]
+                lines += search(label, trial(), reach)
+                lines += [f"let {edge}{i}{j} = hi"]
+
+                # With every phase doubled, a trial one tolerance past the figure must still
+                # pass and one a tolerance short of it must still fail. Where the verdict
+                # moves that slowly with the offset, CK to Q at the figure must agree instead.
+                doubled = tuple(2 * phase for phase in PHASES)
+                measure = clock_to_q(clock, output, levels["q"], half)
+                lines += [f"let tolerance = {AGREE} * abs(hi)",
+                          f"if tolerance lt {num(FIGURE_FLOOR)}", f"let tolerance = {num(FIGURE_FLOOR)}", "end"]
+                lines += trial(doubled)("hi + tolerance") + ["let above = $verdict"]
+                lines += trial(doubled)("hi - tolerance") + ["let below = $verdict"]
+                lines += ["let normal = 0", "let slow = 0", "if (above = 0) or (below = 1)"]
+                for name, phases in (("normal", PHASES), ("slow", doubled)):
+                    lines += ["let probe = hi", *placed(kind, levels, clock_ramp, data_ramp, vdd, phases), *watch]
+                    lines += sim("$&tend", measure, reset=False) + [f"let {name} = $delay"]
+                lines += ["end", f'echo "{MARK} phase_{label} $&above $&below $&normal $&slow"']
+    return control_tail(lines)
+
+
 # D before and after the test edge, and the level Q must reach, for each search
 SEARCHES = {
     ("setup", "rise"): {"start": 0, "between": 0, "end": 1, "q": 1},
@@ -270,87 +335,29 @@ SEARCHES = {
     ("hold", "fall"):  {"start": 0, "between": 1, "end": 0, "q": 1},
 }
 
+# Phases before each trial (s): the capture pulse's high and low phases, and the time a hold
+# trial's D holds its level before the clock edge starts. A flip-flop first captures D's
+# start level on a CK pulse with fast edges. While CK is high the node gsn1 in the slave
+# compare stack of gdff_1 charges through a source follower and keeps its charge while CK
+# is low, and the master compare's stack nodes settle for nanoseconds after D moves, so at
+# the slow corner a short pulse left its setup tables short and a short hold room its hold
+# tables far too long. Each figure is tried again with every phase doubled and must hold
+# within AGREE of itself or FIGURE_FLOOR, or else CK to Q at it must agree within AGREE.
+PULSE_START  = 0.1e-9
+PHASES       = (3e-9, 0.5e-9, 4e-9)
+FIGURE_FLOOR = 2e-12
 
-def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widenings=WIDENINGS, warm=None):
-    """Setup or hold of the data pin for both data edges, each search seeded from its neighbours.
+# Reference lead (s). The reference runs put D the lead ahead of the clock's 50 % time
+# (setup), or after it (hold). The lead starts at FIRST_LEAD and doubles, at most
+# LEAD_DOUBLINGS times, until every reference at twice the lead agrees with it within AGREE.
+# It never starts from a committed setup, because references that agree within AGREE still
+# move the figures, and a warm run must give the figures of a cold one.
+FIRST_LEAD     = 0.5e-9
+LEAD_DOUBLINGS = 5
+AGREE          = 0.01
 
-    warm holds the committed figure (s) of each (edge, i, j) that a search starts from instead.
-
-    The offset is the data pin's 50 % time before (setup) or after (hold) the clock's 50 % time;
-    a larger offset always passes, and the least passing one is the constraint. The first
-    capture edge and the data change between the edges are fast, and only the test edges
-    carry the grid's slews.
-    """
-    clock, data, output = ff_pins(cell)
-    slews = slews or CONSTRAINT_SLEWS
-    vdd = corner["vdd"]
-    half = vdd / 2
-    lines = header(f"wilqa char {cell.name} {corner['name']} {kind}", cell, corner, netlist)
-    sign = "-" if kind == "setup" else "+"
-    fast = ramp(SLEWS[0]) * NS
-    lines += [f".param rck=1e-10 rd=1e-10 tc=2e-9 off=1e-10 va=0 vb=0 vc=1 f={num(fast)}",
-              f"VCK {clock} 0 pwl(0 0 {num(PREAMBLE[0])} 0 {{{num(PREAMBLE[0])}+f}} {{vdd}}"
-              f" {num(PREAMBLE[1])} {{vdd}} {{{num(PREAMBLE[1])}+f}} 0 {{tc}} 0 {{tc+rck}} {{vdd}})",
-              f"VD {data} 0 pwl(0 {{va}} {num(PREAMBLE[2])} {{va}} {{{num(PREAMBLE[2])}+f}} {{vb}}"
-              f" {{tc+rck/2{sign}off-rd/2}} {{vb}} {{tc+rck/2{sign}off+rd/2}} {{vc}})",
-              f"CL {output} 0 {num(CONSTRAINT_LOAD * PF)}",
-              instance(cell, ports_of(cell, {})),
-              ".control", "set noaskquit", "setplot const", "let count = 0"]
-
-    for edge in ("rise", "fall"):
-        levels = SEARCHES[(kind, edge)]
-        towards = "gt" if levels["q"] else "lt"
-        q_edge = "rise" if levels["q"] else "fall"
-        lines += [f"alterparam va = {num(levels['start'] * vdd)}",
-                  f"alterparam vb = {num(levels['between'] * vdd)}",
-                  f"alterparam vc = {num(levels['end'] * vdd)}"]
-
-        # Reference CK to Q delay at each clock slew, data far from the edge
-        for j, clock_slew in enumerate(slews):
-            tc = test_edge(slews[0])
-            lines += [f"alterparam rck = {num(ramp(clock_slew) * NS)}",
-                      f"alterparam rd = {num(fast)}", f"alterparam tc = {num(tc)}",
-                      f"alterparam off = {num(REFERENCE_LEAD * OFFSET_ROOM + ramp(clock_slew) * NS / 2)}"]
-            lines += sim(num(tc + ramp(clock_slew) * NS + OFFSET_ROOM + 3e-9), [
-                f"meas tran dn trig v({clock}) val={half} td={num(tc)} rise=1"
-                f" targ v({output}) val={half} td={num(tc)} {q_edge}=1",
-                f'echo "{MARK} ref_{edge}_{j} $&dn"',
-                'set dn = "$&dn"'])
-            lines += [f"let dnom{j} = $dn"]
-
-        # Searches in row order, each seeded by extrapolating from the neighbours done. Every
-        # trial rewrites both sources, so no reset reloads the models. A hold trial keeps
-        # the clock edge of test_edge, so that D has its captured level in time.
-        pulse = [(0, 0), (PREAMBLE[0], 0), (PREAMBLE[0] + fast, 1), (PREAMBLE[1], 1), (PREAMBLE[1] + fast, 0)]
-        lead = [(0, levels["start"]), (PREAMBLE[2], levels["start"]), (PREAMBLE[2] + fast, levels["between"])]
-        for i in range(len(slews)):
-            for j in range(len(slews)):
-                label = f"{kind}_{edge}_{i}_{j}"
-                clock_ramp, data_ramp = ramp(slews[j]) * NS, ramp(slews[i]) * NS
-                seed, window, reach = start_of(edge, i, j, windows, warm, widenings)
-                earliest = EARLIEST if kind == "setup" else test_edge(slews[i])
-                lines += [f"let seed = {seed}", f"let span = {num(window)}"]
-                move = trial_edges(pulse, lead, levels["between"], levels["end"], clock_ramp, data_ramp, kind,
-                                   vdd, earliest, fixed=kind == "hold")
-                move += [f"let tp = tck + {1 + PUSHOUT} * dnom{j}",
-                         f"let tend = tck + 3 * dnom{j} + {num(WATCH + data_ramp)}", "let tlast = tend - 1e-12"]
-                lines += search(label, level_probe(output, towards, half, move), reach)
-                lines += [f"let {edge}{i}{j} = hi"]
-    return control_tail(lines)
-
-
-# First capture edge start, its fall, and the data change between edges (s)
-PREAMBLE = (0.1e-9, 1.0e-9, 1.2e-9)
-
-# Room before the test edge for the data ramp and the offset (s)
-OFFSET_ROOM = 1e-9
-
-# Share of the room by which D leads the clock in the reference CK to Q run. At half the
-# room the re-sized gdff_1 did not capture D in the reference run at the slow corner.
-REFERENCE_LEAD = 0.9
-
-# Earliest start of a setup trial's first edge, after the first capture has settled (s)
-EARLIEST = PREAMBLE[2] + 0.3e-9
+# A reference watches Q for this long after the clock's 50 % time (s)
+REFERENCE_WATCH = 3e-9
 
 # A trial watches Q for three reference delays, the data ramp and WATCH past the clock's
 # 50 % time. A hold trial of tgdff_1 with the slowest data ramp passed at 492.7 ps when Q
@@ -359,12 +366,85 @@ EARLIEST = PREAMBLE[2] + 0.3e-9
 WATCH = 0.3e-9
 
 
-def test_edge(data_slew_ns):
-    """Start of the clock's test edge, late enough for the data ramp at any offset in the room."""
-    return PREAMBLE[2] + 0.3e-9 + OFFSET_ROOM + ramp(data_slew_ns) * NS / 2
+def capture(phases=PHASES):
+    """Clock points (time s, level 0 or 1) of the capture pulse, and the end of its low phase (s)."""
+    high, low = phases[:2]
+    fast = ramp(SLEWS[0]) * NS
+    fall = PULSE_START + fast + high
+    return [(0, 0), (PULSE_START, 0), (PULSE_START + fast, 1), (fall, 1), (fall + fast, 0)], fall + fast + low
+
+
+def placed(kind, levels, clock_ramp, data_ramp, vdd, phases=PHASES):
+    """Lines that place the capture pulse and the edges of the offset in control variable probe.
+
+    D takes its level before the test edge at the end of the capture's low phase. A setup
+    trial starts its earlier edge there, and a hold trial starts its clock the hold room and
+    half the data ramp after D's level.
+    """
+    pulse, quiet = capture(phases)
+    fast = ramp(SLEWS[0]) * NS
+    start, between = levels["start"], levels["between"]
+    lead = [(0, start)] if start == between else [(0, start), (quiet, start), (quiet + fast, between)]
+    if kind == "setup":
+        return trial_edges(pulse, lead, between, levels["end"], clock_ramp, data_ramp, kind, vdd, quiet)
+    return trial_edges(pulse, lead, between, levels["end"], clock_ramp, data_ramp, kind, vdd,
+                       quiet + fast + phases[2] + data_ramp / 2, fixed=True)
+
+
+def clock_to_q(clock, output, q, half):
+    """Measure lines that leave CK to Q in shell variable delay, or -1 with Q off its level at tlast."""
+    towards, edge = ("gt", "rise") if q else ("lt", "fall")
+    return [f"meas tran qz find v({output}) at=$&tlast",
+            f"if qz {towards} {num(half)}",
+            f"meas tran dz trig v({clock}) val={num(half)} td=$&tc rise=1 targ v({output}) val={num(half)} td=$&tc {edge}=1",
+            "else", "let dz = -1", "end",
+            'set delay = "$&dz"']
+
+
+def reference_lines(kind, clock, output, slews, vdd):
+    """Control lines that derive the lead and leave each reference CK to Q in EDGErefJ."""
+    half = vdd / 2
+    fast = ramp(SLEWS[0]) * NS
+
+    def reference(key, room, name):
+        edge, j = key
+        levels = SEARCHES[(kind, edge)]
+        return [f"let probe = {room}", *placed(kind, levels, ramp(slews[j]) * NS, fast, vdd),
+                f"let tend = tck + {num(REFERENCE_WATCH)}", "let tlast = tend - 1e-12"] + \
+            sim("$&tend", clock_to_q(clock, output, levels["q"], half), reset=False) + [f"let {name} = $delay"]
+
+    return derive_lead([(edge, j) for edge in ("rise", "fall") for j in range(len(slews))], reference, kind)
+
+
+def derive_lead(keys, reference, kind, first=FIRST_LEAD):
+    """Control lines that double the lead in control variable lead until every reference settles.
+
+    reference(key, room, name) gives the lines of one reference run with the lead in control
+    expression room, which leave its delay in vector name, or -1 when Q missed its level.
+    Each (edge, k) key runs at the lead and at twice it. While any pair differs by more than
+    AGREE, or misses its level, the lead doubles, and past LEAD_DOUBLINGS the run stops. The
+    delay at the lead is left in EDGErefK, and every pair is printed as ref_EDGE_K.
+    """
+    lines = [f"let lead = {num(first)}", "let doublings = 0", "let settled = 0"]
+    for edge, k in keys:
+        lines += reference((edge, k), "lead", f"{edge}ref{k}")
+    lines += ["while settled = 0", "let settled = 1"]
+    for edge, k in keys:
+        near, far = f"{edge}ref{k}", f"{edge}far{k}"
+        lines += reference((edge, k), "2 * lead", far)
+        lines += [f"if ({near} le 0) or ({far} le 0)", "let settled = 0", "end",
+                  f"if abs({far} - {near}) gt {AGREE} * abs({near})", "let settled = 0", "end"]
+    lines += ["if settled = 0", "let doublings = doublings + 1",
+              f"if doublings gt {LEAD_DOUBLINGS}", f'echo "{MARK}-NOLEAD {kind} $&lead"', "quit", "end",
+              "let lead = 2 * lead"]
+    lines += [f"let {edge}ref{k} = {edge}far{k}" for edge, k in keys]
+    lines += ["end", "end", f'echo "{MARK} lead_{kind} $&lead $&doublings"']
+    lines += [f'echo "{MARK} ref_{edge}_{k} $&{edge}ref{k} $&{edge}far{k}"' for edge, k in keys]
+    return lines
 
 
 def seed_of(edge, i, j, windows):
+
     """A seed expression and first step for point (i, j) from the points already searched.
 
     The rise table extrapolates its own neighbours, a plane inside the table and a line or
@@ -421,15 +501,17 @@ def trial_edges(clock_lead, data_lead, before, after, clock_ramp, data_ramp, kin
 
     The clock's 50 % time tck is set so that the earlier of the two edges starts at
     earliest, which saves the quiet time that a fixed clock edge leaves before the data
-    edge, or with fixed the clock edge starts at earliest. The leads are fixed (time s,
-    level) points, and the clock moves away from the last level of its lead.
+    edge, or with fixed the clock edge starts at earliest, a time or a control expression.
+    The leads are fixed (time s, level) points, and the clock moves away from the last
+    level of its lead.
     """
     lag = f"probe + {num(data_ramp / 2)}" if kind == "setup" else f"{num(data_ramp / 2)} - probe"
     points = " ".join(f"{num(time)} {num(level * vdd)}" for time, level in clock_lead)
     start, end = num(clock_lead[-1][1] * vdd), num((1 - clock_lead[-1][1]) * vdd)
-    lines = [f"let tck = {num(earliest + clock_ramp / 2)}"]
+    first = earliest if isinstance(earliest, str) else num(earliest)
+    lines = [f"let tck = {first} + {num(clock_ramp / 2)}"]
     if not fixed:
-        lines += [f"let lag = {lag}", f"if lag gt {num(clock_ramp / 2)}", f"let tck = {num(earliest)} + lag", "end"]
+        lines += [f"let lag = {lag}", f"if lag gt {num(clock_ramp / 2)}", f"let tck = {first} + lag", "end"]
     lines += [f"let tc = tck - {num(clock_ramp / 2)}", f"let tr = tc + {num(clock_ramp)}",
               f"alter @vck[pwl] = [ {points} $&tc {start} $&tr {end} ]"]
     return lines + data_edge("VD", data_lead, before, after, "tck", data_ramp, kind, vdd)
@@ -522,8 +604,10 @@ def search(label, probe, widenings):
     return lines
 
 
-def constraint_tables(rows, kind, source, slews=None):
+def constraint_tables(rows, kind, source, slews=None, phases=True):
+    """Setup or hold tables, once every reference and, with phases, every figure is settled."""
     slews = slews or CONSTRAINT_SLEWS
+    settled(rows, kind, source, len(slews), phases)
     tables = {}
     for edge in ("rise", "fall"):
         labels = [f"{kind}_{edge}_{i}_{j}" for i in range(len(slews)) for j in range(len(slews))]
@@ -537,6 +621,38 @@ def constraint_tables(rows, kind, source, slews=None):
                 table[i][j] = passing / NS
         tables[f"{edge}_constraint"] = table
     return tables
+
+
+def agree(first, second):
+    """Both delays measured and within AGREE of the first."""
+    return first > 0 and second > 0 and abs(second - first) <= AGREE * first
+
+
+def settled(rows, kind, source, count, phases=True):
+    """Each reference agrees with the one at twice its lead, and with phases each figure holds
+    with every phase before its trial doubled: a trial past it passes and one short of it
+    fails, or else CK to Q at it agrees."""
+    expect(rows, [f"lead_{kind}"], 2, source)
+    for edge in ("rise", "fall"):
+        labels = [f"ref_{edge}_{k}" for k in range(count)]
+        expect(rows, labels, 2, source)
+        for label in labels:
+            near, far = rows[label]
+            if not agree(near, far):
+                raise UnsettledError(f"{source}: reference {label} moves from {near * 1e12:.1f} ps to "
+                                     f"{far * 1e12:.1f} ps at twice the lead, past {AGREE:.0%}")
+        if not phases:
+            continue
+        labels = [f"phase_{kind}_{edge}_{i}_{j}" for i in range(count) for j in range(count)]
+        expect(rows, labels, 4, source)
+        for label in labels:
+            above, below, normal, slow = rows[label]
+            if (above, below) != (1, 0) and not agree(normal, slow):
+                raise UnsettledError(f"{source}: {label[6:]} moves by more than {AGREE:.0%} or "
+                                     f"{FIGURE_FLOOR * 1e12:g} ps with every phase before its trial doubled "
+                                     f"(a trial past it {'passes' if above == 1 else 'fails'}, one short of it "
+                                     f"{'fails' if below == 0 else 'passes'}), and CK to Q at it moves from "
+                                     f"{normal * 1e12:.1f} ps to {slow * 1e12:.1f} ps")
 
 
 # ------------------------------------------------------------------------------
