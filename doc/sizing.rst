@@ -577,9 +577,9 @@ error. Every cell gave 0 errors at both corners, with its 0.15 um feedback devic
 removes the slave's feedback gate of ``gdff_1`` from layout and CDL, and its row
 ``hold_node_errors_gdff_1`` catches it in signoff's faults check.
 
-Signoff's arcs check finds one figure of the re-sized cells past its bound. It takes
+Signoff's arcs check found one figure of the re-sized cells past its bound. It takes
 the CK edges of ``glatp_1`` with D and Q low from the DC solution, where the compare
-stack's inner nodes ``gn1`` and ``gn3`` sit near 0 V, and finds 1.159 fJ at ss against
+stack's inner nodes ``gn1`` and ``gn3`` sit near 0 V, and found 1.159 fJ at ss against
 the 0.064 fJ of the Liberty file, which holds the idle clock. ``tests/cases/glatp_1_ck_energy.py``
 (``doc/glatp_1_ck_energy.yaml``, ss, 2026-12-23 at 12:57 UTC) pulses CK five times
 with D and Q low: the first cycle from the DC solution takes 1.259 fJ and the next

@@ -7,7 +7,7 @@ import pytest
 from test_char import settled_rows
 from wilqa.cells import Cell
 from wilqa.char import latch, tables
-from wilqa.char.spice import SimulationError, parse
+from wilqa.char.spice import SimulationError, UnsettledError, parse
 from wilqa.errors import InputError
 
 CORNER = {"name": "typ_1p20V_25C", "vdd": 1.2}
@@ -70,6 +70,70 @@ def test_negative_latch_deck_closes_on_the_rising_edge(tmp_path):
                                  netlist, "setup")
     clocks = {line for line in deck if line.startswith("alter @vck[pwl]")}
     assert clocks == {f"alter @vck[pwl] = [ 0 0 $&tc 0 $&tr {CORNER['vdd']:g} ]"}
+
+
+# ------------------------------------------------------------------------------
+# Data deck
+# ------------------------------------------------------------------------------
+
+def data_deck(tmp_path, enable):
+    netlist = tmp_path / "glatp_1.spice"
+    netlist.write_text("* stand-in\n")
+    return latch.data_deck(latch_cell(enable=enable), dict(CORNER, section="mos_tt", temp=25), netlist)
+
+
+@pytest.mark.parametrize("enable, closing", [("CK", "=0.12 td=2e-10 fall=1"), ("!CK", "=1.08 td=2e-10 rise=1")])
+def test_data_fall_starts_h_and_2h_after_the_gated_clock_closed(tmp_path, enable, closing):
+    deck = data_deck(tmp_path, enable)
+    closings = [line for line in deck if line.startswith("meas tran tclose when ")]
+    assert closings == [f"meas tran tclose when v(xdut.ckg){closing}"] * len(tables.SLEWS) * len(tables.LOADS)
+    falls = [float(line.split(" + ")[1]) for line in deck if line.startswith("let tf = tclose + ")]
+    phases = [tables.half_period(slew, load) + tables.SETTLE for slew in tables.SLEWS for load in tables.LOADS]
+    assert falls == [pytest.approx(value) for h in phases for value in (h, 2 * h)]
+    for index, line in enumerate(deck):
+        if line.startswith("let tf = "):
+            alter = deck[index + 3]
+            assert alter.startswith("alter @vd[pwl] = [ 0 0 ") and alter.endswith(" $&tf 1.2 $&tg 0 ]"), alter
+
+
+def test_data_row_prints_the_rise_and_first_fall_in_delay_table_order(tmp_path):
+    deck = data_deck(tmp_path, "CK")
+    rows = [line for line in deck if line.startswith('echo "WILQA d')]
+    assert rows[0] == 'echo "WILQA d0_0 $dr $df $sr $sf $qr $qf"'
+    assert len(rows) == len(tables.SLEWS) * len(tables.LOADS)
+    assert 'echo "WILQA s0_0 $later_df $later_sf $later_qf"' in deck
+
+
+def spaced_rows(through, vdd):
+    """Rows of a later fall equal to the tables, with no leakage."""
+    return {f"s{i}_{j}": [through["cell_fall"][i][j] * tables.NS, through["fall_transition"][i][j] * tables.NS,
+                          -through["fall_power"][i][j] / tables.PJ / vdd]
+            for i in range(len(tables.SLEWS)) for j in range(len(tables.LOADS))}
+
+
+@pytest.mark.parametrize("name", ["cell_fall", "fall_transition", "fall_power"])
+@pytest.mark.parametrize("share, good", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_fall_twice_as_late_agrees_within_one_percent(name, share, good):
+    corner = dict(CORNER, vdd=1.2)
+    through = {key: [[value] * len(tables.LOADS) for _ in tables.SLEWS]
+               for key, value in (("cell_fall", 0.7), ("fall_transition", 0.12), ("fall_power", 0.04))}
+    rows = spaced_rows(through, corner["vdd"])
+    moved = rows["s3_4"]
+    moved[("cell_fall", "fall_transition", "fall_power").index(name)] *= share
+    if good:
+        latch.spaced(rows, through, corner, "test", 0.0)
+    else:
+        with pytest.raises(UnsettledError, match=f"{name} at slew 0.3294, load 0.108 moves"):
+            latch.spaced(rows, through, corner, "test", 0.0)
+
+
+def test_missing_later_fall_fails():
+    through = {key: [[0.5] * len(tables.LOADS) for _ in tables.SLEWS]
+               for key in ("cell_fall", "fall_transition", "fall_power")}
+    rows = spaced_rows(through, 1.2)
+    del rows["s6_6"]
+    with pytest.raises(SimulationError, match="no result for s6_6"):
+        latch.spaced(rows, through, dict(CORNER, vdd=1.2), "test", 0.0)
 
 
 # ------------------------------------------------------------------------------

@@ -22,7 +22,7 @@ module glatn_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (D => Q) = (0.503505, 0.476022);
+    (D => Q) = (0.503505, 0.477139);
     (negedge CK => (Q +: D)) = (0.485568, 0.543837);
     $setup(D, posedge CK, 0.550775, notifier);
     $hold(posedge CK, D, 0, notifier);  // characterised -0.448546 ns, negative limit written as 0

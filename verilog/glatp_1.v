@@ -22,7 +22,7 @@ module glatp_1 (D, CK, Q);
   specify
     // Delays are cell_rise, cell_fall at index_1[1], index_2[1] (second slew and load)
     // Limits are the larger of rise and fall constraint at [1][1]
-    (D => Q) = (0.46704, 0.530882);
+    (D => Q) = (0.46704, 0.531326);
     (posedge CK => (Q +: D)) = (0.434036, 0.474433);
     $setup(D, negedge CK, 0.675588, notifier);
     $hold(negedge CK, D, 0, notifier);  // characterised -0.526365 ns, negative limit written as 0

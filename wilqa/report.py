@@ -796,6 +796,14 @@ def conditions(columns):
            f"its clock to Q within {AGREE * 100:g} %. A run that fails either check stops with exit "
            "status 2." if flops else " A run that fails this check stops with exit status 2."),
     ]
+    if latches:
+        lines += [
+            "",
+            "In the data to Q tables of a latch, D falls only once the gated clock (``ckg``) has closed "
+            "behind the rise before it, one phase of the table point after that, and every fall "
+            f"figure must agree within {AGREE * 100:g} % with a fall two phases after it, or ``wilqa "
+            "char`` stops with exit status 2.",
+        ]
 
     if flops and latches:
         capacitance = ("The clock and enable pin capacitances are the ``capacitance`` "

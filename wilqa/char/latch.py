@@ -5,10 +5,10 @@
 from collections import namedtuple
 
 from wilqa.char import tables
-from wilqa.char.spice import MARK, SimulationError, header, ramp
-from wilqa.char.tables import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, PF, PUSHOUT,
+from wilqa.char.spice import MARK, SimulationError, UnsettledError, expect, header, ramp
+from wilqa.char.tables import (AGREE, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, PF, PUSHOUT,
                                REFERENCE_WATCH, SETTLE, SLEWS, WATCH, WIDENINGS, alter_pwl, control_tail,
-                               delay_step, derive_lead, half_period, instance, kept_slews,
+                               delay_step, derive_lead, half_period, instance,
                                measured_step, nearer, num, ports_of, pwl, search, sim, start_of, toggles,
                                toward, trial_edges)
 from wilqa.errors import InputError
@@ -79,10 +79,22 @@ def deck(table, cell, corner, netlist, warm=None):
 # D to Q delay, output slew and output energy, latch transparent (7 x 7)
 # ------------------------------------------------------------------------------
 
+# D changes only after the gated clock of the change before it has closed. The first run
+# of each point takes the rise and the time at which the labelled gated clock (GATED)
+# comes within CLOSED of the supply to its closed rail, and D falls h after that time in
+# the second run, and 2h after it in the third. At the slow corner the gated clock of
+# glatp_1 closed 1.2 ns after D rose, past h at the fastest slew and lightest load, and a
+# fall in that window passed through a latch still open.
+GATED       = "ckg"
+CLOSED      = 0.10
+CLOSE_WATCH = 3e-9     # the first run goes on this long past h for the gated clock (s)
+
+
 def data_deck(cell, corner, netlist):
-    """D to Q with the latch held open, D rising at LATCH_LEAD and falling h later."""
+    """D to Q with the latch held open, D rising at LATCH_LEAD and falling h after its gated clock closed."""
     clock, data, output, _ = pins = latch_pins(cell)
     vdd = corner["vdd"]
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines = header(f"wilqa char {cell.name} {corner['name']} data", cell, corner, netlist)
     lines += [f"VCK {clock} 0 {volts(clock_level(pins, True))}",
               f"VD {data} 0 {pwl(toggles([(LATCH_LEAD, 1e-11), (LATCH_LEAD + 1e-9, 1e-11)], 0.0, vdd))}",
@@ -90,16 +102,47 @@ def data_deck(cell, corner, netlist):
               instance(cell, ports_of(cell, {})),
               *initial(output, "0"),
               ".control", "set noaskquit", "setplot const", "let count = 0"]
+
+    # A positive latch's gated clock closes falling, a negative one's rising
+    closing = (f"={num(CLOSED * vdd)} td={{}} fall=1" if pins.high
+               else f"={num((1 - CLOSED) * vdd)} td={{}} rise=1")
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             h = half_period(slew, load) + SETTLE
-            rising, falling = LATCH_LEAD, LATCH_LEAD + h
-            lines += [alter_pwl("VD", toggles([(rising, ramp(slew) * NS), (falling, ramp(slew) * NS)], 0.0, vdd)),
-                      f"alter cl = {num(load * PF)}"]
+            edge = ramp(slew) * NS
+            rising = LATCH_LEAD
+            step = "$&step" if i else delay_step(load)
+            lines += [f"alter cl = {num(load * PF)}"]
             lines += measured_step(j, load) if i else []
-            lines += sim(num(falling + h), step="$&step" if i else delay_step(load), reset=False,
-                         measures=tables.delay_measures(f"d{i}_{j}", data, ("rise", "fall"), output, rising,
-                                                        falling, h, vdd) + ([] if i else kept_slews(j)))
+
+            # Rise, and the gated clock's closing after it
+            lines += [alter_pwl("VD", toggles([(rising, edge)], 0.0, vdd))]
+            lines += sim(num(rising + h + CLOSE_WATCH), step=step, reset=False, measures=[
+                f"meas tran dr trig v({data}) val={half} td={num(rising)} rise=1"
+                f" targ v({output}) val={half} td={num(rising)} rise=1",
+                f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1"
+                f" targ v({output}) val={high} td={num(rising)} rise=1",
+                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
+                f"meas tran tclose when v(xdut.{GATED}){closing.format(num(rising))}",
+                'set dr = "$&dr"', 'set sr = "$&sr"', 'set qr = "$&qr"', 'set tclose = "$&tclose"',
+                *([f'set rise{j} = "$&sr"'] if not i else [])])
+            lines += ["let tclose = $tclose"]
+
+            # Falls h and 2h after the gated clock closed
+            for name, spacing in (("", h), ("later_", 2 * h)):
+                lines += [f"let tf = tclose + {num(spacing)}", f"let tg = tf + {num(edge)}", f"let te = tf + {num(h)}",
+                          f"alter @vd[pwl] = [ 0 0 {num(rising)} 0 {num(rising + edge)} {num(vdd)}"
+                          f" $&tf {num(vdd)} $&tg 0 ]"]
+                lines += sim("$&te", step=step, reset=False, measures=[
+                    f"meas tran df trig v({data}) val={half} td=$&tf fall=1 targ v({output}) val={half} td=$&tf fall=1",
+                    f"meas tran sf trig v({output}) val={high} td=$&tf fall=1 targ v({output}) val={low} td=$&tf fall=1",
+                    "meas tran qf integ i(VVDD) from=$&tf to=$&te",
+                    *(f'set {name}{figure} = "$&{figure}"' for figure in ("df", "sf", "qf")),
+                    *([f'set fall{j} = "$&sf"'] if not i and not name else [])])
+
+            # The rise and the first fall in one row, as the delay deck prints them
+            lines += [f'echo "{MARK} d{i}_{j} $dr $df $sr $sf $qr $qf"',
+                      f'echo "{MARK} s{i}_{j} $later_df $later_sf $later_qf"']
     return control_tail(lines)
 
 
@@ -304,6 +347,24 @@ def leakage_q(steps=LEAKAGE_STEPS):
 # Record
 # ------------------------------------------------------------------------------
 
+def spaced(rows, through, corner, source, leak):
+    """Each fall of the data tables agrees within AGREE with the fall placed twice as late."""
+    vdd = corner["vdd"]
+    expect(rows, [f"s{i}_{j}" for i in range(len(SLEWS)) for j in range(len(LOADS))], 3, source)
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            delay, transition, charge = rows[f"s{i}_{j}"]
+            leak_energy = -leak * vdd * (half_period(slew, load) + SETTLE)
+            later = {"cell_fall": delay / NS, "fall_transition": transition / NS,
+                     "fall_power": (-charge * vdd - leak_energy) * tables.PJ}
+            for name, value in later.items():
+                first = through[name][i][j]
+                if abs(value - first) > AGREE * abs(first):
+                    raise UnsettledError(f"{source}: {name} at slew {slew}, load {load} moves from {first:.6g}"
+                                         f" to {value:.6g} with D falling 2h instead of h after its gated clock"
+                                         f" closed, past {AGREE * 100:g} %")
+
+
 def larger_each(first, second):
     return [max(one, other) for one, other in zip(first, second)]
 
@@ -319,6 +380,7 @@ def parts(cell, corner, rows):
     leak = tables.static_current(leakage, corner["vdd"])
     enable = tables.delay_tables(rows["enable"], corner, f"{source} enable", leak)
     through = tables.delay_tables(rows["data"], corner, f"{source} data", leak)
+    spaced(rows["data"], through, corner, f"{source} data", leak)
     setup = tables.constraint_tables(rows["setup"], "setup", f"{source} setup", phases=False)
     hold = tables.constraint_tables(rows["hold"], "hold", f"{source} hold", phases=False)
     energy, charge = tables.passive_tables(rows["passive"], corner, f"{source} passive", leak,

@@ -40,7 +40,7 @@ A user needs two commands, both run from the repository root. The following tabl
 
 Each step of `make` is a file target under `build/`, so `make test` reuses what `make` built and a
 step runs again only when one of its inputs is newer. Run alone, `make test` first builds what it
-needs. It runs every one of its steps even when one fails, so one run shows every verdict. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. A constraint run whose reference still moves at twice its lead, or whose figure still moves with the phases before its trials doubled, stops `wilqa char` with exit status 2. `make flow`
+needs. It runs every one of its steps even when one fails, so one run shows every verdict. `wilqa char` starts each setup and hold search from the figure in the committed Liberty file of its corner, which makes an unchanged cell cheap to characterise again, and `wilqa char --cold` starts every search from the neighbouring table points. A figure that still moves when the lead of its reference, the phases before its trials or, for a latch's data fall, the wait after the gated clock closed is doubled stops `wilqa char` with exit status 2 (`doc/cells.rst` section 6). `make flow`
 routes the block of `doc/routed_block.rst` into `build/flow/` when one of its inputs changed, and
 `make flow-only` routes it again from an empty folder, both with OpenROAD flow scripts from
 `$FLOW_HOME` (default `/opt/orfs/flow`). `make proofs` draws every rule of the rule table at its
