@@ -16,10 +16,9 @@ platform's rows, abut the kit's cells, route, and pass the kit's DRC and LVS
 as one layout.
 
 The counter clears on ``clr``, counts while ``en`` is high and holds
-otherwise. Bit k toggles at activity 2^-k, so bits 0 to 2, the busiest, use
-``tgdff_1`` and bits 3 to 15 use ``gdff_1``. The split is a parameter
-(``TG_BITS``) and moves when the energy sweep measures the crossover. The
-capture register takes the count on a rising edge of ``clk`` while ``cap`` is
+otherwise. Bit k toggles at activity 2^-k. Bits 0 to 2 use ``tgdff_1`` and
+bits 3 to 15 use ``gdff_1`` (``TG_BITS`` = 3). This split does not follow the
+measured crossover, which would put bit 2 on ``gdff_1``. The capture register takes the count on a rising edge of ``clk`` while ``cap`` is
 high. Each of its bits is a ``glatn_1`` master, open while ``clk`` is low,
 followed by a ``glatp_1`` slave, open while ``clk`` is high. The block grows
 with every new row cell.

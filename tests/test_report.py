@@ -12,7 +12,7 @@ import pytest
 
 from wilqa.char.liberty import write_library
 from wilqa.errors import InputError
-from wilqa.report import (HAND_CHECKS, KIT_CELLS, KIT_LIBERTY, LIBERTIES, Library, antenna,
+from wilqa.report import (HAND_CHECKS, KIT_CELLS, KIT_LIBERTY, LIBERTIES, Library, antenna, conditions,
                           bilinear, collect, declared_cells, figures, page, write_page)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -620,16 +620,59 @@ pins:
 """
 
 
-def test_capacitance_check_section_names_its_run(tmp_path):
-    from wilqa.report import capacitance_section, read_capacitance_check
+def check_record(tmp_path, text=CHECK):
+    from wilqa.report import read_capacitance_check
 
     path = tmp_path / "check.yaml"
-    path.write_text(CHECK)
-    lines = capacitance_section(read_capacitance_check(path))
+    path.write_text(text)
+    return read_capacitance_check(path)
+
+
+def test_capacitance_check_section_names_its_run(tmp_path):
+    from wilqa.report import CAPACITANCE_SLEW, capacitance_section
+
+    record = check_record(tmp_path, CHECK.replace("slew_ns: 0.0966", f"slew_ns: {CAPACITANCE_SLEW}"))
+    lines = capacitance_section(record, {("D", "rise"): 2.0, ("CK", "fall"): 4.0})
     text = "\n".join(lines)
     assert "run on 2026-12-23 02:00 UTC" in text
     assert "     - 1.250" in lines and "     - 0.750" in lines
     assert "by more than 0.4 %" in text and "by more than 0.07 fJ" in text
+
+
+@pytest.mark.parametrize("slew, ramp_ff, kept", [
+    ("middle", 2.0019, True), ("middle", 1.9981, True), ("middle", 2.0021, False), ("middle", 1.9979, False),
+    ("0.0966", 2.0, False)])
+def test_capacitance_table_is_left_out_unless_it_is_of_the_present_liberty(tmp_path, slew, ramp_ff, kept):
+    from wilqa.report import CAPACITANCE_SLEW, capacitance_section
+
+    text = CHECK.replace("slew_ns: 0.0966", f"slew_ns: {CAPACITANCE_SLEW if slew == 'middle' else slew}")
+    record = check_record(tmp_path, text.replace("liberty_ff: 2.0,", f"liberty_ff: {ramp_ff},"))
+    lines = capacitance_section(record, {("D", "rise"): 2.0, ("CK", "fall"): 4.0})
+    assert (".. list-table::" in lines) is kept
+    if not kept:
+        paragraph = " ".join(lines)
+        assert "its table is left out until the script is run again" in paragraph
+        assert f"to an input slew of {float(text.split('slew_ns: ')[1].split()[0]):g} ns" in paragraph
+        assert "where the Liberty file now gives 2.000 fF and 4.000 fF" in paragraph
+
+
+def test_capacitance_record_of_a_cell_or_pin_not_on_the_page_fails(columns, tmp_path):
+    from wilqa.report import present_capacitance
+
+    with pytest.raises(InputError, match="glatx_1 at typ_1p20V_25C is not on the page"):
+        present_capacitance(check_record(tmp_path, CHECK.replace("cell: tgdff_1", "cell: glatx_1")), columns)
+    with pytest.raises(InputError, match="tgdff_1 has no pin DN"):
+        present_capacitance(check_record(tmp_path, CHECK.replace("pin: D,", "pin: DN,")), columns)
+    present = present_capacitance(check_record(tmp_path), columns)
+    assert present[("D", "rise")] == pytest.approx(6.44, abs=0.01)
+
+
+def test_conditions_give_the_capacitance_slew_and_states_and_no_pulse_width(columns):
+    text = " ".join(conditions(columns))
+    assert "at the middle input slew of the index, 0.3294 ns" in text
+    assert "The D pin of a flip-flop is taken with CK low." in text
+    assert "The D pin of a latch is taken with the latch closed" in text
+    assert "The Liberty files carry no minimum pulse width" in text
 
 
 def test_missing_capacitance_check_leaves_the_section_out(tmp_path):

@@ -13,7 +13,8 @@ import yaml
 from liberty.parser import LibertyParser, LibertyParserError
 
 from wilqa.char.latch import GLITCH
-from wilqa.char.tables import AGREE, FIGURE_FLOOR, FIRST_LEAD, PUSHOUT
+from wilqa.char.spice import MAX_STEP
+from wilqa.char.tables import AGREE, FIGURE_FLOOR, FIRST_LEAD, PUSHOUT, SLEWS
 from wilqa.char.verilog import array, literal, plain, read_cell, worst
 from wilqa.errors import InputError
 
@@ -44,6 +45,11 @@ HAND_CHECKS = (
 SLEW            = 0.0966
 LOAD            = 0.0234
 CONSTRAINT_SLEW = 0.0186
+
+# Pin capacitance is taken at the middle slew of the index, as wilqa char writes it, and a
+# second-method record agrees with the Liberty file when its figures over the ramp do
+CAPACITANCE_SLEW = SLEWS[len(SLEWS) // 2]
+RECORD_MATCH     = 1e-3
 
 # Scale to ps, fF and pW
 TIME_UNITS    = {"1ns": 1000.0, "100ps": 100.0, "10ps": 10.0, "1ps": 1.0}
@@ -818,9 +824,16 @@ def conditions(columns):
         "",
         "WILQA writes the ``capacitance`` of each input as the mean of its "
         "``rise_capacitance`` and ``fall_capacitance``. Each of these is the charge that an "
-        "ideal source delivers to the pin over its straight ramp, 0 to 100 % of the swing at "
-        f"an input slew of {SLEW:g} ns, divided by VDD, with a time step of a twentieth of the "
-        "ramp.",
+        "ideal source delivers to the pin over its straight ramp, 0 to 100 % of the swing, "
+        f"divided by VDD, at the middle input slew of the index, {CAPACITANCE_SLEW:g} ns, with a "
+        f"time step of a twentieth of the ramp up to {MAX_STEP.rstrip('p')} ps. "
+        + " ".join(sentence for sentence, kept in (
+            ("The D pin of a flip-flop is taken with CK low.", flops),
+            ("The D pin of a latch is taken with the latch closed, as the larger of its figures "
+             "with Q low and with Q high.", latches),
+            ("Every clock and enable pin is taken with D and Q low.", True)) if kept),
+        "",
+        "The Liberty files carry no minimum pulse width, so static timing checks no CK pulse width.",
         "",
     ]
     return lines
@@ -846,7 +859,45 @@ def read_capacitance_check(path):
     return dict(fields, pins=pins)
 
 
-def capacitance_section(record):
+def present_capacitance(record, columns):
+    """The Liberty figures (fF) of the record's cell and corner at each (pin, edge) it holds."""
+    name = f"wilqa_{record['corner']}.lib"
+    column = next((column for column in columns if not column.kit and column.cell == record["cell"]
+                   and column.library.path.name == name), None)
+    if column is None:
+        raise InputError(f"capacitance check: {record['cell']} at {record['corner']} is not on the page")
+    pins = {plain(pin.args[0]): pin for pin in column.library.cell(record["cell"]).get_groups("pin")}
+    found = {}
+    for pin, edge, _, _ in record["pins"]:
+        if pin not in pins:
+            raise InputError(f"capacitance check: {record['cell']} has no pin {pin}")
+        value = pins[pin].get(f"{edge}_capacitance")
+        if value is None:
+            raise InputError(f"capacitance check: {record['cell']} pin {pin} has no {edge}_capacitance")
+        found[(pin, edge)] = number(value, f"{name}: {pin} {edge}_capacitance") * column.library.scale["load"]
+    return found
+
+
+def current(record, present):
+    """Whether the record was taken at the characteriser's slew on the figures of the present Liberty."""
+    return math.isclose(record["slew_ns"], CAPACITANCE_SLEW) and all(
+        math.isclose(ramp_ff, present[(pin, edge)], rel_tol=RECORD_MATCH)
+        for pin, edge, ramp_ff, _ in record["pins"])
+
+
+def capacitance_section(record, present):
+    if not current(record, present):
+        figures = listed([f"{pin} {edge} {ramp_ff:.3f} fF" for pin, edge, ramp_ff, _ in record["pins"]])
+        now = listed([f"{present[(pin, edge)]:.3f} fF" for pin, edge, _, _ in record["pins"]])
+        return [
+            "``doc/capacitance_check.yaml`` compares the pin capacitances of "
+            f"``{record['cell']}`` at {record['corner']} with a second method, in a run of "
+            f"``tests/cases/capacitance_check.py`` on {record['run']}. That run belongs to the cell "
+            f"as it was characterised then and to an input slew of {record['slew_ns']:g} ns. It gave "
+            f"{figures} over the ramp, where the Liberty file now gives {now} at "
+            f"{CAPACITANCE_SLEW:g} ns, so its table is left out until the script is run again.",
+            "",
+        ]
     lines = [
         f"The following table compares the pin capacitances of ``{record['cell']}`` in "
         f"the Liberty file of {record['corner']} with a second method, the charge that an "
@@ -948,7 +999,7 @@ def page(columns, antenna_figures=None, capacitance_check=None):
         last += 1
     if capacitance_check:
         lines += heading(f"{last} Pin capacitance check", "=")
-        lines += capacitance_section(capacitance_check)
+        lines += capacitance_section(capacitance_check, present_capacitance(capacitance_check, columns))
         last += 1
     lines += heading(f"{last} Conditions", "=") + conditions(columns)
     lines += heading(f"{last + 1} Sources", "=") + sources(columns, bool(capacitance_check))
