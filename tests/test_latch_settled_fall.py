@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from test_setup_far_reference import within
 from wilqa.cells import Cell
 from wilqa.char.corners import find_corner
 from wilqa.char.latch import latch_pins
@@ -27,8 +28,6 @@ WATCH   = 3e-9
 
 SLEW  = 0.0186      # D slew (ns, 20-80 %), index_1[0] of the table
 LOAD  = 0.001e-12   # Q load (F), index_2[0] of the table
-SHARE = 0.05        # table against bench: 5 % of the table figure ...
-FLOOR = 2e-12       # ... or 2 ps, whichever is larger
 MARK  = "SETTLED"
 
 
@@ -96,22 +95,9 @@ def table_fall(cell, corner, library=None):
     raise AssertionError(f"{path}: no arc from {pins.data} to {pins.output} in {cell.name}")
 
 
-def within(table, measured):
-    return abs(table - measured) <= max(SHARE * abs(table), FLOOR)
-
-
 # ------------------------------------------------------------------------------
 # The bench's own parts
 # ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("table, measured, agree", [
-    (700e-12, 734.9e-12, True), (700e-12, 735.1e-12, False),
-    (700e-12, 665.1e-12, True), (700e-12, 664.9e-12, False),
-    (30e-12, 31.9e-12, True), (30e-12, 32.1e-12, False), (30e-12, 28.1e-12, True), (30e-12, 27.9e-12, False),
-])
-def test_agreement_is_five_percent_of_the_table_or_two_ps(table, measured, agree):
-    assert within(table, measured) is agree
-
 
 @pytest.mark.parametrize("name, level", [("glatp_1", 1.08), ("glatn_1", 0.0)])
 def test_latch_is_held_transparent_and_d_falls_the_spacing_after_it_rose(name, level):

@@ -103,9 +103,9 @@ def clock_to_q(cell, corner, kind, edge, offset, folder, extracted=EXTRACTED):
 def least_passing(passes, low, high, resolution=RESOLUTION, trials=TRIALS):
     """Least passing offset (s) by bisection between a failing low and a passing high end."""
     if passes(low):
-        raise AssertionError(f"the low end {low!r} s already passes, so no setup lies in the bracket")
+        raise AssertionError(f"the low end {low!r} s already passes, so no constraint lies in the bracket")
     if not passes(high):
-        raise AssertionError(f"the high end {high!r} s fails, so no setup lies in the bracket")
+        raise AssertionError(f"the high end {high!r} s fails, so no constraint lies in the bracket")
     for _ in range(trials):
         if high - low <= resolution:
             return high

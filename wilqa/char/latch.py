@@ -8,7 +8,7 @@ from wilqa.char import tables
 from wilqa.char.spice import MARK, SimulationError, UnsettledError, expect, header, ramp
 from wilqa.char.tables import (AGREE, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LATCH_LEAD, LOADS, NS, PF, PUSHOUT,
                                REFERENCE_WATCH, SETTLE, SLEWS, WATCH, WIDENINGS, alter_pwl, control_tail,
-                               delay_step, derive_lead, half_period, instance,
+                               delay_step, delay_to_q, derive_lead, edge_measures, half_period, instance,
                                measured_step, nearer, num, ports_of, pwl, search, sim, start_of, toggles,
                                toward, trial_edges)
 from wilqa.errors import InputError
@@ -94,7 +94,6 @@ def data_deck(cell, corner, netlist):
     """D to Q with the latch held open, D rising at LATCH_LEAD and falling h after its gated clock closed."""
     clock, data, output, _ = pins = latch_pins(cell)
     vdd = corner["vdd"]
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines = header(f"wilqa char {cell.name} {corner['name']} data", cell, corner, netlist)
     lines += [f"VCK {clock} 0 {volts(clock_level(pins, True))}",
               f"VD {data} 0 {pwl(toggles([(LATCH_LEAD, 1e-11), (LATCH_LEAD + 1e-9, 1e-11)], 0.0, vdd))}",
@@ -118,11 +117,7 @@ def data_deck(cell, corner, netlist):
             # Rise, and the gated clock's closing after it
             lines += [alter_pwl("VD", toggles([(rising, edge)], 0.0, vdd))]
             lines += sim(num(rising + h + CLOSE_WATCH), step=step, reset=False, measures=[
-                f"meas tran dr trig v({data}) val={half} td={num(rising)} rise=1"
-                f" targ v({output}) val={half} td={num(rising)} rise=1",
-                f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1"
-                f" targ v({output}) val={high} td={num(rising)} rise=1",
-                f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
+                *edge_measures("r", data, "rise", output, "rise", rising, rising + h, vdd),
                 f"meas tran tclose when v(xdut.{GATED}){closing.format(num(rising))}",
                 'set dr = "$&dr"', 'set sr = "$&sr"', 'set qr = "$&qr"', 'set tclose = "$&tclose"',
                 *([f'set rise{j} = "$&sr"'] if not i else [])])
@@ -134,9 +129,7 @@ def data_deck(cell, corner, netlist):
                           f"alter @vd[pwl] = [ 0 0 {num(rising)} 0 {num(rising + edge)} {num(vdd)}"
                           f" $&tf {num(vdd)} $&tg 0 ]"]
                 lines += sim("$&te", step=step, reset=False, measures=[
-                    f"meas tran df trig v({data}) val={half} td=$&tf fall=1 targ v({output}) val={half} td=$&tf fall=1",
-                    f"meas tran sf trig v({output}) val={high} td=$&tf fall=1 targ v({output}) val={low} td=$&tf fall=1",
-                    "meas tran qf integ i(VVDD) from=$&tf to=$&te",
+                    *edge_measures("f", data, "fall", output, "fall", "$&tf", "$&te", vdd),
                     *(f'set {name}{figure} = "$&{figure}"' for figure in ("df", "sf", "qf")),
                     *([f'set fall{j} = "$&sf"'] if not i and not name else [])])
 
@@ -185,7 +178,7 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
         return [f"alterparam vb = {num(held * vdd)}", "reset", f"let probe = {room}",
                 *trial_edges(opened, [(0, held)], held, 1 - held, fast, ramp(slews[i]) * NS, "setup", vdd, LEAD),
                 f"let tend = tck + {num(REFERENCE_WATCH)}", "let tlast = tend - 1e-12"] + \
-            sim("$&tend", data_to_q(data, output, 1 - held, half), reset=False) + [f"let {name} = $delay"]
+            sim("$&tend", delay_to_q(data, ("rise", "fall")[held], output, 1 - held, half, since="0"), reset=False) + [f"let {name} = $delay"]
 
     keys = [(edge, i) for edge in ("rise", "fall") for i in range(len(slews))]
     lines += derive_lead(keys, reference, kind)
@@ -215,16 +208,6 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 lines += search(label, probe, reach)
                 lines += [f"let {edge}{i}{j} = hi"]
     return control_tail(lines)
-
-
-def data_to_q(data, output, q, half):
-    """Measure lines that leave D to Q in shell variable delay, or -1 with Q off its level at tlast."""
-    towards, edge = ("gt", "rise") if q else ("lt", "fall")
-    return [f"meas tran qz find v({output}) at=$&tlast",
-            f"if qz {towards} {num(half)}",
-            f"meas tran dz trig v({data}) val={num(half)} {edge}=1 targ v({output}) val={num(half)} {edge}=1",
-            "else", "let dz = -1", "end",
-            'set delay = "$&dz"']
 
 
 def setup_probe(output, reference, towards, half, move):

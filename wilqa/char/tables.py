@@ -196,16 +196,38 @@ def delay_measures(label, trigger, edges, output, rising, falling, h, vdd):
 
     edges holds the trigger's edge ("rise" or "fall") before each Q edge.
     """
+    return (edge_measures("r", trigger, edges[0], output, "rise", rising, rising + h, vdd) +
+            edge_measures("f", trigger, edges[1], output, "fall", falling, falling + h, vdd) +
+            [f'echo "{MARK} {label} $&dr $&df $&sr $&sf $&qr $&qf"'])
+
+
+def edge_measures(suffix, trigger, trigger_edge, output, q_edge, start, end, vdd):
+    """Delay, 20 to 80 % slew and supply charge of the Q edge after start, in dSUFFIX, sSUFFIX and qSUFFIX.
+
+    start and end are times (s) or control expressions, and the charge is taken between them.
+    """
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    first, last = (low, high) if q_edge == "rise" else (high, low)
+    start, end = (time if isinstance(time, str) else num(time) for time in (start, end))
     return [
-        f"meas tran dr trig v({trigger}) val={half} td={num(rising)} {edges[0]}=1 targ v({output}) val={half} td={num(rising)} rise=1",
-        f"meas tran df trig v({trigger}) val={half} td={num(falling)} {edges[1]}=1 targ v({output}) val={half} td={num(falling)} fall=1",
-        f"meas tran sr trig v({output}) val={low} td={num(rising)} rise=1 targ v({output}) val={high} td={num(rising)} rise=1",
-        f"meas tran sf trig v({output}) val={high} td={num(falling)} fall=1 targ v({output}) val={low} td={num(falling)} fall=1",
-        f"meas tran qr integ i(VVDD) from={num(rising)} to={num(rising + h)}",
-        f"meas tran qf integ i(VVDD) from={num(falling)} to={num(falling + h)}",
-        f'echo "{MARK} {label} $&dr $&df $&sr $&sf $&qr $&qf"',
+        f"meas tran d{suffix} trig v({trigger}) val={half} td={start} {trigger_edge}=1"
+        f" targ v({output}) val={half} td={start} {q_edge}=1",
+        f"meas tran s{suffix} trig v({output}) val={first} td={start} {q_edge}=1"
+        f" targ v({output}) val={last} td={start} {q_edge}=1",
+        f"meas tran q{suffix} integ i(VVDD) from={start} to={end}",
     ]
+
+
+def delay_to_q(trigger, trigger_edge, output, q, half, since="$&tc"):
+    """Measure lines that leave the delay from the trigger's edge after since to Q in shell
+    variable delay, or -1 with Q off its level at tlast."""
+    towards, edge = ("gt", "rise") if q else ("lt", "fall")
+    return [f"meas tran qz find v({output}) at=$&tlast",
+            f"if qz {towards} {num(half)}",
+            f"meas tran dz trig v({trigger}) val={num(half)} td={since} {trigger_edge}=1"
+            f" targ v({output}) val={num(half)} td={since} {edge}=1",
+            "else", "let dz = -1", "end",
+            'set delay = "$&dz"']
 
 
 def delay_step(load_pf):
@@ -314,7 +336,7 @@ def constraint_deck(cell, corner, netlist, kind, slews=None, windows=None, widen
                 # pass and one a tolerance short of it must still fail. Where the verdict
                 # moves that slowly with the offset, CK to Q at the figure must agree instead.
                 doubled = tuple(2 * phase for phase in PHASES)
-                measure = clock_to_q(clock, output, levels["q"], half)
+                measure = delay_to_q(clock, "rise", output, levels["q"], half)
                 lines += [f"let tolerance = {AGREE} * abs(hi)",
                           f"if tolerance lt {num(FIGURE_FLOOR)}", f"let tolerance = {num(FIGURE_FLOOR)}", "end"]
                 lines += trial(doubled)("hi + tolerance") + ["let above = $verdict"]
@@ -391,16 +413,6 @@ def placed(kind, levels, clock_ramp, data_ramp, vdd, phases=PHASES):
                        quiet + fast + phases[2] + data_ramp / 2, fixed=True)
 
 
-def clock_to_q(clock, output, q, half):
-    """Measure lines that leave CK to Q in shell variable delay, or -1 with Q off its level at tlast."""
-    towards, edge = ("gt", "rise") if q else ("lt", "fall")
-    return [f"meas tran qz find v({output}) at=$&tlast",
-            f"if qz {towards} {num(half)}",
-            f"meas tran dz trig v({clock}) val={num(half)} td=$&tc rise=1 targ v({output}) val={num(half)} td=$&tc {edge}=1",
-            "else", "let dz = -1", "end",
-            'set delay = "$&dz"']
-
-
 def reference_lines(kind, clock, output, slews, vdd):
     """Control lines that derive the lead and leave each reference CK to Q in EDGErefJ."""
     half = vdd / 2
@@ -411,7 +423,7 @@ def reference_lines(kind, clock, output, slews, vdd):
         levels = SEARCHES[(kind, edge)]
         return [f"let probe = {room}", *placed(kind, levels, ramp(slews[j]) * NS, fast, vdd),
                 f"let tend = tck + {num(REFERENCE_WATCH)}", "let tlast = tend - 1e-12"] + \
-            sim("$&tend", clock_to_q(clock, output, levels["q"], half), reset=False) + [f"let {name} = $delay"]
+            sim("$&tend", delay_to_q(clock, "rise", output, levels["q"], half), reset=False) + [f"let {name} = $delay"]
 
     return derive_lead([(edge, j) for edge in ("rise", "fall") for j in range(len(slews))], reference, kind)
 
@@ -444,7 +456,6 @@ def derive_lead(keys, reference, kind, first=FIRST_LEAD):
 
 
 def seed_of(edge, i, j, windows):
-
     """A seed expression and first step for point (i, j) from the points already searched.
 
     The rise table extrapolates its own neighbours, a plane inside the table and a line or
@@ -640,7 +651,7 @@ def settled(rows, kind, source, count, phases=True):
             near, far = rows[label]
             if not agree(near, far):
                 raise UnsettledError(f"{source}: reference {label} moves from {near * 1e12:.1f} ps to "
-                                     f"{far * 1e12:.1f} ps at twice the lead, past {AGREE:.0%}")
+                                     f"{far * 1e12:.1f} ps at twice the lead, past {AGREE * 100:g} %")
         if not phases:
             continue
         labels = [f"phase_{kind}_{edge}_{i}_{j}" for i in range(count) for j in range(count)]
@@ -648,7 +659,7 @@ def settled(rows, kind, source, count, phases=True):
         for label in labels:
             above, below, normal, slow = rows[label]
             if (above, below) != (1, 0) and not agree(normal, slow):
-                raise UnsettledError(f"{source}: {label[6:]} moves by more than {AGREE:.0%} or "
+                raise UnsettledError(f"{source}: {label[6:]} moves by more than {AGREE * 100:g} % or "
                                      f"{FIGURE_FLOOR * 1e12:g} ps with every phase before its trial doubled "
                                      f"(a trial past it {'passes' if above == 1 else 'fails'}, one short of it "
                                      f"{'fails' if below == 0 else 'passes'}), and CK to Q at it moves from "
