@@ -68,11 +68,11 @@ The following table gives the shares.
 environment of its own and an empty HOME, and runs ``make`` and then ``make
 test`` there, each whole and held to 2 cores with ``taskset``. Each step of the
 Makefile prints its wall time, and the bench adds those times up by share. The
-following table gives the run on a fresh clone of commit d6fd305, started on
-2026-12-23 at 22:32 UTC on an 8-core machine, with ``tgdff_1``, ``tapend_1``,
-``glatp_1``, ``glatn_1``, ``gdff_1``, ``fill_1``, ``fill_2`` and the slice
-``sreg4`` built. The energy step study (``tests/cases/energy_step_study.py``) ran
-on 4 other cores for the whole of it.
+following table gives the run on a fresh clone of commit 4d8ec09, started on
+2026-12-24 at about 06:49 UTC on an 8-core machine, with ``tgdff_1``,
+``tapend_1``, ``glatp_1``, ``glatn_1``, ``gdff_1``, ``fill_1``, ``fill_2`` and the
+slice ``sreg4`` built. A ``.ci/run`` on another fresh clone ran on 6 other cores
+for the whole of it.
 
 .. list-table::
    :header-rows: 1
@@ -84,28 +84,28 @@ on 4 other cores for the whole of it.
      - steps (s)
    * - install
      - 2
-     - 5
-     - ``pip install -e .`` (5), the packages already cached
+     - 4
+     - ``pip install -e .`` (4), the packages already cached
    * - build, LVS netlists, extraction
      - 1
-     - 6
-     - build (2), extraction of the library and of the kit's cells (4)
+     - 5
+     - build (2), extraction of the library and of the kit's cells (3)
    * - characterisation
      - 12
-     - 237
-     - tt (114) and ss (123), 662 transients each with 2 jobs
+     - 317
+     - tt (156) and ss (161), 1088 and 1126 transients with 2 jobs
    * - routed block
      - 5
-     - 121
+     - 119
      - OpenROAD flow scripts from synthesis to the merged GDS
    * - pytest
      - 6
-     - 130
-     - netlist checks (27), ``make pitch`` (2), ``make kitqa`` (14),
-       ``pytest -q tests`` with the rule proofs and the pin-access records (87)
+     - 141
+     - netlist checks (31), ``make pitch`` (2), ``make kitqa`` (12),
+       ``pytest -q tests`` with the rule proofs and the pin-access records (96)
    * - energy sweep at tt
      - 6
-     - 129
+     - 103
      - eight activities against three references and three crossover checks
    * - energy sweep at ss
      - 5
@@ -117,12 +117,12 @@ on 4 other cores for the whole of it.
      - ``wilqa report``
    * - ``signoff run``
      - 17
-     - 293
+     - 286
      - whole, with its 14 faults
    * - total
      - 55
-     - 1029
-     - ``make`` 10.1 min and ``make test`` 7.1 min, 17.2 min whole
+     - 1083
+     - ``make`` 10.9 min and ``make test`` 7.1 min, 18.0 min whole
 
 Every share holds, and ``make test`` reused the characterisation, the sweep at
 tt and the routed block that ``make`` had built. A run of the same bench on
@@ -303,13 +303,63 @@ moved figures past the limits above, so the settings of the old method stand.
    * - Q watched until three reference delays after the data edge ends
      - hold of ``tgdff_1`` at the slowest data slew 10.5 ps
 
+3.3 Checks of Settled Figures
+-----------------------------
+
+Each constraint deck now derives the lead of its reference runs and tries every
+figure of a flip-flop again with the phases before its trial doubled, and each
+point of a latch's data deck runs three transients (``doc/cells.rst`` section 6).
+The following table gives the cost at the typical corner in the ``make bench``
+run of section 2 (2026-12-24, 2 jobs on 2 cores) beside the run of 07:45 UTC
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - cell
+     - transients
+     - core-seconds (2026-12-24)
+     - core-seconds (07:45)
+     - goal (core-seconds)
+   * - ``gdff_1``
+     - 231
+     - 115.9
+     - 70.1
+     - 120
+   * - ``glatn_1``
+     - 312
+     - 71.8
+     - 41.5
+     - 60
+   * - ``glatp_1``
+     - 312
+     - 66.9
+     - 39.4
+     - 60
+   * - ``tgdff_1``
+     - 233
+     - 49.6
+     - 33.7
+     - 60
+
+A warm setup or hold deck of a flip-flop runs 84 to 96 transients, where it ran
+about 42: two trials a point for the search, two with doubled phases (four
+where a verdict moved), and six reference runs at the lead and six at twice it
+for each doubling. Its doubled trials are also the longest, with 6 ns of capture
+pulse and 8 ns of hold room. A latch's data deck, three transients a point,
+takes 31 to 35 s of the latch's total, and both latches now pass the goal of 60
+core-seconds at tt. The characterisation share still holds for today's cells
+(5.3 of 12 minutes).
+
 4 Projection for the Whole Library
 ==================================
 
 The table below projects each share for the whole library of the WILQA
 Architecture (twelve cells, the register and incrementer slices and the
 ``gcnt16`` and ``gcnt8`` counters) on 2 cores. Each row starts from a figure
-measured on 2026-12-23 and scales it by the count or kind of what is added. A
+measured on 2026-12-23, the characterisation from one of 2026-12-24, and scales
+it by the count or kind of what is added. A
 new cell kind is costed as a multiple of the measured kind nearest to it, and
 parts that have no code yet are costed from a proxy run. Every row assumes an
 unchanged tree, as in most CI runs, and the redraw of cells is given after the
@@ -334,13 +384,14 @@ table.
      - 0.2
      - 1
    * - characterisation, 12 cells at 2 corners
-     - per corner, the measured 184.9 core-seconds of ``tgdff_1``,
-       ``glatp_1``, ``glatn_1`` and ``gdff_1`` (section 3, mean of both
-       corners; 237 s for both corners in section 2), and ``gdffrn_1`` at 1.6,
-       ``gdffe_1`` at 1.4 and ``gdff2_1`` at 4 times ``gdff_1`` (71.7),
-       ``sckbuf_4`` at 0.3 and ``ha_1`` at 1 times ``tgdff_1`` (31.4), so
-       727.6 core-seconds a corner on 2 cores; the fill and tap cells need none
-     - 12.1
+     - per corner, the measured 308.9 core-seconds of ``tgdff_1``,
+       ``glatp_1``, ``glatn_1`` and ``gdff_1`` (the ``make bench`` run of
+       2026-12-24, mean of both corners; 317 s for both corners in section 2),
+       and ``gdffrn_1`` at 1.6, ``gdffe_1`` at 1.4 and ``gdff2_1`` at 4 times
+       ``gdff_1`` (121.9), ``sckbuf_4`` at 0.3 and ``ha_1`` at 1 times
+       ``tgdff_1`` (49.2), so 1226.2 core-seconds a corner on 2 cores; the fill
+       and tap cells need none
+     - 20.4
      - 12
    * - routed block
      - 121 s with seven row cells (section 2), doubled for an RTL that holds
@@ -395,16 +446,20 @@ table.
      - 17
    * - total
      -
-     - 46.5
+     - 54.8
      - 55
 
-The projection fits 55 minutes with 8.5 minutes to spare, while the
-characterisation share is 0.1 minute over its own 12. A change that redraws
-cells costs more in its first CI run, because its searches start from their
-neighbours and its pin access runs live. Redrawing the four first logic cells
-at once, as the re-sizing of issue 12 did and the denser row plan will, adds
-about twice their characterisation for constraints (section 3: 189.1 against
-92.7 core-seconds for ``gdff_1`` cold and warm) and 908 core-seconds of pin
-access, which is about 11 minutes on 2 cores, so such a run comes to about 57.5
-minutes of the whole library, past 55 and inside the hour. ``signoff/pending``
-lists both projections that pass their bound.
+The projection fits 55 minutes with 0.2 minute to spare, while the
+characterisation share is 8.4 minutes over its own 12, because every constraint
+figure and latch fall is now checked at doubled phases (section 3.3). A change
+that redraws cells costs more in its first CI run, because its searches start
+from their neighbours and its pin access runs live. Redrawing the four first
+logic cells at once, as the re-sizing of issue 12 did and the denser row plan
+will, adds about 1.2 times their characterisation (cold runs of both corners on
+2026-12-24, 06:20 UTC, took 1182 core-seconds against 535 for the same cells
+started from the committed figures in the same conditions), so about 740
+core-seconds beside the 618 of section 2, and 908 core-seconds of pin access.
+That is about 13.7 minutes on 2 cores, so such a run of the whole library comes
+to about 68.5 minutes, past the hour. With today's cells the same run comes to
+about 32 minutes. ``signoff/pending`` lists both projections that pass their
+bound.

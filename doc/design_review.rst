@@ -48,9 +48,9 @@ that covers it.
      - 55 minutes on 2 cores, split by step (Architecture, section 9), with
        every share measured as cells are added.
      - ``make bench`` times ``make`` and ``make test`` whole in a fresh clone
-       on 2 cores, 17.2 minutes for seven cells and ``sreg4`` on 2026-12-23
+       on 2 cores, 18.0 minutes for seven cells and ``sreg4`` on 2026-12-24
        with every share within its budget, and a projection for the whole
-       library of 46.5 minutes (``doc/budget.rst`` sections 2 and 4).
+       library of 54.8 minutes (``doc/budget.rst`` sections 2 and 4).
    * - R2
      - One ngspice run for every table point and every bisection step came to
        about 17,800 runs for two corners.
@@ -499,12 +499,12 @@ each with the test or run that covers it.
      - medium
      - The work item is done only when the projection fits 55 minutes.
      - ``doc/budget.rst`` section 4 projects every share for the whole
-       library, with a row for each part that the work item names, to 46.5
-       minutes on 2 cores, and ``make bench`` measured 17.2 minutes for
+       library, with a row for each part that the work item names, to 54.8
+       minutes on 2 cores, and ``make bench`` measured 18.0 minutes for
        ``make`` and ``make test`` with today's cells (section 2). The
-       characterisation share alone projects 0.1 minute over its 12, pending
+       characterisation share alone projects 8.4 minutes over its 12, pending
        as ``plan:weakness:char_share_projection``, and the first run after a
-       redraw of four cells projects to 57.5 minutes, pending as
+       redraw of four cells projects to 68.5 minutes, pending as
        ``plan:weakness:redraw_run_projection``.
    * - R25
      - A characterisation that ends a transient when Q settles drops the
