@@ -32,7 +32,7 @@ def command_char(arguments):
                                           extracted=arguments.netlists, jobs=arguments.jobs, cold=arguments.cold)
     except UnsettledError as error:
         print(f"wilqa char: {error}", file=sys.stderr)
-        print("verdict: ERROR (a constraint's reference or phases are not settled)")
+        print("verdict: ERROR (a figure still moves at twice its lead, phases or wait)")
         return 2
     typical = corner["name"] == load_corners()[0]["name"]
     if arguments.cell:
