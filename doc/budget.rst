@@ -345,8 +345,8 @@ above.
 
 A warm setup or hold deck of a flip-flop runs 84 to 96 transients, where it ran
 about 42: two trials a point for the search, two with doubled phases (four
-where a verdict moved), and six reference runs at the lead and six at twice it
-for each doubling. Its doubled trials are also the longest, with 6 ns of capture
+where a verdict moved), six reference runs at the first lead, and six more at
+twice the lead for every lead tried. Its doubled trials are also the longest, with 6 ns of capture
 pulse and 8 ns of hold room. A latch's data deck, three transients a point,
 takes 31 to 35 s of the latch's total, and both latches now pass the goal of 60
 core-seconds at tt. The characterisation share still holds for today's cells

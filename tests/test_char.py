@@ -254,7 +254,7 @@ def derive(tmp_path, delay, first=tables.FIRST_LEAD):
 
 def test_lead_doubles_until_a_reference_at_twice_it_agrees(tmp_path):
     # 1 + 0.5 exp(-lead / 1 ns) ns moves by 10.9 % from 1 to 2 ns, 5.8 % from 2 to 4 ns
-    # and 0.89 % from 4 to 8 ns, so the lead ends at 4 ns after three doublings
+    # and 0.89 % from 4 to 8 ns, so from 1 ns the lead ends at 4 ns after two doublings
     rows = derive(tmp_path, "1e-9 * (1 + 0.5 * exp(-lead / 1e-9))", first=1e-9)
     assert rows["lead_setup"] == [pytest.approx(4e-9), 2.0]
     near, far = rows["ref_rise_0"]

@@ -14,7 +14,7 @@ from liberty.parser import LibertyParser, LibertyParserError
 
 from wilqa.char.latch import GLITCH
 from wilqa.char.spice import MAX_STEP
-from wilqa.char.tables import AGREE, FIGURE_FLOOR, FIRST_LEAD, PUSHOUT, SLEWS
+from wilqa.char.tables import AGREE, CAPACITANCE_SLEW, FIGURE_FLOOR, FIRST_LEAD, PUSHOUT
 from wilqa.char.verilog import array, literal, plain, read_cell, worst
 from wilqa.errors import InputError
 
@@ -46,10 +46,8 @@ SLEW            = 0.0966
 LOAD            = 0.0234
 CONSTRAINT_SLEW = 0.0186
 
-# Pin capacitance is taken at the middle slew of the index, as wilqa char writes it, and a
-# second-method record agrees with the Liberty file when its figures over the ramp do
-CAPACITANCE_SLEW = SLEWS[len(SLEWS) // 2]
-RECORD_MATCH     = 1e-3
+# A second-method record agrees with the Liberty file when its figures over the ramp do
+RECORD_MATCH = 1e-3
 
 # Scale to ps, fF and pW
 TIME_UNITS    = {"1ns": 1000.0, "100ps": 100.0, "10ps": 10.0, "1ps": 1.0}

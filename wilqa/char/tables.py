@@ -748,6 +748,10 @@ def mean_edge(rise, fall):
     return (rise + fall) / 2
 
 
+# Input slew at which pin capacitance is written, the middle of the index
+CAPACITANCE_SLEW = SLEWS[len(SLEWS) // 2]
+
+
 def pin_capacitance(rise, fall):
     """Capacitance, rise and fall capacitance of a pin from its charge at each input slew.
 
